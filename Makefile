@@ -10,7 +10,7 @@ LIBERTY    := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL        := rtl/chathresh_dec.sv
 LOGIC_TBS  := chathresh_dec_tb chathresh_dec_reset_tb
 
-.PHONY: all setup netlists rtl logic cosim synth sim test plots clean
+.PHONY: all setup netlists rtl logic cosim synth sim test plots margins clean
 
 all: netlists rtl
 
@@ -98,3 +98,14 @@ clean:
 # DATASHEET PLOTS FROM THE LAST SIGN-OFF RUN
 plots:
 	$(PYTHON) scripts/plots.py
+
+# SATURATION MARGINS AT THE CI AND CROSSING CORNERS
+# Outside CI: the margins bench reads devices by name, which only --schematic keeps.
+MARGIN_CORNERS := tt,ss_cold,ff_hot,ss_cold_hv,ss_hot_lv,ff_hot_lv,ff_cold_hv,sf_cold,sf_hot,fs_cold,fs_hot,ss_bcs,ff_wcs
+MARGIN_CODES   := 0,512,1023
+MARGIN_RUN     := signoff sim benches/crossings.toml margins --corner $(MARGIN_CORNERS) --at code=$(MARGIN_CODES) --schematic -j 2 --out build/margins
+
+margins: netlists
+	$(MARGIN_RUN)
+	$(PYTHON) scripts/margins_doc.py build/margins/spec/margins doc/margins.rst \
+	    --corners $(MARGIN_CORNERS) --codes $(MARGIN_CODES) --command '$(MARGIN_RUN)'

@@ -17,6 +17,9 @@ PERIOD = 100e-9
 UP_EDGE = 150e-9     # clock edge that registers code 1023
 DOWN_EDGE = 550e-9   # clock edge that registers code 0
 STOP = 950e-9
+# Steps grow to MAX_STEP where nothing moves; the edges still get the truncation-error control.
+STEP = 0.5e-9
+MAX_STEP = 2e-9
 FINAL = re.compile(r"^FINAL (\d+) (\S+)\s*$")
 PARENTS = ("spice/dac.spice", "spice/chathresh_core.spice", "benches/lib/channel.sp")
 
@@ -52,7 +55,7 @@ def step_deck():
     lines += [
         ".options method=gear reltol=1e-4 rshunt=1e12 gminfactor=3",
         ".control",
-        f"tran 0.1n {STOP}",
+        f"tran {STEP:g} {STOP:g} 0 {MAX_STEP:g}",
         "wrdata settling.dat v(vth) v(xch.clk) v(xch.xcore.xdac.s) v(xch.xcore.xdac.d) v(xch.xcore.xdac.vbp)",
         ".endc",
         ".end",

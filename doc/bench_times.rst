@@ -27,9 +27,9 @@ takes 1.3 to 2 times longer. The plan allows 4 minutes a linearity run,
      - 68 to 80 s / 99 s (ff_hot)
      - 120 s
    * - settling (two operating points, 950 ns of the whole channel)
-     - 3
-     - 69 s (tt)
-     - 117 s / 117 s
+     - 4 (3 corners and ss_cold at 125 C)
+     - 69 s (tt, 0.1 ns step); 64.5 s (tt, step up to 2 ns, loaded machine)
+     - 117 s / 117 s (0.1 ns step)
      - 180 s
    * - power (synthesised decoder, 1250 ns)
      - 1
@@ -63,3 +63,10 @@ sign-off run of the table took 17 min 7 s of wall time and 115 CPU minutes.
 The whole of ``.ci/run`` on a clean clone, with set-up, build and tests, took
 16 min 17 s and 102 CPU minutes, before row scan_code_high added one scan run
 of about a minute.
+
+The settling bench now lets the step grow to 2 ns where nothing moves
+(``tran 0.5n 950n 0 2n``). Both settings were run back to back with
+``signoff sim signoff/chathresh.toml settling --corner tt --at temp=27`` on the
+schematic, while other work kept six to eight cores busy: the 0.1 ns step took
+262.4 s of CPU time and gave settle_ns = 115.16 ns, and the new setting took
+64.5 s and gave 115.44 ns. The sign-off wall times above predate the change.

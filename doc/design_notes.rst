@@ -25,6 +25,60 @@ Bias and DAC core
   ``op2.``. ngspice's echo has no ``$&{expr}`` form, so each value is computed
   with ``let`` first.
 
+Summing loop
+------------
+
+- **Overshoot after the full-scale step at slow, hot corners.** At ss, 3.0 V,
+  125 C with slow resistors the step took 171.0 ns
+  (``signoff sim signoff/chathresh.toml settling --corner ss_cold --at temp=125``).
+  On the step up, s rose by 0.45 V until CG_S carried the new current, because
+  the gate of CG_S has to fall by about 0.47 V and the amplifier moved it with
+  25 uA into 1 pF. Its 2u/1u input pair had a gm near 50 uS there, so the loop
+  crossed over at 6.6 MHz. As s came back, its charge (about 2 pF at code
+  1023) drained into vth, 13 LSB over the final value, with the loop's time
+  constant of about 25 ns. The amplifier now runs at twice the current with an
+  8u/1u pair, and CC is 1.35 pF in series with a 7 kOhm rppd. The zero sits
+  near the pole at s at code 0, where CG_S carries only the keep-alive. At code
+  1023 that pole is far out, and the loop crosses over at 35 to 104 MHz. The
+  drop across the resistor also moves the gate before CC has charged. The same
+  run now gives 149.2 ns with 2.2 LSB of overshoot, and the CI corners give
+  112.3 to 122.9 ns.
+- **Step down limited by the keep-alive.** On the step down s falls by about
+  0.43 V and only the 3.1 uA keep-alive refills it, while the integrator of the
+  amplifier winds the gate up past its final value. vth drops about 6 LSB
+  below 12.5 mV and then rises through it, and this sets the settling figure at
+  every corner. A small NMOS between d and s, which lets the excess on d
+  refill s, brought the step down at ss, 125 C from 151 to 79 ns in a scratch
+  deck. Its gate must sit a body-affected threshold above s, which is above
+  vdda at 3.0 V, so its idle current ranged from 4 to 73 nA over the corners
+  and it is not in the tree.
+- **Extra capacitance on s and d.** With 1 pF more on s and on d (scratch
+  decks, ss, 3.0 V, 125 C), the old amplifier kept 43 to 48 degrees at code 0,
+  and the step down took 397 ns, because the keep-alive then needs four times
+  as long to refill s. The new amplifier keeps 54.6 to 69.3 degrees with that
+  load at tt, ss_cold, ff_hot and ss, 125 C, but the step still takes about
+  250 ns up and 330 ns down there. The drawn array must keep s and d close to
+  their schematic capacitance (about 0.3 pF at code 0), or the keep-alive
+  must grow.
+- **fc_amp cascodes near the edge of saturation.** MP4 kept 32 mV of margin at
+  ff, 3.6 V, 125 C with CG_S on the keep-alive, and MN5/MN6 kept 59 mV at
+  ss_cold. vcn came from a long 1u/4u diode, whose overdrive grows hot while
+  the gate voltage of MN5 shrinks, and the window left between MN5 and MN7 is
+  only about 0.3 V at ff, 125 C. vcn is now a diode at the current density of
+  MN7 on top of 12.5 uA in a 39 kOhm rppd, so b1 and b2 sit near 0.5 V at
+  every corner. MN7 and MN8 are twice as wide for a lower saturation voltage,
+  and the vcp diode moves f1 and f2 up to give MP4 room. doc/margins.rst
+  holds the smallest margin of each block at every corner (``make margins``).
+- **Whole-channel operating point lost again at ss_cold.** With the new
+  amplifier, gmin and source stepping failed in the settling and scan decks at
+  ss_cold, and the transient operating point stopped with a time step too
+  small. A serpentine rppd (b = 9) in the vcn branch was enough to lose it, and
+  so was one combination of sizes whose single changes each converged. A
+  straight 300 um resistor and a 2u/5u vcp diode converge in every
+  whole-channel deck that was run (settling at the CI corners and at ss_hot_lv
+  and ff_wcs, scan at ss_cold, power at tt, and operating points of the scan
+  deck at tt and ff_hot). The whole-channel operating point stays fragile.
+
 Comparator
 ----------
 
@@ -137,3 +191,15 @@ Benches
   point that sometimes failed and otherwise took 20 minutes or more. The DAC
   with the drivers alone converged by gmin stepping. A smaller gmin stepping
   factor (gminfactor=3, from 10) converges the whole channel in about 8 s.
+- **show cuts device names.** ngspice's ``show`` prints each device in a
+  column of 21 characters, so an instance path from deep in the hierarchy is
+  cut off. The margins bench places vi_bias, the array and sum_stage at the top
+  level, and chathresh/margins.py takes the path from the model row
+  (``path:model``) and refuses one that is cut off. Sources print no model
+  row at all.
+- **Settling ran at a 0.1 ns step throughout.** ``tran 0.1n 950n`` caps the
+  step at 0.1 ns over the whole 950 ns. With ``tran 0.5n 950n 0 2n`` the step
+  grows to 2 ns where nothing moves, and the edges keep their short steps
+  through the truncation-error control. At tt settle_ns moved from 115.16 to
+  115.44 ns, against a tenth of the margin of 8.5 ns, and the CPU time of the
+  run fell from 262.4 to 64.5 s (doc/bench_times.rst).

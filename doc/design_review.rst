@@ -125,3 +125,27 @@ unless a row says otherwise.
        tt, the second 3.40 mV). comparator_fire_mismatch, the worst of 30
        samples against 305 mV: 306.3, 307.8 and 306.3 mV, so every sample
        still fires on the N = 8 pulse with a 300 mV threshold.
+   * - C2
+     - At ss, 3.0 V, 125 C with slow resistors the full-scale step took
+       171 ns (158 ns at ff, 3.6 V, 125 C, res wcs): vth overshot by 13 LSB
+       58 ns after the step up and decayed with about 28 ns. Extraction will
+       add capacitance on s and d.
+     - serious
+     - The summing loop's amplifier runs at twice the current with a wider
+       input pair, and a 7 kOhm rppd in series with its 1.35 pF CC puts a
+       zero near the pole at s at code 0 (doc/design_notes.rst, summing
+       loop).
+     - Own row settling_ss_hot (ss_cold at 125 C): 149.2 ns, overshoot
+       2.2 LSB (``signoff sim`` on the schematic, as every figure of this row); ff_wcs 141.5 ns; settling at tt, ss_cold, ff_hot: 115.4,
+       122.9, 112.3 ns. The step with 1 pF more on s and d still takes about
+       330 ns in scratch decks, so the extracted array decides this row.
+   * - C3
+     - The output cascode of fc_amp kept 32 mV of saturation margin at ff,
+       3.6 V, 125 C on the keep-alive current, with the loop gain down to
+       56.7 dB, and the NMOS mirror 59 mV at ss_cold.
+     - moderate
+     - vcn from a diode at MN7's current density on a 39 kOhm rppd, so b1
+       and b2 sit near 0.5 V, wider NMOS cascodes and a new vcp diode.
+     - ``make margins``, doc/margins.rst: every block keeps at least 118 mV
+       at the 13 corners and codes 0, 512 and 1023. Loop gain 68.4 to
+       74.8 dB at the CI corners.

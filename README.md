@@ -79,6 +79,7 @@ Two commands do all the set-up on a fresh machine:
 |---|---|
 | `make sim` | installs the Python packages, netlists the schematics, builds the decoder image for co-simulation and its gate netlist, and runs the whole channel at tt (`signoff sim signoff/chathresh.toml scan --corner tt`, N = 1 to 8) |
 | `make test` | installs the Python packages, runs the measurement tests (pytest) and the decoder's logic benches in Icarus |
+| `make margins` | outside CI: operating points of the DAC path at codes 0, 512 and 1023 at the CI and crossing corners (schematic), and the smallest saturation margin of each block in doc/margins.rst |
 
 `bash .ci/run` does what CI does: it installs what it uses, builds everything, runs `make test`,
 then `signoff run` on each configuration in signoff/. `make plots` draws doc/*.png from the last
@@ -99,7 +100,7 @@ matplotlib is installed by `make setup`.
 | rtl/chathresh_dec.sv | binary-to-thermometer decoder with its 67-bit retiming register |
 | tb/ | self-checking decoder bench and reset test (Icarus) |
 | benches/ | ngspice decks, command benches and their post scripts; benches/lib holds the SiPM source, the co-simulation wrapper and the channel fixture |
-| chathresh/ | measurements: INL and DNL, composition of the 1024-code map, settling, pulse counting, phase margin |
+| chathresh/ | measurements: INL and DNL, composition of the 1024-code map, settling, pulse counting, phase margin, saturation margins |
 | tests/ | tests of the measurements; tests/cases holds their own inputs |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, bench run times, plots |
+| doc/ | design review, design notes, bench run times, saturation margins (generated), plots |
