@@ -1,14 +1,21 @@
 comparator: highest threshold at which the N = 8 scan pulse still fires
 
 .include benches/lib/sipm.sp
+.include spice/vi_bias.spice
 
 .param vthr = 0.3
-.param tfire = 20n
+.param tfire = 10n
 
-* SUPPLIES AND BIAS
+* SUPPLIES
 vdda vdda 0 {vdd}
+vddc vddc 0 {vdd}
 vss vss 0 0
-ibias ibias 0 10u
+
+* BIAS CHAIN AS IN THE CHANNEL
+* The sinks that feed the summing stage draw from the supply.
+vrefs vrefs 0 1.2
+rref vrefs vref 1k
+xbias vdda vss vref vbp vbc icmp vdda vdda vdda gate gate vi_bias
 
 * THRESHOLD THROUGH THE DAC OUTPUT RESISTANCE
 vset vset 0 {vthr}
@@ -18,11 +25,11 @@ cvth vth 0 2p
 * SIGNAL
 xsipm sig 0 sipm_source npe=8 tfire={tfire}
 
-xdut vdda vss sig vth ibias hit comparator
+xdut vddc vss sig vth icmp hit comparator
 chit hit 0 20f
 
 .options method=gear
-.save v(sig) v(vth) v(hit) v(vdda)
+.save v(sig) v(vth) v(hit) v(vdda) i(vddc)
 
 .control
 set lsb = 1.5625e-3
@@ -31,7 +38,7 @@ set steps = 64
 * pulse and kick at the starting threshold
 alterparam vthr = 0.3
 reset
-tran 20p 60n
+tran 20p 35n
 let pulse_peak_v = -1
 let pulse_rise_s = -1
 let pulse_fall_s = -1
@@ -42,18 +49,22 @@ let hit_max_v = -1
 meas tran pulse_peak_v max v(sig)
 meas tran pulse_rise_s when v(sig)=0.3 rise=1
 meas tran pulse_fall_s when v(sig)=0.3 fall=1
-meas tran vth_rest_v find v(vth) at=19n
-meas tran vth_high_v max v(vth) from=20n to=60n
-meas tran vth_low_v min v(vth) from=20n to=60n
-meas tran hit_max_v max v(hit) from=20n to=60n
-if pulse_peak_v lt 0 or pulse_rise_s lt 0 or pulse_fall_s lt 0 or vth_rest_v lt 0 or vth_high_v lt 0 or vth_low_v lt 0 or hit_max_v lt 0
-  echo "error: pulse, threshold or output measurement failed"
+meas tran vth_rest_v find v(vth) at=9n
+meas tran vth_high_v max v(vth) from=10n to=35n
+meas tran vth_low_v min v(vth) from=10n to=35n
+meas tran hit_max_v max v(hit) from=10n to=35n
+let supply_a = 1
+meas tran supply_a avg i(vddc) from=2n to=8n
+if pulse_peak_v lt 0 or pulse_rise_s lt 0 or pulse_fall_s lt 0 or vth_rest_v lt 0 or vth_high_v lt 0 or vth_low_v lt 0 or hit_max_v lt 0 or supply_a gt 0
+  echo "error: pulse, threshold, output or supply measurement failed"
   quit 1
 end
 let kick = max(vth_high_v - vth_rest_v, vth_rest_v - vth_low_v)
 let peak_mv = pulse_peak_v * 1000
 let width_ns = (pulse_fall_s - pulse_rise_s) * 1e9
 let kick_mv = kick * 1000
+let supply_ua = -supply_a * 1e6
+echo "supply_ua = $&supply_ua"
 echo "pulse_peak_mv = $&peak_mv"
 echo "pulse_width_ns = $&width_ns"
 echo "kick_mv = $&kick_mv"
@@ -85,9 +96,9 @@ while $count lt $steps
   let level = 0.3 + $direction * $count * $lsb
   alterparam vthr = $&level
   reset
-  tran 20p 60n
+  tran 20p 35n
   let hit_max_v = -1
-  meas tran hit_max_v max v(hit) from=20n to=60n
+  meas tran hit_max_v max v(hit) from=10n to=35n
   if hit_max_v lt 0
     echo "error: output measurement failed"
     quit 1

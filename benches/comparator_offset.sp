@@ -1,11 +1,18 @@
 comparator: input-referred offset with its loads at three common modes
 
+.include spice/vi_bias.spice
+
 .param vinn = 0.3
 
-* SUPPLIES AND BIAS
+* SUPPLIES
 vdda vdda 0 {vdd}
 vss vss 0 0
-ibias ibias 0 10u
+
+* BIAS CHAIN AS IN THE CHANNEL
+* The sinks that feed the summing stage draw from the supply.
+vrefs vrefs 0 1.2
+rref vrefs vref 1k
+xbias vdda vss vref vbp vbc icmp vdda vdda vdda gate gate vi_bias
 
 * INPUTS
 vset vset 0 {vinn}
@@ -13,7 +20,7 @@ rdac vset inn 4k
 cvth inn 0 2p
 vdiff inp vset 0
 
-xdut vdda vss inp inn ibias hit comparator
+xdut vdda vss inp inn icmp hit comparator
 chit hit 0 20f
 
 .save v(hit) v(vdda)

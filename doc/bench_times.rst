@@ -36,15 +36,20 @@ takes 1.3 to 2 times longer. The plan allows 4 minutes a linearity run,
      - 254 s (tt)
      - 274 s
      -
-   * - comparator
-     - 93 (3 nominal, 90 under mismatch)
-     - 5 s (tt)
-     - 2 to 4 s
+   * - comparator (bias from vi_bias)
+     - 124 (4 nominal, 120 under mismatch)
+     - 15 s (tt), 18 to 21 s (crossings)
+     - not measured
      -
-   * - comparator_offset
+   * - comparator_offset (bias from vi_bias)
      - 90
-     - 3 s (tt)
-     - 1 to 3 s
+     - 7 s (tt)
+     - not measured
+     -
+   * - comparator_top
+     - 2
+     - 5 s (ss_cold, both temperatures)
+     - not measured
      -
    * - fs_temp, loop_bias, loop_sum, loop_dump, drivers
      - 21

@@ -62,8 +62,63 @@ Comparator
 - **Miller loading of the first stage, open.** The second-stage input devices
   cut the first-stage bandwidth from about 190 MHz to 63 MHz (scratch AC run).
   A cascode does not fit the headroom with any bias in the cell.
+- **Too slow at slow process and heat.** At ss, 3.0 V and 125 C the N = 8
+  pulse fired only up to 307.8 mV, against 308 mV, because the gm of every
+  stage falls by about a fifth there. The bench also fed the comparator from an
+  ideal 10 uA, while xncm in vi_bias gives 9.2 uA at ss and 125 C and 10.3 uA
+  at tt (scratch operating points with vref at 1.2 V through 1 kOhm). The
+  comparator benches now take their bias from vi_bias, and the comparator was
+  made faster at the same topology. The NMOS pair is 1 um long instead of 2 um,
+  which halves its gate load on the followers and cuts the kick. The first-stage
+  tail is 140 uA with 10.3 kOhm loads, so the drop stays at 0.72 V. The second
+  stage runs at 100 uA with a 5 um mirror. Scratch fire-limit searches at ss,
+  3.0 V and 125 C gave 307.9 mV before, then 309.6 mV with the short pair,
+  310.0 mV with the narrow mirror and 311.0 mV with both currents raised. The
+  bench now reads 310.9 mV there, and 307.8 mV in the worst of 30 samples.
+  The comparator draws 566 uA at tt, against about 500 uA before.
+- **A narrow mirror moved the trip point.** Narrowing M5 and M6 alone left M9
+  denser than M6, so o3 tripped before the second stage balanced. That is a
+  systematic offset of -0.5 mV, which made the fire limit look 0.6 mV better
+  in scratch decks. M9 is scaled with the mirror so that it keeps the current
+  density of M6.
+- **Bias chain in the benches costs run time.** vi_bias carries 32 rppd units,
+  and every transient of the comparator bench runs about four times slower
+  with it. The pulse now fires at 10 ns and the run stops at 35 ns, since
+  nothing moves before the pulse or after it has fallen. A run takes 15 to 21 s
+  of CPU time. A larger time step was tried and dropped, because at 0.1 ns the
+  SiPM source peaks 0.7 mV lower (319.2 against 319.9 mV at 5 ps), while 20 ps
+  stays within 0.2 mV.
+- **Top of the input range.** With both inputs at 1.611 V at 3.0 V, the
+  follower current sources keep 128 mV above saturation at ss, -40 C and
+  146 mV at ss, 125 C (scratch operating points). They stay saturated, and the
+  comparator_top bench shows correct decisions with sig 3 mV above and below
+  the full-scale threshold at both temperature ends, so nothing was changed.
 
-The offset row (3 mV at 3 sigma) is still missed after three designs, each
+The specification names a continuous-time two-stage PMOS-input comparator
+with inverter output. The comparator in the tree departs from it. Its PMOS
+input devices are source followers at constant current, not a pair, and three
+gain stages follow them before the inverters:
+
+- PMOS source followers on sig and vth, bodies at vdda;
+- an NMOS pair with rppd loads (gain about 7, swing clamped by the loads);
+- an NMOS pair with a PMOS mirror, to single-ended;
+- a PMOS common-source stage with a current-source load;
+- two inverters.
+
+The reason is the charge that a direct PMOS pair kicks onto vth as its
+vth-side device turns on. The first design, a plain PMOS pair, kicked vth by
+8.2 mV, against the 2 mV share of the scan budget. Neutralising capacitors
+brought that to 2.2 to 2.8 mV, and a large pair folded into common-gate
+devices gave 15 to 33 mV in scratch decks. Behind the followers the kick is
+1.02 to 1.35 mV at tt, ss_cold and ff_hot in the comparator bench
+(``signoff sim signoff/chathresh.toml comparator --corner C``) and 0.99 to
+1.28 mV in the whole channel
+(``signoff sim signoff/chathresh.toml scan --corner C --at pe=8``), both on
+the schematic. The resistor-loaded first stage never saturates deeply, which
+the N = 8 pulse needs (review case R6), and its low gain is why two more
+stages follow.
+
+The offset row (3 mV at 3 sigma) is still missed after four designs, each
 run through ``signoff sim`` on the schematic:
 
 .. list-table::
@@ -82,12 +137,20 @@ run through ``signoff sim`` on the schematic:
      - 1.2 to 1.3
      - 3.40
    * - PMOS followers 400u/1u at 140 uA, NMOS pair 120u/2u with 12 kOhm
-       loads, NMOS second stage, PMOS stage and two inverters (in the tree)
+       loads, NMOS second stage, PMOS stage and two inverters, ideal 10 uA bias
      - 310.9 / 309.4 / 309.4
      - 1.75 to 1.95
      - 4.35
+   * - as the third, with the NMOS pair 120u/1u at 140 uA and 10.3 kOhm loads,
+       the second stage at 100 uA with a 5u mirror, bias from vi_bias (in the
+       tree)
+     - 312.5 / 312.5 / 312.5
+     - 1.02 to 1.35
+     - 4.52
 
-The follower and pair sizes are tied to speed. Variants with larger
+The fourth design gives 4.37 mV at ss_cold and 5.02 mV at ff_hot
+(``signoff sim signoff/chathresh.toml comparator_offset --corner C``). The
+follower and pair sizes are tied to speed. Variants with larger
 second-stage devices or longer followers reached 2.7 to 3.1 mV on 16
 samples in scratch decks, but were 0.5 to 1.2 ns slower and lost the fire limit at ss_cold
 and ff_hot. Halving the offset at the same speed needs about four times the

@@ -65,8 +65,9 @@ unless a row says otherwise.
      - A 2 mV share for the kick, the input charge kept off vth, and vth
        loaded with the comparator and 2 pF in every bench.
      - The comparator has PMOS source followers on both inputs. Kick on vth
-       at N = 8 in the scan: 1.81 (tt), 1.64 (ss_cold), 1.92 (ff_hot) mV; in
-       the comparator bench 1.88, 1.75 and 1.95 mV.
+       at N = 8 in the scan: 1.11 (tt), 0.99 (ss_cold), 1.28 (ff_hot) mV; in
+       the comparator bench 1.15, 1.02 and 1.35 mV (``signoff sim`` runs of
+       the mended comparator, see C1).
    * - R6
      - The comparator waits 300 mV below threshold with its first stage
        saturated, and the N = 8 pulse offers only about 45 mV ns above
@@ -76,7 +77,8 @@ unless a row says otherwise.
        400 uA for the comparator, and the budget stated as overdrive times
        time.
      - comparator row (highest threshold that still fires on N = 8, at least
-       308 mV): 310.9 (tt), 309.4 (ss_cold), 309.4 (ff_hot) mV. Row
+       308 mV): 312.5 mV at tt, ss_cold and ff_hot (``signoff sim`` runs of
+       the mended comparator, see C1). Row
        scan_code_high runs the whole channel at ss_cold with the code 5 LSB
        above the N = 8 scan code (vth at 307.8 mV): it fires once on N = 8
        and stays silent on N = 7.
@@ -100,7 +102,9 @@ unless a row says otherwise.
      - The power bench runs the synthesised decoder in transistors, and the
        budget holds the dynamic power.
      - power at tt with the code toggling between 0 and 1023 every cycle:
-       4.20 mW, of which vddd carries 37.7 uA.
+       4.41 mW with the mended comparator, of which vddd carries 37.7 uA
+       (``signoff sim signoff/chathresh.toml power --corner tt``; 4.20 mW
+       before).
    * - R9
      - A full-scale step up lifts s by up to 0.4 V for a few nanoseconds,
        takes the cells out of saturation and kicks vbp by about 1 mV.
@@ -120,8 +124,41 @@ unless a row says otherwise.
        corner, with a row that holds its input-referred offset, loads
        included, to 3 mV at 3 sigma, and a row that holds its fire limit
        under mismatch.
-     - comparator_offset: 4.35 (tt), 3.82 (ss_cold) and 5.32 (ff_hot) mV,
+     - comparator_offset: 4.52 (tt), 4.37 (ss_cold) and 5.02 (ff_hot) mV,
        missed and listed in signoff/pending (the first design gave 8.45 mV at
-       tt, the second 3.40 mV). comparator_fire_mismatch, the worst of 30
-       samples against 305 mV: 306.3, 307.8 and 306.3 mV, so every sample
-       still fires on the N = 8 pulse with a 300 mV threshold.
+       tt, the second 3.40 mV, the third 4.35 mV). comparator_fire_mismatch,
+       the worst of 30 samples against 305 mV: 309.4 mV at tt, ss_cold and
+       ff_hot, so every sample still fires on the N = 8 pulse with a 300 mV
+       threshold (``signoff sim`` runs of the mended comparator).
+   * - C1
+     - At ss, 3.0 V and 125 C the N = 8 pulse fired only up to 307.8 mV,
+       because the gm of every stage falls by about a fifth. The bench fed
+       the comparator from an ideal 10 uA, while the channel's bias from
+       V_REF over rppd is about a tenth lower at res wcs.
+     - serious
+     - The comparator benches take their bias from vi_bias with vref at
+       1.2 V through 1 kOhm. The NMOS pair is 1 um long, the first stage
+       runs at 140 uA and the second at 100 uA, so the comparator draws
+       566 uA at tt. Power at tt is 4.41 mW.
+     - comparator_fire_hot and comparator_fire_mismatch_hot at ss_cold with
+       temp 125: 310.9 mV nominal and 307.8 mV in the worst of 30 samples
+       (``signoff sim signoff/chathresh.toml comparator --corner ss_cold
+       --at temp=125``). At the ten crossing corners the fire limit is
+       310.9 to 314.1 mV.
+   * - C4
+     - With both comparator inputs at 1.611 V at 3.0 V, the follower current
+       sources keep only 128 mV above saturation at ss_cold.
+     - moderate
+     - None needed. They keep 128 mV at -40 C and 146 mV at 125 C, and the
+       comparator decides correctly there.
+     - comparator_top at ss_cold, -40 and 125 C: vth at 1.611 V through
+       4 kOhm with 2 pF, sig 3 mV above and below it through 50 Ohm, no
+       wrong decision; also none at the ten crossing corners.
+   * - C6
+     - The comparator is PMOS followers and three gain stages, not the
+       specified two-stage PMOS-input comparator with inverter output.
+     - moderate
+     - Kept, with the deviation and its reason written in the design notes
+       and the README. A direct PMOS pair kicked vth by 8.2 mV and a
+       neutralised one by 2.2 to 2.8 mV, against the 2 mV share.
+     - kick on vth in the scan at N = 8 (R5): 0.99 to 1.28 mV.

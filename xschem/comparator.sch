@@ -52,30 +52,30 @@ C {devices/lab_pin.sym} -20 250 0 0 {name=l26 lab=inn}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l28 lab=vdda}
 T {matches MFP} -60 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 250 0 0 {name=MT1 l=2u w=240u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 250 0 0 {name=MT1 l=2u w=280u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 220 0 1 {name=l29 lab=tail1}
 C {devices/lab_pin.sym} 380 250 0 0 {name=l30 lab=nb}
 C {devices/lab_pin.sym} 420 280 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 420 250 0 1 {name=l32 lab=vss}
-T {12 units, 120 uA first-stage tail} 340 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 250 0 0 {name=M1 l=2u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {14 units, 140 uA first-stage tail} 340 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 250 0 0 {name=M1 l=1u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 220 0 1 {name=l33 lab=d1}
 C {devices/lab_pin.sym} 780 250 0 0 {name=l34 lab=fp}
 C {devices/lab_pin.sym} 820 280 0 1 {name=l35 lab=tail1}
 C {devices/lab_pin.sym} 820 250 0 1 {name=l36 lab=vss}
-T {240 um2 pair for offset, 2 um long to keep the drain load on d1 small} 740 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 250 0 0 {name=M2 l=2u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {120 um2 pair, 1 um long to keep its gate load on the followers and the kick on vth small} 740 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 250 0 0 {name=M2 l=1u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 220 0 1 {name=l37 lab=d2}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l38 lab=fn}
 C {devices/lab_pin.sym} 1220 280 0 1 {name=l39 lab=tail1}
 C {devices/lab_pin.sym} 1220 250 0 1 {name=l40 lab=vss}
 T {matches M1} 1140 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 250 0 0 {name=MT2 l=2u w=120u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 250 0 0 {name=MT2 l=2u w=200u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 220 0 1 {name=l41 lab=tail2}
 C {devices/lab_pin.sym} 1580 250 0 0 {name=l42 lab=nb}
 C {devices/lab_pin.sym} 1620 280 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 1620 250 0 1 {name=l44 lab=vss}
-T {6 units, 60 uA second-stage tail, sets the slew of o2} 1540 310 0 0 0.2 0.2 {}
+T {10 units, 100 uA second-stage tail, sets the slew of o2} 1540 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 250 0 0 {name=M3 l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 220 0 1 {name=l45 lab=o2}
 C {devices/lab_pin.sym} 1980 250 0 0 {name=l46 lab=d2}
@@ -88,13 +88,13 @@ C {devices/lab_pin.sym} -20 500 0 0 {name=l50 lab=d1}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l51 lab=tail2}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l52 lab=vss}
 T {matches M3} -60 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 500 0 0 {name=M5 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 500 0 0 {name=M5 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 470 0 1 {name=l53 lab=vdda}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l54 lab=m2}
 C {devices/lab_pin.sym} 420 530 0 1 {name=l55 lab=m2}
 C {devices/lab_pin.sym} 420 500 0 1 {name=l56 lab=vdda}
-T {mirror diode, 30 uA} 340 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 500 0 0 {name=M6 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror diode, 50 uA, narrow to keep o2 and m2 light} 340 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 500 0 0 {name=M6 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 470 0 1 {name=l57 lab=vdda}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l58 lab=m2}
 C {devices/lab_pin.sym} 820 530 0 1 {name=l59 lab=o2}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 1180 500 0 0 {name=l62 lab=nb}
 C {devices/lab_pin.sym} 1220 530 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1220 500 0 1 {name=l64 lab=vss}
 T {2 units, 20 uA pull-down of o3} 1140 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 500 0 0 {name=M9 l=0.5u w=6.67u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 500 0 0 {name=M9 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 470 0 1 {name=l65 lab=vdda}
 C {devices/lab_pin.sym} 1580 500 0 0 {name=l66 lab=o2}
 C {devices/lab_pin.sym} 1620 530 0 1 {name=l67 lab=o3}
@@ -136,27 +136,27 @@ C {devices/lab_pin.sym} 780 750 0 0 {name=l82 lab=o4}
 C {devices/lab_pin.sym} 820 780 0 1 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 820 750 0 1 {name=l84 lab=vss}
 T {drives 20 fF in under 1 ns} 740 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 750 0 0 {name=RL11 w=2u l=30.68u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 750 0 0 {name=RL11 w=2u l=26.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 720 0 1 {name=l85 lab=vdda}
 C {devices/lab_pin.sym} 1200 780 0 1 {name=l86 lab=rl11}
-T {three 4 kOhm units per side, gain 8 with d1 high enough to keep the pair saturated at 1.6 V inputs} 1140 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 750 0 0 {name=RL12 w=2u l=30.68u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {three 3.43 kOhm units per side, 0.72 V at 70 uA, gain 7 with d1 high enough to keep the pair saturated at 1.6 V inputs} 1140 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 750 0 0 {name=RL12 w=2u l=26.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1600 720 0 1 {name=l87 lab=rl11}
 C {devices/lab_pin.sym} 1600 780 0 1 {name=l88 lab=rl12}
 T {load unit} 1540 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 750 0 0 {name=RL13 w=2u l=30.68u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 750 0 0 {name=RL13 w=2u l=26.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2000 720 0 1 {name=l89 lab=rl12}
 C {devices/lab_pin.sym} 2000 780 0 1 {name=l90 lab=d1}
 T {load unit} 1940 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RL21 w=2u l=30.68u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RL21 w=2u l=26.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 970 0 1 {name=l91 lab=vdda}
 C {devices/lab_pin.sym} 0 1030 0 1 {name=l92 lab=rl21}
 T {matches RL11} -60 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 1000 0 0 {name=RL22 w=2u l=30.68u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 1000 0 0 {name=RL22 w=2u l=26.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 970 0 1 {name=l93 lab=rl21}
 C {devices/lab_pin.sym} 400 1030 0 1 {name=l94 lab=rl22}
 T {load unit} 340 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 1000 0 0 {name=RL23 w=2u l=30.68u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 1000 0 0 {name=RL23 w=2u l=26.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 970 0 1 {name=l95 lab=rl22}
 C {devices/lab_pin.sym} 800 1030 0 1 {name=l96 lab=d2}
 T {load unit} 740 1060 0 0 0.2 0.2 {}
