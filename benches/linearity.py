@@ -16,7 +16,9 @@ from chathresh import linearity as lin  # noqa: E402
 RECHECK = (0, 496, 1016)
 HOLD_OFF = "1e12"
 HOLD_ON = "1e-3"
-POINT = re.compile(r"^POINT (load|source|again) (\d+) (\S+) (\S+) (\S+) (\S+)\s*$")
+POINT = re.compile(r"^POINT (load|source|again) (\d+)\s*$")
+PROBES = ("v(vth)", "i(vhold)", "v(xdac.s)", "v(xdac.d)")
+VALUE = re.compile(r"^(\S+) = (\S+)\s*$")
 
 
 def sweep(label, codes, vdd):
@@ -27,7 +29,8 @@ def sweep(label, codes, vdd):
             if previous is None or previous[name] != value:
                 lines.append(f"alter v{name} dc={value}")
         previous = levels
-        lines += ["op", f'echo "POINT {label} {code} $&v(vth) $&i(vhold) $&v(xdac.s) $&v(xdac.d)"']
+        # print gives numdgt digits, where echo gives six
+        lines += ["op", f'echo "POINT {label} {code}"', "print " + " ".join(PROBES)]
     return lines
 
 
@@ -47,13 +50,22 @@ def deck(vdd):
 
 def parse(log):
     points = {"load": {}, "source": {}, "again": {}}
-    for line in log.splitlines():
-        if line.startswith("POINT"):
-            match = POINT.match(line)
-            if not match:
-                raise SystemExit(f"linearity: unreadable line: {line!r}")
-            label, code = match.group(1), int(match.group(2))
-            points[label][code] = [float(x) for x in match.groups()[2:]]
+    lines = log.splitlines()
+    for k, line in enumerate(lines):
+        if not line.startswith("POINT"):
+            continue
+        match = POINT.match(line)
+        if not match:
+            raise SystemExit(f"linearity: unreadable line: {line!r}")
+        values = []
+        for probe, text in zip(PROBES, lines[k + 1:k + 1 + len(PROBES)]):
+            value = VALUE.match(text)
+            if not value or value.group(1) != probe:
+                raise SystemExit(f"linearity: expected {probe} after {line!r}, got {text!r}")
+            values.append(float(value.group(2)))
+        if len(values) != len(PROBES):
+            raise SystemExit(f"linearity: log ends inside {line!r}")
+        points[match.group(1)][int(match.group(2))] = values
     return points
 
 

@@ -44,7 +44,7 @@ chit hit 0 20f
 
 .options method=gear reltol=1e-4 rshunt=1e12 gminfactor=3
 .control
-tran 0.1n 1250n
+tran 0.1n 1250n 0 1n
 let analog = -v(vdda)*i(vdda)
 let logic = -v(vddd)*i(vddd)
 meas tran analog_w avg analog from=450n to=1250n

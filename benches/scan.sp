@@ -52,7 +52,7 @@ chit hit 0 20f
 
 .options method=gear reltol=1e-4 rshunt=1e12 gminfactor=3
 .control
-tran 0.1n 800n
+tran 0.1n 800n 0 1n
 let first = (time gt 395n) and (time lt 500n)
 let second = (time gt 695n) and (time lt 800n)
 let quiet = (time gt 300n) and not (first or second)
