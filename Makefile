@@ -1,5 +1,6 @@
 PYTHON     ?= python3
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES     := bias_ota cell_array lvlshift swdrv fc_amp comparator
 NETLISTS   := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 IVERILOG   ?= iverilog
@@ -10,9 +11,9 @@ LIBERTY    := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL        := rtl/chathresh_dec.sv
 LOGIC_TBS  := chathresh_dec_tb chathresh_dec_reset_tb
 
-.PHONY: all setup netlists rtl logic cosim synth sim test plots clean
+.PHONY: all setup netlists layout rtl logic cosim synth sim test plots clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # PYTHON PACKAGES
 setup:
@@ -35,6 +36,23 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(abspath $(@D)) $<
 	@tail -n 2 $@ | grep -q '^\.ends' || { echo "$@: netlist cut off"; rm -f $@; exit 1; }
+
+# ARRAY LAYOUT
+# Magic reads the script at start-up and takes stdin afterwards, so a script that
+# stops on an error leaves no GDS and ends at the closed stdin.
+layout: build/layout/cell_array.spice
+
+build/layout/cell_array.gds: layout/cell_array.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/cell_array.log 2>&1 < /dev/null
+	@test -s $@ || { tail -n 20 $(@D)/cell_array.log; exit 1; }
+
+# Magic's extraction as signoff makes it, which must match the schematic, with the
+# parallel fingers of each device joined so that the benches run faster
+build/layout/cell_array.spice: build/layout/cell_array.gds build/xschem/cell_array.spice scripts/merge_fingers.py
+	signoff extract signoff/cell_array.toml cell_array -D own= --to build/layout/magic
+	$(PYTHON) scripts/merge_fingers.py build/layout/magic/cell_array.spice $@
 
 # DECODER
 rtl: cosim synth
@@ -96,5 +114,8 @@ clean:
 	rm -rf build
 
 # DATASHEET PLOTS FROM THE LAST SIGN-OFF RUN
-plots:
+plots: doc/cell_array_layout.png
 	$(PYTHON) scripts/plots.py
+
+doc/cell_array_layout.png: build/layout/cell_array.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@

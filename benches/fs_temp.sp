@@ -47,7 +47,7 @@ xgates ps_t[62] ps_t[61] ps_t[60] ps_t[59] ps_t[58] ps_t[57] ps_t[56] ps_t[55] p
 
 .control
 save vdda vth xdac.s xdac.vbp xdac.xarray.src_b3 xdac.xarray.csc_b3
-save @n.xdac.xarray.xmsb3.nsg13_hv_pmos[vdss] @n.xdac.xarray.xmcb3.nsg13_hv_pmos[vdss] @n.xdac.xsum.xcgs.nsg13_hv_pmos[vdss]
+save @n.xdac.xbias.xmm.nsg13_hv_pmos[vdss] @n.xdac.xbias.xmmc.nsg13_hv_pmos[vdss] @n.xdac.xsum.xcgs.nsg13_hv_pmos[vdss]
 option temp=27
 op
 let v27 = v(vth)
@@ -60,9 +60,11 @@ option temp=125
 op
 let vhot = v(vth)
 
-* saturation margins at 125 C, the 8-unit segment standing for every cell
-let margin_cell = v(vdda) - v(xdac.xarray.src_b3) - @n.xdac.xarray.xmsb3.nsg13_hv_pmos[vdss]
-let margin_casc = v(xdac.xarray.src_b3) - v(xdac.xarray.csc_b3) - @n.xdac.xarray.xmcb3.nsg13_hv_pmos[vdss]
+* saturation margins at 125 C, the 8-unit segment standing for every cell. The drawn
+* array's devices have no names after extraction, so the saturation voltages are taken
+* from the master in vi_bias, which has the same gate voltages and current density.
+let margin_cell = v(vdda) - v(xdac.xarray.src_b3) - @n.xdac.xbias.xmm.nsg13_hv_pmos[vdss]
+let margin_casc = v(xdac.xarray.src_b3) - v(xdac.xarray.csc_b3) - @n.xdac.xbias.xmmc.nsg13_hv_pmos[vdss]
 let margin_cgs = v(xdac.s) - v(vth) - @n.xdac.xsum.xcgs.nsg13_hv_pmos[vdss]
 
 let v27 = op1.v27

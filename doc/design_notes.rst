@@ -25,6 +25,78 @@ Bias and DAC core
   ``op2.``. ngspice's echo has no ``$&{expr}`` form, so each value is computed
   with ``let`` first.
 
+Array layout
+------------
+
+``layout/cell_array.tcl`` draws the array from the kit's Magic generators, and
+``make layout`` writes the GDS and the netlist that the benches simulate. The
+8 x 8 grid has cells of 34.5 um x 9.6 um, each one MSB segment in four strips of
+four 1.5u x 8u fingers. The group of binary cells sits at row 3, column 3. A
+dummy strip row above and below the grid and a dummy finger at each end of
+every strip form the ring, and the keep-alive segments take two strips each of
+the bottom dummy row. Under the grid, a band of three tiers holds each
+segment's cascode and switch pair, four slots to a column, so that every drain
+track runs straight down in Metal4. The switch pair is one device of two
+fingers, and its middle pad is the cascode drain. Well ties run between grid
+rows 1/2, 3/4 and 5/6, above the band and inside it, because the kit's extra
+rules (LU.a) want every device within 20 um of one. A ptap ring ties the
+substrate to vss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - source
+   * - area
+     - 42,673 um2
+     - cell_array.area_um2, ``signoff run signoff/cell_array.toml``
+   * - bounding box
+     - 307.0 um x 139.0 um, (-15.5, -48.6) to (291.5, 90.4)
+     - the built GDS
+   * - wiring capacitance of s, d, vbp, vbc
+     - 175, 163, 4745, 406 fF
+     - build/layout/cell_array.spice (51 fF of it between s and d)
+
+The wire loads estimated in the schematic were 0.2, 0.2, 0.5 and 0.2 pF. Of
+vbp's 4.7 pF, 3.9 pF is to vdda.
+
+We met these failures on the way:
+
+- **Thick-oxide marker of the wrong size.** ``property MASKHINTS_THKOX`` takes
+  its values in the current units, which the kit's magicrc sets to microns.
+  Values in internal units gave a marker that did not cover the array. Magic
+  also saves the property empty in a .mag, so the script writes only GDS.
+- **NW.e1.** The ntap ring stood 0.6 um inside the well edge, where thick oxide
+  needs 0.62 um. The well now reaches 0.7 um beyond it.
+- **Cnt.c, Cnt.g2 and M1.c1 on every tie.** A painted tie contact fills its
+  whole area with cuts, so the cuts had no diffusion, pSD or Metal1 enclosure.
+  Each tie is now diffusion with its contact held 0.1 um inside and Metal1 over
+  the whole.
+- **M3.e in every slot.** The cascode source line ran 0.225 um from the vbc line
+  over more than 1 um, where 0.24 um is needed. It moved to 0.275 um.
+- **M3.b.** The vss and vdda buses under the band were 0.2 um apart; now 0.3 um.
+- **s and d coupled by 165 fF.** Their lines ran 0.25 um apart through all
+  three tiers. The d line now runs over the switch pads, 0.9 um from s, which
+  leaves 51 fF.
+- **M2.d.** With the d line over the pads, the drain pad of each 0.5 um switch
+  (b1, b0) held 0.09 um2 of Metal2 against 0.144 um2. A short stub was added.
+- **fs_temp lost its saturation margins.** The deck read vdss from the b3
+  devices by name, and the extracted array has no device names. The margins
+  now take vdss from the master in vi_bias, which has the same gate voltages
+  and current density (178.8 and 209.2 mV, the same as before on the
+  schematic).
+- **Linearity ran out of time on the extracted array.** Magic gives one device
+  a finger, 1555 in all. One linearity sample passed only 36 of its 147
+  operating points in the 10 minutes allowed, and fs_temp took 94 s against
+  12 s on the schematic. ``scripts/merge_fingers.py`` joins the fingers that
+  share all four nets and their length into one device with the summed width,
+  junction areas and perimeters, and leaves out the 117 dummies whose
+  terminals are all on vdda. That gives 276 devices and every capacitor, and
+  linearity then takes about as long as on the schematic. signoff still runs
+  LVS and DRC on the drawn GDS, and checks that the joined netlist matches the
+  schematic and holds Magic's capacitance.
+
 Comparator
 ----------
 

@@ -182,19 +182,3 @@ C {lab_pin.sym} 1180 1200 0 0 {name=l110 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1170 0 0 {name=l111 sig_type=std_logic lab=csc_kd}
 C {lab_pin.sym} 1220 1200 0 0 {name=l112 sig_type=std_logic lab=vdda}
 T {switch to d, matches the one to s} 1240 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1200 0 0 {name=CWBP model=cparasitic C=0.5p spiceprefix=X}
-C {lab_pin.sym} 1600 1170 0 0 {name=l113 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1600 1230 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {gate line over the 8x8 grid, about 3 mm} 1640 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 1200 0 0 {name=CWBC model=cparasitic C=0.2p spiceprefix=X}
-C {lab_pin.sym} 2000 1170 0 0 {name=l115 sig_type=std_logic lab=vbc}
-C {lab_pin.sym} 2000 1230 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {cascode gate line along one edge} 2040 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=CWS model=cparasitic C=0.2p spiceprefix=X}
-C {lab_pin.sym} 0 1470 0 0 {name=l117 sig_type=std_logic lab=s}
-C {lab_pin.sym} 0 1530 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {summing rail along the switch row} 40 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 1500 0 0 {name=CWD model=cparasitic C=0.2p spiceprefix=X}
-C {lab_pin.sym} 400 1470 0 0 {name=l119 sig_type=std_logic lab=d}
-C {lab_pin.sym} 400 1530 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {dump rail along the switch row} 440 1440 0 0 0.2 0.2 {}

@@ -1,0 +1,69 @@
+* cell_array: full scale of the array at code 1023 against its own 64-unit master, drains held at vdda - 0.9 V
+
+.param code=1023
+.include benches/lib/dac_gates.sp
+
+* SUPPLY
+vdda vdda 0 {vdd}
+
+* MASTER
+* 64 array units with their cascode, diode-connected from the cascode drain as in vi_bias.
+* Its current is set by an rppd load to ground and read by vmaster.
+xmm cm vbp vdda vdda sg13_hv_pmos w=96u l=8u ng=64 m=1
+xmmc vbp vbc cm vdda sg13_hv_pmos w=64u l=1u ng=16 m=1
+vmaster vbp ref 0
+xrref ref 0 0 rppd w=2e-6 l=704e-6 m=1 b=0
+
+* CASCODE BIAS
+* a 16-unit cascode replica, diode-connected, about 0.5 V below vdda at its source
+xrc vdda nx 0 rppd w=2e-6 l=612e-6 m=1 b=0
+xmr vbc vbc nx vdda sg13_hv_pmos w=16u l=1u ng=4 m=1
+xrs vbc 0 0 rppd w=2e-6 l=2295e-6 m=1 b=0
+
+* DRAINS AT THE SUMMING AND DUMP NODE VOLTAGE
+vs s 0 {vdd - 0.9}
+vd d 0 {vdd - 0.9}
+
+xdut vdda 0 vbp vbc s d
++ ps_t[62] ps_t[61] ps_t[60] ps_t[59] ps_t[58] ps_t[57] ps_t[56] ps_t[55] ps_t[54] ps_t[53] ps_t[52] ps_t[51] ps_t[50] ps_t[49] ps_t[48] ps_t[47]
++ ps_t[46] ps_t[45] ps_t[44] ps_t[43] ps_t[42] ps_t[41] ps_t[40] ps_t[39] ps_t[38] ps_t[37] ps_t[36] ps_t[35] ps_t[34] ps_t[33] ps_t[32] ps_t[31]
++ ps_t[30] ps_t[29] ps_t[28] ps_t[27] ps_t[26] ps_t[25] ps_t[24] ps_t[23] ps_t[22] ps_t[21] ps_t[20] ps_t[19] ps_t[18] ps_t[17] ps_t[16] ps_t[15]
++ ps_t[14] ps_t[13] ps_t[12] ps_t[11] ps_t[10] ps_t[9] ps_t[8] ps_t[7] ps_t[6] ps_t[5] ps_t[4] ps_t[3] ps_t[2] ps_t[1] ps_t[0] pd_t[62]
++ pd_t[61] pd_t[60] pd_t[59] pd_t[58] pd_t[57] pd_t[56] pd_t[55] pd_t[54] pd_t[53] pd_t[52] pd_t[51] pd_t[50] pd_t[49] pd_t[48] pd_t[47] pd_t[46]
++ pd_t[45] pd_t[44] pd_t[43] pd_t[42] pd_t[41] pd_t[40] pd_t[39] pd_t[38] pd_t[37] pd_t[36] pd_t[35] pd_t[34] pd_t[33] pd_t[32] pd_t[31] pd_t[30]
++ pd_t[29] pd_t[28] pd_t[27] pd_t[26] pd_t[25] pd_t[24] pd_t[23] pd_t[22] pd_t[21] pd_t[20] pd_t[19] pd_t[18] pd_t[17] pd_t[16] pd_t[15] pd_t[14]
++ pd_t[13] pd_t[12] pd_t[11] pd_t[10] pd_t[9] pd_t[8] pd_t[7] pd_t[6] pd_t[5] pd_t[4] pd_t[3] pd_t[2] pd_t[1] pd_t[0] ps_b[3] ps_b[2]
++ ps_b[1] ps_b[0] pd_b[3] pd_b[2] pd_b[1] pd_b[0]
++ cell_array
+
+xgates
++ ps_t[62] ps_t[61] ps_t[60] ps_t[59] ps_t[58] ps_t[57] ps_t[56] ps_t[55] ps_t[54] ps_t[53] ps_t[52] ps_t[51] ps_t[50] ps_t[49] ps_t[48] ps_t[47]
++ ps_t[46] ps_t[45] ps_t[44] ps_t[43] ps_t[42] ps_t[41] ps_t[40] ps_t[39] ps_t[38] ps_t[37] ps_t[36] ps_t[35] ps_t[34] ps_t[33] ps_t[32] ps_t[31]
++ ps_t[30] ps_t[29] ps_t[28] ps_t[27] ps_t[26] ps_t[25] ps_t[24] ps_t[23] ps_t[22] ps_t[21] ps_t[20] ps_t[19] ps_t[18] ps_t[17] ps_t[16] ps_t[15]
++ ps_t[14] ps_t[13] ps_t[12] ps_t[11] ps_t[10] ps_t[9] ps_t[8] ps_t[7] ps_t[6] ps_t[5] ps_t[4] ps_t[3] ps_t[2] ps_t[1] ps_t[0] pd_t[62]
++ pd_t[61] pd_t[60] pd_t[59] pd_t[58] pd_t[57] pd_t[56] pd_t[55] pd_t[54] pd_t[53] pd_t[52] pd_t[51] pd_t[50] pd_t[49] pd_t[48] pd_t[47] pd_t[46]
++ pd_t[45] pd_t[44] pd_t[43] pd_t[42] pd_t[41] pd_t[40] pd_t[39] pd_t[38] pd_t[37] pd_t[36] pd_t[35] pd_t[34] pd_t[33] pd_t[32] pd_t[31] pd_t[30]
++ pd_t[29] pd_t[28] pd_t[27] pd_t[26] pd_t[25] pd_t[24] pd_t[23] pd_t[22] pd_t[21] pd_t[20] pd_t[19] pd_t[18] pd_t[17] pd_t[16] pd_t[15] pd_t[14]
++ pd_t[13] pd_t[12] pd_t[11] pd_t[10] pd_t[9] pd_t[8] pd_t[7] pd_t[6] pd_t[5] pd_t[4] pd_t[3] pd_t[2] pd_t[1] pd_t[0] ps_b[3] ps_b[2]
++ ps_b[1] ps_b[0] pd_b[3] pd_b[2] pd_b[1] pd_b[0]
++ dac_gates code={code}
+
+.option method=gear reltol=1e-4
+
+.control
+op
+let ifs = i(vs)
+let iref = i(vmaster)
+let idump = i(vd)
+let err = 100 * (ifs * 64 / (1031 * iref) - 1)
+let ifs_ua = ifs * 1e6
+let iref_ua = iref * 1e6
+let idump_ua = idump * 1e6
+let vsd_mv = (v(vdda) - v(cm)) * 1000
+echo "i_fs_ua = $&ifs_ua"
+echo "i_master_ua = $&iref_ua"
+echo "i_dump_ua = $&idump_ua"
+echo "vsd_master_mv = $&vsd_mv"
+echo "fs_error_pct = $&err"
+.endc
+.end

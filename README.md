@@ -32,7 +32,7 @@ both built from the same 4 kOhm rppd unit.
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet). They come from one run of
+All figures are from the schematic, from a run made before the array was drawn. They come from one run of
 `signoff run signoff/chathresh.toml`, the configuration that CI runs, at tt (3.3 V, 27 C), ss_cold
 (3.0 V, -40 C, vddd 1.08 V) and ff_hot (3.6 V, 125 C, vddd 1.32 V). Its verdict was SIGNOFF OPEN:
 every row that failed is in signoff/pending.
@@ -86,8 +86,8 @@ sign-off run.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command; only a last line of
 SIGNOFF PASS is signed off, and SIGNOFF OPEN means that all that failed is listed in
-signoff/pending), ngspice 45 with OSDI, xschem, Icarus Verilog (iverilog, vvp) and Yosys with
-read_slang, and the IHP SG13G2 PDK under $PDK_ROOT. Python 3 with numpy, scipy, pytest and
+signoff/pending), ngspice 45 with OSDI, xschem, Magic, Icarus Verilog (iverilog, vvp) and Yosys with
+read_slang, and the IHP SG13G2 PDK under $PDK_ROOT. `make plots` also needs KLayout. Python 3 with numpy, scipy, pytest and
 matplotlib is installed by `make setup`.
 
 ## Files
@@ -96,6 +96,7 @@ matplotlib is installed by `make setup`.
 |---|---|
 | xschem/ | leaf schematics: bias_ota, cell_array, lvlshift, swdrv, fc_amp, comparator |
 | spice/ | hand-written parents: vi_bias, sum_stage, dac, chathresh_core |
+| layout/cell_array.tcl | Magic script that draws the current-cell array (`make layout`, GDS and extracted netlist in build/layout) |
 | rtl/chathresh_dec.sv | binary-to-thermometer decoder with its 67-bit retiming register |
 | tb/ | self-checking decoder bench and reset test (Icarus) |
 | benches/ | ngspice decks, command benches and their post scripts; benches/lib holds the SiPM source, the co-simulation wrapper and the channel fixture |
