@@ -84,8 +84,8 @@ We met these failures on the way:
 - **fs_temp lost its saturation margins.** The deck read vdss from the b3
   devices by name, and the extracted array has no device names. The margins
   now take vdss from the master in vi_bias, which has the same gate voltages
-  and current density (178.8 and 209.2 mV, the same as before on the
-  schematic).
+  and current density. On the schematic at tt they give 178.8 and 209.2 mV,
+  where the b3 devices gave 178.8 and 209.1 mV.
 - **Linearity ran out of time on the extracted array.** Magic gives one device
   a finger, 1555 in all. One linearity sample passed only 36 of its 147
   operating points in the 10 minutes allowed, and fs_temp took 94 s against
