@@ -11,7 +11,7 @@ LIBERTY    := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL        := rtl/chathresh_dec.sv
 LOGIC_TBS  := chathresh_dec_tb chathresh_dec_reset_tb
 
-.PHONY: all setup netlists layout rtl logic cosim synth sim test plots clean
+.PHONY: all setup netlists layout rtl logic cosim synth sim test plots crossings clean
 
 all: netlists rtl layout
 
@@ -109,6 +109,11 @@ build/synth/chathresh_dec.spice: $(RTL)
 	    'endmodule' > $(@D)/wrapper.v
 	$(YOSYS) -q -l $(@D)/spice.log -p '$(SPICE_SCRIPT)'
 	@! grep -q '_NC' $@ || { echo "$@: unconnected cell pins"; rm -f $@; exit 1; }
+
+# CROSSINGS, OUTSIDE CI
+JOBS ?= 4
+crossings: setup all
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
 
 clean:
 	rm -rf build

@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+"""Runs each block's shortest bench at the crossing corners and writes doc/crossings.rst."""
+import argparse
+import concurrent.futures
+import pathlib
+import subprocess
+import sys
+
+CONFIG = "benches/crossings.toml"
+CORNERS = ["ss_cold_hv", "ss_hot_lv", "ff_hot_lv", "ff_cold_hv", "sf_cold", "sf_hot", "fs_cold", "fs_hot",
+           "ss_bcs", "ff_wcs"]
+
+# bench, block it stands for, extra arguments
+BENCHES = [
+    ("loop_bias", "vi_bias and bias_ota", []),
+    ("fs_temp", "vi_bias and cell_array", []),
+    ("loop_sum", "sum_stage and fc_amp (s)", []),
+    ("loop_dump", "sum_stage and fc_amp (d)", []),
+    ("drivers", "lvlshift and swdrv", []),
+    ("comparator", "comparator", []),
+    ("comparator_top", "comparator at full scale", []),
+    ("startup", "start-up of the whole channel", ["--at", "order=0"]),
+    ("settling", "DAC path with drivers", []),
+    ("scan", "whole channel at N = 8", ["--at", "pe=8"]),
+]
+
+
+def run(bench, corner, extra, out):
+    folder = out / bench / corner
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+               "--out", str(folder)] + extra
+    result = subprocess.run(command, capture_output=True, text=True)
+    return bench, corner, result.returncode, result.stdout + result.stderr
+
+
+def summary(text, bench):
+    figures, rows = [], []
+    for line in text.splitlines():
+        if line.startswith(f"{bench} "):
+            figures.append(line.split(":", 1)[1].strip() if ":" in line else line)
+        elif line.startswith("row "):
+            name, _, verdict = line[4:].partition(", ")
+            rows.append((name, verdict))
+    return figures, rows
+
+
+def table(header, body):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + body:
+        lines.append("   * - " + row[0])
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--doc", default="doc/crossings.rst")
+    args = parser.parse_args()
+    out = pathlib.Path(args.out)
+
+    jobs = [(bench, corner, extra) for bench, _, extra in BENCHES for corner in CORNERS]
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+        for bench, corner, code, text in pool.map(lambda job: run(*job, out), jobs):
+            (out / f"{bench}.{corner}.log").write_text(text)
+            results[bench, corner] = (code, text)
+
+    lines = ["Crossings", "=========", "",
+             "This file is written by ``make crossings`` (scripts/crossings.py) from one",
+             f"``signoff sim {CONFIG} BENCH --corner CORNER --samples 0`` run of each bench at",
+             "each crossing corner, on the schematic. Every figure and every row verdict below",
+             "is as signoff printed it. The corners are defined in benches/crossings.toml.", ""]
+    misses = []
+    for bench, block, extra in BENCHES:
+        title = f"{bench} ({block})"
+        lines += [title, "-" * len(title), ""]
+        if extra:
+            lines += [f"Run with ``{' '.join(extra)}``.", ""]
+        body = []
+        for corner in CORNERS:
+            code, text = results[bench, corner]
+            figures, rows = summary(text, bench)
+            verdicts = "; ".join(f"{name}: {verdict}" for name, verdict in rows) or "no row printed"
+            if code != 0 or not rows:
+                verdicts = f"signoff sim failed (exit {code}); " + verdicts
+            for name, verdict in rows:
+                if not verdict.startswith("met"):
+                    misses.append(f"{bench} at {corner}, row {name}: {verdict}")
+            if code != 0 or not rows:
+                misses.append(f"{bench} at {corner}: signoff sim exit {code}, {len(rows)} rows")
+            body.append([corner, "; ".join(figures) or "none", verdicts])
+        lines += table(["corner", "figures", "rows"], body)
+
+    lines += ["Misses", "------", ""]
+    lines += [f"- {miss}" for miss in misses] or ["None."]
+    pathlib.Path(args.doc).write_text("\n".join(lines) + "\n")
+    print(f"{len(misses)} misses; see {args.doc}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
