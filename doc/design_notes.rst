@@ -184,7 +184,7 @@ brought that to 2.2 to 2.8 mV, and a large pair folded into common-gate
 devices gave 15 to 33 mV in scratch decks. Behind the followers the kick is
 1.02 to 1.35 mV at tt, ss_cold and ff_hot in the comparator bench
 (``signoff sim signoff/chathresh.toml comparator --corner C``) and 0.99 to
-1.28 mV in the whole channel
+1.29 mV in the whole channel
 (``signoff sim signoff/chathresh.toml scan --corner C --at pe=8``), both on
 the schematic. The resistor-loaded first stage never saturates deeply, which
 the N = 8 pulse needs (review case R6), and its low gain is why two more

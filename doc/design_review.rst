@@ -65,7 +65,7 @@ unless a row says otherwise.
      - A 2 mV share for the kick, the input charge kept off vth, and vth
        loaded with the comparator and 2 pF in every bench.
      - The comparator has PMOS source followers on both inputs. Kick on vth
-       at N = 8 in the scan: 1.11 (tt), 0.99 (ss_cold), 1.28 (ff_hot) mV; in
+       at N = 8 in the scan: 1.11 (tt), 0.99 (ss_cold), 1.29 (ff_hot) mV; in
        the comparator bench 1.15, 1.02 and 1.35 mV (``signoff sim`` runs of
        the mended comparator, see C1).
    * - R6
@@ -161,4 +161,4 @@ unless a row says otherwise.
      - Kept, with the deviation and its reason written in the design notes
        and the README. A direct PMOS pair kicked vth by 8.2 mV and a
        neutralised one by 2.2 to 2.8 mV, against the 2 mV share.
-     - kick on vth in the scan at N = 8 (R5): 0.99 to 1.28 mV.
+     - kick on vth in the scan at N = 8 (R5): 0.99 to 1.29 mV.

@@ -90,7 +90,7 @@ benches were not rerun.
 Other figures of the same run: full scale 1.6109 V and zero scale 12.50 mV at tt (nominal operating
 points of the settling bench); excursion of s on the full-scale step up 391 mV (tt), 342 mV
 (ss_cold) and 466 mV (ff_hot); vddd current in the power bench 37.7 uA. The kick on vth at the
-N = 8 crossing is 1.11, 0.99 and 1.28 mV (scan at N = 8 with the mended comparator). The SiPM
+N = 8 crossing is 1.11, 0.99 and 1.29 mV (scan at N = 8 with the mended comparator). The SiPM
 source peaks at 320 mV at N = 8 and stays above 300 mV for 7.75 ns (comparator bench). The plots
 in doc/ (`make plots`, scripts/plots.py) are drawn from the sign-off run.
 
