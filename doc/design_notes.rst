@@ -25,6 +25,78 @@ Bias and DAC core
   ``op2.``. ngspice's echo has no ``$&{expr}`` form, so each value is computed
   with ``let`` first.
 
+Array layout
+------------
+
+``layout/cell_array.tcl`` draws the array from the kit's Magic generators, and
+``make layout`` writes the GDS and the netlist that the benches simulate. The
+8 x 8 grid has cells of 34.5 um x 9.6 um, each one MSB segment in four strips of
+four 1.5u x 8u fingers. The group of binary cells sits at row 3, column 3. A
+dummy strip row above and below the grid and a dummy finger at each end of
+every strip form the ring, and the keep-alive segments take two strips each of
+the bottom dummy row. Under the grid, a band of three tiers holds each
+segment's cascode and switch pair, four slots to a column, so that every drain
+track runs straight down in Metal4. The switch pair is one device of two
+fingers, and its middle pad is the cascode drain. Well ties run between grid
+rows 1/2, 3/4 and 5/6, above the band and inside it, because the kit's extra
+rules (LU.a) want every device within 20 um of one. A ptap ring ties the
+substrate to vss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - source
+   * - area
+     - 42,673 um2
+     - cell_array.area_um2, ``signoff run signoff/cell_array.toml``
+   * - bounding box
+     - 307.0 um x 139.0 um, (-15.5, -48.6) to (291.5, 90.4)
+     - the built GDS
+   * - wiring capacitance of s, d, vbp, vbc
+     - 175, 163, 4745, 406 fF
+     - build/layout/cell_array.spice (51 fF of it between s and d)
+
+The wire loads estimated in the schematic were 0.2, 0.2, 0.5 and 0.2 pF. Of
+vbp's 4.7 pF, 3.9 pF is to vdda.
+
+We met these failures on the way:
+
+- **Thick-oxide marker of the wrong size.** ``property MASKHINTS_THKOX`` takes
+  its values in the current units, which the kit's magicrc sets to microns.
+  Values in internal units gave a marker that did not cover the array. Magic
+  also saves the property empty in a .mag, so the script writes only GDS.
+- **NW.e1.** The ntap ring stood 0.6 um inside the well edge, where thick oxide
+  needs 0.62 um. The well now reaches 0.7 um beyond it.
+- **Cnt.c, Cnt.g2 and M1.c1 on every tie.** A painted tie contact fills its
+  whole area with cuts, so the cuts had no diffusion, pSD or Metal1 enclosure.
+  Each tie is now diffusion with its contact held 0.1 um inside and Metal1 over
+  the whole.
+- **M3.e in every slot.** The cascode source line ran 0.225 um from the vbc line
+  over more than 1 um, where 0.24 um is needed. It moved to 0.275 um.
+- **M3.b.** The vss and vdda buses under the band were 0.2 um apart; now 0.3 um.
+- **s and d coupled by 165 fF.** Their lines ran 0.25 um apart through all
+  three tiers. The d line now runs over the switch pads, 0.9 um from s, which
+  leaves 51 fF.
+- **M2.d.** With the d line over the pads, the drain pad of each 0.5 um switch
+  (b1, b0) held 0.09 um2 of Metal2 against 0.144 um2. A short stub was added.
+- **fs_temp lost its saturation margins.** The deck read vdss from the b3
+  devices by name, and the extracted array has no device names. The margins
+  now take vdss from the master in vi_bias, which has the same gate voltages
+  and current density. On the schematic at tt they give 178.8 and 209.2 mV,
+  where the b3 devices gave 178.8 and 209.1 mV.
+- **Linearity ran out of time on the extracted array.** Magic gives one device
+  a finger, 1555 in all. One linearity sample passed only 36 of its 147
+  operating points in the 10 minutes allowed, and fs_temp took 94 s against
+  12 s on the schematic. ``scripts/merge_fingers.py`` joins the fingers that
+  share all four nets and their length into one device with the summed width,
+  junction areas and perimeters, and leaves out the 117 dummies whose
+  terminals are all on vdda. That gives 276 devices and every capacitor, and
+  linearity then takes about as long as on the schematic. signoff still runs
+  LVS and DRC on the drawn GDS, and checks that the joined netlist matches the
+  schematic and holds Magic's capacitance.
+
 Summing loop
 ------------
 
@@ -116,8 +188,63 @@ Comparator
 - **Miller loading of the first stage, open.** The second-stage input devices
   cut the first-stage bandwidth from about 190 MHz to 63 MHz (scratch AC run).
   A cascode does not fit the headroom with any bias in the cell.
+- **Too slow at slow process and heat.** At ss, 3.0 V and 125 C the N = 8
+  pulse fired only up to 307.8 mV, against 308 mV, because the gm of every
+  stage falls by about a fifth there. The bench also fed the comparator from an
+  ideal 10 uA, while xncm in vi_bias gives 9.2 uA at ss and 125 C and 10.3 uA
+  at tt (scratch operating points with vref at 1.2 V through 1 kOhm). The
+  comparator benches now take their bias from vi_bias, and the comparator was
+  made faster at the same topology. The NMOS pair is 1 um long instead of 2 um,
+  which halves its gate load on the followers and cuts the kick. The first-stage
+  tail is 140 uA with 10.3 kOhm loads, so the drop stays at 0.72 V. The second
+  stage runs at 100 uA with a 5 um mirror. Scratch fire-limit searches at ss,
+  3.0 V and 125 C gave 307.9 mV before, then 309.6 mV with the short pair,
+  310.0 mV with the narrow mirror and 311.0 mV with both currents raised. The
+  bench now reads 310.9 mV there, and 307.8 mV in the worst of 30 samples.
+  The comparator draws 566 uA at tt, against about 500 uA before.
+- **A narrow mirror moved the trip point.** Narrowing M5 and M6 alone left M9
+  denser than M6, so o3 tripped before the second stage balanced. That is a
+  systematic offset of -0.5 mV, which made the fire limit look 0.6 mV better
+  in scratch decks. M9 is scaled with the mirror so that it keeps the current
+  density of M6.
+- **Bias chain in the benches costs run time.** vi_bias carries 32 rppd units,
+  and every transient of the comparator bench runs about four times slower
+  with it. The pulse now fires at 10 ns and the run stops at 35 ns, since
+  nothing moves before the pulse or after it has fallen. A run takes 15 to 21 s
+  of CPU time. A larger time step was tried and dropped, because at 0.1 ns the
+  SiPM source peaks 0.7 mV lower (319.2 against 319.9 mV at 5 ps), while 20 ps
+  stays within 0.2 mV.
+- **Top of the input range.** With both inputs at 1.611 V at 3.0 V, the
+  follower current sources keep 128 mV above saturation at ss, -40 C and
+  146 mV at ss, 125 C (scratch operating points). They stay saturated, and the
+  comparator_top bench shows correct decisions with sig 3 mV above and below
+  the full-scale threshold at both temperature ends, so nothing was changed.
 
-The offset row (3 mV at 3 sigma) is still missed after three designs, each
+The specification names a continuous-time two-stage PMOS-input comparator
+with inverter output. The comparator in the tree departs from it. Its PMOS
+input devices are source followers at constant current, not a pair, and three
+gain stages follow them before the inverters:
+
+- PMOS source followers on sig and vth, bodies at vdda;
+- an NMOS pair with rppd loads (gain about 7, swing clamped by the loads);
+- an NMOS pair with a PMOS mirror, to single-ended;
+- a PMOS common-source stage with a current-source load;
+- two inverters.
+
+The reason is the charge that a direct PMOS pair kicks onto vth as its
+vth-side device turns on. The first design, a plain PMOS pair, kicked vth by
+8.2 mV, against the 2 mV share of the scan budget. Neutralising capacitors
+brought that to 2.2 to 2.8 mV, and a large pair folded into common-gate
+devices gave 15 to 33 mV in scratch decks. Behind the followers the kick is
+1.02 to 1.35 mV at tt, ss_cold and ff_hot in the comparator bench
+(``signoff sim signoff/chathresh.toml comparator --corner C``) and 0.99 to
+1.29 mV in the whole channel
+(``signoff sim signoff/chathresh.toml scan --corner C --at pe=8``), both on
+the schematic. The resistor-loaded first stage never saturates deeply, which
+the N = 8 pulse needs (review case R6), and its low gain is why two more
+stages follow.
+
+The offset row (3 mV at 3 sigma) is still missed after four designs, each
 run through ``signoff sim`` on the schematic:
 
 .. list-table::
@@ -136,12 +263,20 @@ run through ``signoff sim`` on the schematic:
      - 1.2 to 1.3
      - 3.40
    * - PMOS followers 400u/1u at 140 uA, NMOS pair 120u/2u with 12 kOhm
-       loads, NMOS second stage, PMOS stage and two inverters (in the tree)
+       loads, NMOS second stage, PMOS stage and two inverters, ideal 10 uA bias
      - 310.9 / 309.4 / 309.4
      - 1.75 to 1.95
      - 4.35
+   * - as the third, with the NMOS pair 120u/1u at 140 uA and 10.3 kOhm loads,
+       the second stage at 100 uA with a 5u mirror, bias from vi_bias (in the
+       tree)
+     - 312.5 / 312.5 / 312.5
+     - 1.02 to 1.35
+     - 4.52
 
-The follower and pair sizes are tied to speed. Variants with larger
+The fourth design gives 4.37 mV at ss_cold and 5.02 mV at ff_hot
+(``signoff sim signoff/chathresh.toml comparator_offset --corner C``). The
+follower and pair sizes are tied to speed. Variants with larger
 second-stage devices or longer followers reached 2.7 to 3.1 mV on 16
 samples in scratch decks, but were 0.5 to 1.2 ns slower and lost the fire limit at ss_cold
 and ff_hot. Halving the offset at the same speed needs about four times the
