@@ -112,9 +112,11 @@ Summing loop
   8u/1u pair, and CC is 1.35 pF in series with a 7 kOhm rppd. The zero sits
   near the pole at s at code 0, where CG_S carries only the keep-alive. At code
   1023 that pole is far out, and the loop crosses over at 35 to 104 MHz. The
-  drop across the resistor also moves the gate before CC has charged. The same
-  run now gives 149.2 ns with 2.2 LSB of overshoot, and the CI corners give
-  112.3 to 122.9 ns.
+  drop across the resistor also moves the gate before CC has charged. On the
+  schematic array the same run now gives 149.2 ns with 2.2 LSB of overshoot,
+  and the CI corners give 112.3 to 122.9 ns. With the extracted array the same
+  commands give 137.1 ns at ss, 125 C (2.3 LSB of overshoot) and 107.0,
+  111.2 and 109.5 ns at tt, ss_cold and ff_hot.
 - **Step down limited by the keep-alive.** On the step down s falls by about
   0.43 V and only the 3.1 uA keep-alive refills it, while the integrator of the
   amplifier winds the gate up past its final value. vth drops about 6 LSB
@@ -124,14 +126,16 @@ Summing loop
   deck. Its gate must sit a body-affected threshold above s, which is above
   vdda at 3.0 V, so its idle current ranged from 4 to 73 nA over the corners
   and it is not in the tree.
-- **Extra capacitance on s and d.** With 1 pF more on s and on d (scratch
-  decks, ss, 3.0 V, 125 C), the old amplifier kept 43 to 48 degrees at code 0,
-  and the step down took 397 ns, because the keep-alive then needs four times
-  as long to refill s. The new amplifier keeps 54.6 to 69.3 degrees with that
-  load at tt, ss_cold, ff_hot and ss, 125 C, but the step still takes about
-  250 ns up and 330 ns down there. The drawn array must keep s and d close to
-  their schematic capacitance (about 0.3 pF at code 0), or the keep-alive
-  must grow.
+- **Extra capacitance on s and d.** Before the array was drawn we allowed
+  1 pF more on s and on d. With that load (scratch decks, ss, 3.0 V, 125 C)
+  the old amplifier kept 43 to 48 degrees at code 0, and the step down took
+  397 ns, because the keep-alive then needs four times as long to refill s.
+  The new amplifier keeps 54.6 to 69.3 degrees with that load at tt,
+  ss_cold, ff_hot and ss, 125 C, but the step still takes about 250 ns up and
+  330 ns down there. The drawn array adds only 175 and 163 fF of wiring to s
+  and d, and with it the loops keep 64.7 degrees or more at the CI corners.
+  The keep-alive refill is the first thing to grow if s or d gain
+  capacitance.
 - **fc_amp cascodes near the edge of saturation.** MP4 kept 32 mV of margin at
   ff, 3.6 V, 125 C with CG_S on the keep-alive, and MN5/MN6 kept 59 mV at
   ss_cold. vcn came from a long 1u/4u diode, whose overdrive grows hot while
@@ -148,8 +152,9 @@ Summing loop
   so was one combination of sizes whose single changes each converged. A
   straight 300 um resistor and a 2u/5u vcp diode converge in every
   whole-channel deck that was run (settling at the CI corners and at ss_hot_lv
-  and ff_wcs, scan at ss_cold, power at tt, and operating points of the scan
-  deck at tt and ff_hot). The whole-channel operating point stays fragile.
+  and ff_wcs, scan at ss_cold with three mismatch samples, power at tt, and
+  operating points of the scan deck at tt and ff_hot), with the schematic and
+  with the extracted array. The whole-channel operating point stays fragile.
 
 Comparator
 ----------

@@ -155,11 +155,11 @@ unless a row says otherwise.
        input pair, and a 7 kOhm rppd in series with its 1.35 pF CC puts a
        zero near the pole at s at code 0 (doc/design_notes.rst, summing
        loop).
-     - Own row settling_ss_hot (ss_cold at 125 C): 149.2 ns, overshoot
-       2.2 LSB (``signoff sim`` on the schematic, as every figure of this
-       row); ff_wcs 141.5 ns; settling at tt, ss_cold, ff_hot: 115.4,
-       122.9, 112.3 ns. The step with 1 pF more on s and d still takes about
-       330 ns in scratch decks, so the extracted array decides this row.
+     - Own row settling_ss_hot (ss_cold at 125 C), with the extracted
+       array: 137.1 ns, overshoot 2.3 LSB (``signoff sim
+       signoff/chathresh.toml settling --corner ss_cold``); ff_wcs 132.4 ns;
+       settling at tt, ss_cold, ff_hot: 107.0, 111.2, 109.5 ns. On the
+       schematic array 149.2, 141.5, 115.4, 122.9 and 112.3 ns.
    * - C3
      - The output cascode of fc_amp kept 32 mV of saturation margin at ff,
        3.6 V, 125 C on the keep-alive current, with the loop gain down to
