@@ -43,7 +43,10 @@ cvth vth 0 2p
 chit hit 0 20f
 
 .options method=gear reltol=1e-4 rshunt=1e12 gminfactor=3
+* Where gmin and source stepping both fail (the scan at ff, 3.6 V, -40 C), the
+* operating point comes from a 20 us transient with the supplies ramped over 10 us.
 .control
+optran 1 1 1 10n 20u 10u
 tran 0.1n 1250n 0 1n
 let analog = -v(vdda)*i(vdda)
 let logic = -v(vddd)*i(vddd)

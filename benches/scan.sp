@@ -51,7 +51,10 @@ xsipm sig 0 sipm_source npe={pe} tfire=400n npe2={pe - 1} tfire2=700n
 chit hit 0 20f
 
 .options method=gear reltol=1e-4 rshunt=1e12 gminfactor=3
+* Where gmin and source stepping both fail (the scan at ff, 3.6 V, -40 C), the
+* operating point comes from a 20 us transient with the supplies ramped over 10 us.
 .control
+optran 1 1 1 10n 20u 10u
 tran 0.1n 800n 0 1n
 let first = (time gt 395n) and (time lt 500n)
 let second = (time gt 695n) and (time lt 800n)

@@ -54,7 +54,9 @@ def step_deck():
     lines += bench.code_sources([(UP_EDGE - 30e-9, 1023), (DOWN_EDGE - 30e-9, 0)])
     lines += [
         ".options method=gear reltol=1e-4 rshunt=1e12 gminfactor=3",
+        # operating point from a supply ramp where gmin and source stepping fail
         ".control",
+        "optran 1 1 1 10n 20u 10u",
         f"tran {STEP:g} {STOP:g} 0 {MAX_STEP:g}",
         "wrdata settling.dat v(vth) v(xch.clk) v(xch.xcore.xdac.s) v(xch.xcore.xdac.d) v(xch.xcore.xdac.vbp)",
         ".endc",

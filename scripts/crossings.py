@@ -37,7 +37,8 @@ def summary(text, bench):
     figures, rows = [], []
     for line in text.splitlines():
         if line.startswith(f"{bench} "):
-            figures.append(line.split(":", 1)[1].strip() if ":" in line else line)
+            label, _, values = line[len(bench) + 1:].partition(": ")
+            figures.append(f"{label}: {values.strip()}")
         elif line.startswith("row "):
             name, _, verdict = line[4:].partition(", ")
             rows.append((name, verdict))
@@ -57,21 +58,34 @@ def main():
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--doc", default="doc/crossings.rst")
+    parser.add_argument("--benches", nargs="*", help="rerun only these; the others are read from their last logs")
     args = parser.parse_args()
     out = pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
 
-    jobs = [(bench, corner, extra) for bench, _, extra in BENCHES for corner in CORNERS]
+    rerun = set(args.benches) if args.benches is not None else {bench for bench, _, _ in BENCHES}
+    jobs = [(bench, corner, extra) for bench, _, extra in BENCHES for corner in CORNERS if bench in rerun]
     results = {}
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         for bench, corner, code, text in pool.map(lambda job: run(*job, out), jobs):
+            (out / f"{bench}.{corner}.code").write_text(f"{code}\n")
             (out / f"{bench}.{corner}.log").write_text(text)
+    for bench, _, _ in BENCHES:
+        for corner in CORNERS:
+            try:
+                code = int((out / f"{bench}.{corner}.code").read_text())
+                text = (out / f"{bench}.{corner}.log").read_text()
+            except (OSError, ValueError) as error:
+                raise SystemExit(f"crossings: no result of {bench} at {corner}: {error}")
             results[bench, corner] = (code, text)
 
     lines = ["Crossings", "=========", "",
              "This file is written by ``make crossings`` (scripts/crossings.py) from one",
              f"``signoff sim {CONFIG} BENCH --corner CORNER --samples 0`` run of each bench at",
-             "each crossing corner, on the schematic. Every figure and every row verdict below",
-             "is as signoff printed it. The corners are defined in benches/crossings.toml.", ""]
+             "each crossing corner. cell_array is the extracted array, every other block its",
+             "schematic. Every figure and every row verdict below is as signoff printed it,",
+             "one line a run (rows pinned to a temperature with ``at`` run there too). The",
+             "corners are defined in benches/crossings.toml.", ""]
     misses = []
     for bench, block, extra in BENCHES:
         title = f"{bench} ({block})"
@@ -90,7 +104,7 @@ def main():
                     misses.append(f"{bench} at {corner}, row {name}: {verdict}")
             if code != 0 or not rows:
                 misses.append(f"{bench} at {corner}: signoff sim exit {code}, {len(rows)} rows")
-            body.append([corner, "; ".join(figures) or "none", verdicts])
+            body.append([corner, " | ".join(figures) or "none", verdicts])
         lines += table(["corner", "figures", "rows"], body)
 
     lines += ["Misses", "------", ""]
