@@ -34,10 +34,11 @@ vsig sig_src 0 0
 rsig sig_src sig 50
 chit hit 0 20f
 
-* Steps of up to 10 ns: nothing but the ramps and the few edges moves, and 20 ns
-* steps stopped with a time step too small at ss_cold with vdda first.
+* Steps of up to 5 ns. All 67 switch-driver latches flip together when vddd
+* nears 0.6 V on the ramp, and with 10 ns or 20 ns steps that event stopped some
+* runs with a time step too small.
 .options method=gear reltol=1e-4 rshunt=1e12 gminfactor=3
-.tran 5n {stop} 0 10n
+.tran 5n {stop} 0 5n
 .control
 run
 wrdata startup.dat v(vth) v(vdda) v(vddd) v(xch.xcore.xdac.xbias.su)

@@ -300,35 +300,35 @@ Run with ``--at order=0``.
      - figures
      - rows
    * - ss_cold_hv
-     - ss_cold_hv order=0.0: final_v=1.6108, fs_error_pct=-0.0094, su_mv=5.028, startup_us=1.2677
-     - startup: met on the schematic: 1.2677 us (at most 20) at ss_cold_hv order=0.0; startup_supply_order: met on the schematic: 1.2677 us (at most 20) at ss_cold_hv order=0.0; startup_release: met on the schematic: 5.028 mV (at most 100) at ss_cold_hv order=0.0
+     - ss_cold_hv order=0.0: final_v=1.6108, fs_error_pct=-0.0094, su_mv=5.028, startup_us=1.268
+     - startup: met on the schematic: 1.268 us (at most 20) at ss_cold_hv order=0.0; startup_supply_order: met on the schematic: 1.268 us (at most 20) at ss_cold_hv order=0.0; startup_release: met on the schematic: 5.028 mV (at most 100) at ss_cold_hv order=0.0
    * - ss_hot_lv
-     - ss_hot_lv order=0.0: final_v=1.6108, fs_error_pct=-0.0086, su_mv=3.186, startup_us=1.9795
-     - startup: met on the schematic: 1.9795 us (at most 20) at ss_hot_lv order=0.0; startup_supply_order: met on the schematic: 1.9795 us (at most 20) at ss_hot_lv order=0.0; startup_release: met on the schematic: 3.186 mV (at most 100) at ss_hot_lv order=0.0
+     - ss_hot_lv order=0.0: final_v=1.6108, fs_error_pct=-0.0086, su_mv=3.186, startup_us=1.9867
+     - startup: met on the schematic: 1.9867 us (at most 20) at ss_hot_lv order=0.0; startup_supply_order: met on the schematic: 1.9867 us (at most 20) at ss_hot_lv order=0.0; startup_release: met on the schematic: 3.186 mV (at most 100) at ss_hot_lv order=0.0
    * - ff_hot_lv
-     - ff_hot_lv order=0.0: final_v=1.6108, fs_error_pct=-0.009, su_mv=3.191, startup_us=1.8453
-     - startup: met on the schematic: 1.8453 us (at most 20) at ff_hot_lv order=0.0; startup_supply_order: met on the schematic: 1.8453 us (at most 20) at ff_hot_lv order=0.0; startup_release: met on the schematic: 3.191 mV (at most 100) at ff_hot_lv order=0.0
+     - ff_hot_lv order=0.0: final_v=1.6108, fs_error_pct=-0.009, su_mv=3.191, startup_us=1.8465
+     - startup: met on the schematic: 1.8465 us (at most 20) at ff_hot_lv order=0.0; startup_supply_order: met on the schematic: 1.8465 us (at most 20) at ff_hot_lv order=0.0; startup_release: met on the schematic: 3.191 mV (at most 100) at ff_hot_lv order=0.0
    * - ff_cold_hv
-     - ff_cold_hv order=0.0: final_v=1.6108, fs_error_pct=-0.0097, su_mv=4.888, startup_us=1.1834
-     - startup: met on the schematic: 1.1834 us (at most 20) at ff_cold_hv order=0.0; startup_supply_order: met on the schematic: 1.1834 us (at most 20) at ff_cold_hv order=0.0; startup_release: met on the schematic: 4.888 mV (at most 100) at ff_cold_hv order=0.0
+     - ff_cold_hv order=0.0: final_v=1.6108, fs_error_pct=-0.0097, su_mv=4.888, startup_us=1.1898
+     - startup: met on the schematic: 1.1898 us (at most 20) at ff_cold_hv order=0.0; startup_supply_order: met on the schematic: 1.1898 us (at most 20) at ff_cold_hv order=0.0; startup_release: met on the schematic: 4.888 mV (at most 100) at ff_cold_hv order=0.0
    * - sf_cold
-     - sf_cold order=0.0: final_v=1.6108, fs_error_pct=-0.011, su_mv=3.488, startup_us=1.2383
-     - startup: met on the schematic: 1.2383 us (at most 20) at sf_cold order=0.0; startup_supply_order: met on the schematic: 1.2383 us (at most 20) at sf_cold order=0.0; startup_release: met on the schematic: 3.488 mV (at most 100) at sf_cold order=0.0
+     - sf_cold order=0.0: final_v=1.6108, fs_error_pct=-0.011, su_mv=3.488, startup_us=1.2473
+     - startup: met on the schematic: 1.2473 us (at most 20) at sf_cold order=0.0; startup_supply_order: met on the schematic: 1.2473 us (at most 20) at sf_cold order=0.0; startup_release: met on the schematic: 3.488 mV (at most 100) at sf_cold order=0.0
    * - sf_hot
-     - sf_hot order=0.0: final_v=1.6108, fs_error_pct=-0.009, su_mv=3.361, startup_us=1.9309
-     - startup: met on the schematic: 1.9309 us (at most 20) at sf_hot order=0.0; startup_supply_order: met on the schematic: 1.9309 us (at most 20) at sf_hot order=0.0; startup_release: met on the schematic: 3.361 mV (at most 100) at sf_hot order=0.0
+     - sf_hot order=0.0: final_v=1.6108, fs_error_pct=-0.009, su_mv=3.361, startup_us=1.9315
+     - startup: met on the schematic: 1.9315 us (at most 20) at sf_hot order=0.0; startup_supply_order: met on the schematic: 1.9315 us (at most 20) at sf_hot order=0.0; startup_release: met on the schematic: 3.361 mV (at most 100) at sf_hot order=0.0
    * - fs_cold
-     - fs_cold order=0.0: final_v=1.6108, fs_error_pct=-0.0105, su_mv=3.158, startup_us=1.2349
-     - startup: met on the schematic: 1.2349 us (at most 20) at fs_cold order=0.0; startup_supply_order: met on the schematic: 1.2349 us (at most 20) at fs_cold order=0.0; startup_release: met on the schematic: 3.158 mV (at most 100) at fs_cold order=0.0
+     - fs_cold order=0.0: final_v=1.6108, fs_error_pct=-0.0105, su_mv=3.158, startup_us=1.2371
+     - startup: met on the schematic: 1.2371 us (at most 20) at fs_cold order=0.0; startup_supply_order: met on the schematic: 1.2371 us (at most 20) at fs_cold order=0.0; startup_release: met on the schematic: 3.158 mV (at most 100) at fs_cold order=0.0
    * - fs_hot
-     - fs_hot order=0.0: final_v=1.6108, fs_error_pct=-0.0086, su_mv=3.051, startup_us=1.9135
-     - startup: met on the schematic: 1.9135 us (at most 20) at fs_hot order=0.0; startup_supply_order: met on the schematic: 1.9135 us (at most 20) at fs_hot order=0.0; startup_release: met on the schematic: 3.051 mV (at most 100) at fs_hot order=0.0
+     - fs_hot order=0.0: final_v=1.6108, fs_error_pct=-0.0086, su_mv=3.051, startup_us=1.9205
+     - startup: met on the schematic: 1.9205 us (at most 20) at fs_hot order=0.0; startup_supply_order: met on the schematic: 1.9205 us (at most 20) at fs_hot order=0.0; startup_release: met on the schematic: 3.051 mV (at most 100) at fs_hot order=0.0
    * - ss_bcs
-     - ss_bcs order=0.0: final_v=1.6108, fs_error_pct=-0.01, su_mv=2.837, startup_us=1.7791
-     - startup: met on the schematic: 1.7791 us (at most 20) at ss_bcs order=0.0; startup_supply_order: met on the schematic: 1.7791 us (at most 20) at ss_bcs order=0.0; startup_release: met on the schematic: 2.837 mV (at most 100) at ss_bcs order=0.0
+     - ss_bcs order=0.0: final_v=1.6108, fs_error_pct=-0.01, su_mv=2.837, startup_us=1.7786
+     - startup: met on the schematic: 1.7786 us (at most 20) at ss_bcs order=0.0; startup_supply_order: met on the schematic: 1.7786 us (at most 20) at ss_bcs order=0.0; startup_release: met on the schematic: 2.837 mV (at most 100) at ss_bcs order=0.0
    * - ff_wcs
-     - ff_wcs order=0.0: final_v=1.6108, fs_error_pct=-0.0066, su_mv=5.324, startup_us=2.0357
-     - startup: met on the schematic: 2.0357 us (at most 20) at ff_wcs order=0.0; startup_supply_order: met on the schematic: 2.0357 us (at most 20) at ff_wcs order=0.0; startup_release: met on the schematic: 5.324 mV (at most 100) at ff_wcs order=0.0
+     - ff_wcs order=0.0: final_v=1.6108, fs_error_pct=-0.0066, su_mv=5.324, startup_us=2.0376
+     - startup: met on the schematic: 2.0376 us (at most 20) at ff_wcs order=0.0; startup_supply_order: met on the schematic: 2.0376 us (at most 20) at ff_wcs order=0.0; startup_release: met on the schematic: 5.324 mV (at most 100) at ff_wcs order=0.0
 
 settling (DAC path with drivers)
 --------------------------------

@@ -343,3 +343,41 @@ Benches
   through the truncation-error control. At tt settle_ns moved from 115.16 to
   115.44 ns, against a tenth of the margin of 8.5 ns, and the CPU time of the
   run fell from 262.4 to 64.5 s (doc/bench_times.rst).
+- **Start-up stopped with a time step too small.** With steps of up to 20 ns,
+  the start-up run at ss_cold with vdda 5 us ahead of vddd stopped at 3.6 us,
+  with vdda near 1.1 V and the trouble reported on vref
+  (``signoff sim signoff/chathresh.toml startup --corner ss_cold --at order=1``).
+  With 10 ns it ran through there, but the first whole sign-off run then
+  stopped the same way at tt at 4.98 us. A dump of every node around that time
+  showed all 67 switch-driver outputs swinging by the full 1.68 V of vdda
+  within 150 ns: the level shifters resolve together once vddd nears 0.6 V, and
+  every latch flips at once. Scratch copies of that run passed with 7 ns, with
+  5 ns and with trapezoidal integration, and failed with ``maxord=2`` or
+  ``itl4=50``. The bench now steps by 5 ns at most, and the nine start-up runs
+  of the CI corners and both supply orders passed with it
+  (``--corner tt,ss_cold,ff_hot --at order=0,1,2``), as did the ten crossing
+  corners. Start-up at tt moved from 1.3606 us (20 ns) to 1.367 us (10 ns) on the
+  schematic array.
+- **Start-up figure taken as a missing unit prefix.** At fs_cold, fs_hot and
+  ss_bcs the gate of the start-up kick devices read 2.8 to 3.2 mV against the
+  100 mV row, and signoff refused it as a figure that seemed to lack its
+  prefix (``make crossings``). A reading of a few mV is what a released
+  start-up branch gives, so the bench lists su_mv under ``as_printed``.
+- **Whole-channel operating point lost at ff, 3.6 V, -40 C.** The scan at N = 8
+  failed there (``make crossings``): dynamic and true gmin stepping and source
+  stepping failed, and ngspice's transient operating point, 10 us at 100 ns
+  steps with the supplies at their final values, stopped with a time step too
+  small on vref. gminfactor 2 or 5 in place of 3 converged in a scratch copy,
+  which shows how chaotic the stepping is rather than a cure. The scan, power
+  and settling decks now set ``optran 1 1 1 10n 20u 10u``, so where stepping
+  fails the operating point comes from 20 us at 10 ns steps with the supplies
+  ramped over 10 us, as in the start-up bench. The scan at ff, 3.6 V, -40 C then
+  fires once on N = 8 and stays silent on N = 7. Where stepping converges the
+  option changes nothing. The case is kept as row scan_ff_cold (ff_hot at
+  -40 C).
+- **Linearity read to six digits.** ngspice's ``echo`` of ``$&v(vth)`` prints
+  six significant digits, 10 uV steps above 1 V (0.006 LSB), so at tt the
+  nominal DNL read 0.011 LSB where the review's sweep of all 1024 codes on the
+  same circuit gave 0.0001 LSB. The bench now prints every probe with
+  ``print``, which follows ``numdgt = 10``. We did not rerun the nominal
+  case, because every linearity row runs under mismatch.
