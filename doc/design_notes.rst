@@ -354,9 +354,9 @@ Benches
   every latch flips at once. Scratch copies of that run passed with 7 ns, with
   5 ns and with trapezoidal integration, and failed with ``maxord=2`` or
   ``itl4=50``. The bench now steps by 5 ns at most, and the nine start-up runs
-  of the CI corners and both supply orders passed with it
-  (``--corner tt,ss_cold,ff_hot --at order=0,1,2``), as did the ten crossing
-  corners. Start-up at tt moved from 1.3606 us (20 ns) to 1.367 us (10 ns) on the
+  of the CI corners passed with it (``signoff sim signoff/chathresh.toml
+  startup --corner tt,ss_cold,ff_hot``, which runs both supplies together and
+  each supply order at each corner), as did the ten crossing corners. Start-up at tt moved from 1.3606 us (20 ns) to 1.367 us (10 ns) on the
   schematic array.
 - **Start-up figure taken as a missing unit prefix.** At fs_cold, fs_hot and
   ss_bcs the gate of the start-up kick devices read 2.8 to 3.2 mV against the
