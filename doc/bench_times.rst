@@ -1,12 +1,19 @@
 Bench run times
 ===============
 
-Each ngspice run uses one thread. The CPU time of one run was measured with
-``signoff sim`` at one corner, with at most four runs on the 8-core machine.
-The sign-off column gives the wall time of each run in one
-``signoff run signoff/chathresh.toml``, where eight runs go at once and each
-takes 1.3 to 2 times longer. The plan allows 4 minutes a linearity run,
-2 minutes a scan point and 3 minutes a settling run.
+Each ngspice run uses one thread. Two kinds of time are given here, both at
+commit 6940286 with the extracted cell array in every bench that holds it:
+
+- The CPU time of one run: ``/usr/bin/time signoff sim signoff/chathresh.toml
+  BENCH --corner tt -j 1`` (user plus system time), with up to six runs
+  sharing the 8-core machine. Where the command ran more than one run, the
+  time is divided by the number of runs.
+- The wall time of each run in the clean-clone run of ``.ci/run``, where
+  ``signoff run`` keeps eight runs going at once. It is read from the time
+  stamps of the files in each run folder, first to last.
+
+The plan allows 4 minutes a linearity run, 2 minutes a scan point and
+3 minutes a settling run.
 
 .. list-table::
    :header-rows: 1
@@ -14,64 +21,101 @@ takes 1.3 to 2 times longer. The plan allows 4 minutes a linearity run,
    * - bench
      - runs in sign-off
      - CPU time of one run
-     - wall time in sign-off, tt / longest
-     - allowance
-   * - linearity (144 operating points and 3 repeats)
-     - 15 (5 samples at 3 corners)
-     - 141 s (tt, sample 1), 156 s (ss_cold, nominal)
-     - 197 to 210 s / 337 s (ss_cold)
-     - 240 s
-   * - scan (whole channel, 800 ns)
-     - 24 (N = 1 to 8 at 3 corners)
-     - 52 s (tt, N = 8)
-     - 68 to 80 s / 99 s (ff_hot)
-     - 120 s
-   * - settling (two operating points, 950 ns of the whole channel)
-     - 4 (3 corners and ss_cold at 125 C)
-     - 69 s (tt, 0.1 ns step); 64.5 s (tt, step up to 2 ns, loaded machine)
-     - 117 s / 117 s (0.1 ns step)
-     - 180 s
+     - wall time in sign-off, shortest / longest
+     - time-out
    * - power (synthesised decoder, 1250 ns)
      - 1
-     - 254 s (tt)
-     - 274 s
-     -
+     - 771 s
+     - 747 s
+     - 50 min
+   * - linearity (144 operating points and 3 repeats)
+     - 15 (5 samples at 3 corners)
+     - 291 s (two samples in 582 s)
+     - 309 s / 352 s
+     - 30 min
+   * - settling (two operating points, 950 ns of the whole channel)
+     - 4 (3 corners and ss_cold at 125 C)
+     - 76 s (tt and tt at 125 C in 151 s)
+     - 70 s / 264 s
+     - 20 min
+   * - startup (30 us of the whole channel) *new*
+     - 7 (3 corners, two supply orders at ss_cold and ff_hot)
+     - 299 s (tt, both supplies together)
+     - 225 s / 326 s
+     - 30 min
+   * - scan (whole channel, 800 ns)
+     - 35 (N = 1 to 8 at 3 corners, 9 under mismatch, 2 pinned rows)
+     - 104 s (three runs at N = 8 in 312 s)
+     - 65 s / 248 s
+     - 15 min
    * - comparator (bias from vi_bias)
      - 124 (4 nominal, 120 under mismatch)
-     - 15 s (tt), 18 to 21 s (crossings)
-     - not measured
-     -
+     - 15 s (tt)
+     - 9 s / 24 s
+     - 5 min
    * - comparator_offset (bias from vi_bias)
      - 90
      - 7 s (tt)
-     - not measured
-     -
-   * - comparator_top
+     - 5 s / 10 s
+     - 5 min
+   * - comparator_top *new*
      - 2
-     - 5 s (ss_cold, both temperatures)
-     - not measured
-     -
+     - 5.4 s (ss_cold, -40 C)
+     - 3 s / 5 s
+     - 5 min
    * - fs_temp, loop_bias, loop_sum, loop_dump, drivers
      - 21
      - 4 to 9 s (tt)
-     - 2 to 12 s
-     -
+     - 4 s / 36 s
+     - 5 min
    * - logic (Icarus)
      - 1
      - 2 s
      - under 1 s
-     -
+     - 5 min
+   * - array (signoff/cell_array.toml) *new*
+     - 3
+     - 9.2 s (tt)
+     - not read
+     - 5 min
 
-Every run stays inside its allowance on CPU time. Under the full load of a
-sign-off run the linearity runs at ss_cold reach 337 s of wall time. The
-sign-off run of the table took 17 min 7 s of wall time and 115 CPU minutes.
-The whole of ``.ci/run`` on a clean clone, with set-up, build and tests, took
-16 min 17 s and 102 CPU minutes, before row scan_code_high added one scan run
-of about a minute.
+The CPU times of comparator, comparator_offset, fs_temp, the loops, drivers
+and logic are from earlier measurements: the comparator benches already with
+their bias from vi_bias, fs_temp and the loops with the schematic array. They
+were not measured again.
 
-The settling bench now lets the step grow to 2 ns where nothing moves
+How the time-outs were chosen: each is at least three times the longest wall
+time of that bench in the clean-clone sign-off run, rounded up to 5 minutes,
+and no bench has less than 5 minutes. The longest runs are listed first in
+signoff/chathresh.toml, so that they start first.
+
+Linearity takes 291 s of CPU time a run, against the plan's 240 s. The same
+command with ``--schematic`` took 641 s for two samples (320 s a run), so the
+extracted array does not cost the time; the first channel took 141 s on the
+schematic, and the changes since (summing loop, comparator, ten-digit probes)
+were not timed one by one. Power takes 771 s, and 685 s with ``--schematic``,
+against 254 s on the first channel; it gave 4.98 and 4.96 mW. Scan and
+settling stay inside their allowances.
+
+The whole of ``.ci/run`` on a clean clone, with set-up, build, layout, tests
+and both sign-off runs, took 33 min 35 s of wall time and 234 CPU minutes
+(232 min 53 s user, 1 min 12 s system). The spec step of
+``signoff run signoff/chathresh.toml`` took 1932 s. Of the CPU time,
+linearity takes about 83 minutes, the scan 52, the comparator benches 40,
+start-up 32 and power 12.5 (sums of the wall times above).
+
+Runs outside CI:
+
+- ``make margins``: 1 min 5 s of wall time and 2 min 3 s of CPU time
+  (two jobs).
+- ``make crossings JOBS=7``: 18 min 46 s of wall time for all benches at the
+  ten crossing corners.
+- ``make layout`` on a fresh clone: 10 s of wall time for Magic's drawing,
+  the extraction and the finger merge.
+
+The settling bench lets the step grow to 2 ns where nothing moves
 (``tran 0.5n 950n 0 2n``). Both settings were run back to back with
 ``signoff sim signoff/chathresh.toml settling --corner tt --at temp=27`` on the
 schematic, while other work kept six to eight cores busy: the 0.1 ns step took
 262.4 s of CPU time and gave settle_ns = 115.16 ns, and the new setting took
-64.5 s and gave 115.44 ns. The sign-off wall times above predate the change.
+64.5 s and gave 115.44 ns.

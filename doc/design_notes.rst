@@ -1,10 +1,12 @@
 Design notes
 ============
 
-Each entry is a failure met while the first-cut channel was built, with its
-cause and the fix that went in. Figures are from the schematic, through
-``signoff sim`` on the bench named, unless an entry calls its run a scratch
-deck (a plain ngspice deck of the block outside the project's benches).
+Each entry is a failure met while the channel was built, with its cause and
+the fix that went in. Figures come through ``signoff sim`` on the bench
+named, from the schematic unless an entry names the extracted array, a
+``make`` target or the clean-clone run of ``.ci/run``, or calls its run a
+scratch deck (a plain ngspice deck of the block outside the project's
+benches).
 
 Bias and DAC core
 -----------------
@@ -356,8 +358,11 @@ Benches
   ``itl4=50``. The bench now steps by 5 ns at most, and the nine start-up runs
   of the CI corners passed with it (``signoff sim signoff/chathresh.toml
   startup --corner tt,ss_cold,ff_hot``, which runs both supplies together and
-  each supply order at each corner), as did the ten crossing corners. Start-up at tt moved from 1.3606 us (20 ns) to 1.367 us (10 ns) on the
-  schematic array.
+  each supply order at each corner), as did the ten crossing corners.
+  Start-up at tt moved from 1.3606 us (20 ns) to 1.367 us (10 ns) on the
+  schematic array; with 5 ns steps and the extracted array the clean-clone
+  run of ``.ci/run`` gave 1.50, 1.28 and 1.85 us at tt, ss_cold and
+  ff_hot.
 - **Start-up figure taken as a missing unit prefix.** At fs_cold, fs_hot and
   ss_bcs the gate of the start-up kick devices read 2.8 to 3.2 mV against the
   100 mV row, and signoff refused it as a figure that seemed to lack its

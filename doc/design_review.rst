@@ -4,9 +4,13 @@ Design review
 The plan was reviewed before design work by reading and calculation only. The
 table keeps each fault that the review showed, in our words, with the fix that
 went into the plan and the run that covers it. A second review of the plan
-added case S1. Figures are from the schematic, in the run of
-``signoff run signoff/chathresh.toml`` that the README's results table gives,
-unless a row says otherwise.
+added case S1, and a review of the first whole channel added cases C1 to C7.
+Figures are from the clean-clone run of ``.ci/run`` at commit 6940286
+(``signoff run signoff/chathresh.toml``) that the README's results table
+gives, unless a row says otherwise. In that run the linearity, settling,
+scan, fs_temp, power, start-up and loop benches simulate the extracted cell
+array with every other block from its schematic; the comparator and driver
+benches hold no part of the array and run on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -25,9 +29,9 @@ unless a row says otherwise.
      - serious
      - Keep-alive segments of 8 units on s and on d, so the transfer is
        (code + 8) LSB.
-     - settling in both directions at every corner: 119.5 ns (tt), 123.0 ns
-       (ss_cold), 123.9 ns (ff_hot); loop_sum at code 0: 68.8, 70.4 and
-       67.3 degrees; loop_dump at code 1023: 68.9, 70.5 and 67.4 degrees.
+     - settling in both directions at every corner: 107.0 ns (tt), 111.2 ns
+       (ss_cold), 109.5 ns (ff_hot); loop_sum at code 0: 97.2, 99.1 and
+       90.2 degrees; loop_dump at code 1023: 98.0, 99.5 and 91.2 degrees.
    * - R2
      - The Miller bias OTA drove vbp, the 36 pF gate line of the array, inside
        a loop with gain after it. 45 degrees at ss_cold needed a Miller
@@ -35,8 +39,11 @@ unless a row says otherwise.
      - serious
      - The OTA drives an NMOS follower that forces V_REF across R_B, and vbp
        hangs on the diode of a cascoded master of 64 units, outside the loop.
-     - loop_bias with the real array gate load: 76.2 (tt), 76.7 (ss_cold),
-       76.0 (ff_hot) degrees. The start-up bench is not built yet (pending).
+     - loop_bias with the extracted array's gate load: 76.2 (tt), 76.7
+       (ss_cold), 76.0 (ff_hot) degrees. Start-up from a 10 us ramp of both
+       supplies to vth within 0.5 LSB at code 1023: 1.50, 1.28 and 1.85 us;
+       with one supply 5 us ahead, 0.61 to 1.85 us (startup,
+       startup_supply_order).
    * - R3
      - At 3.0 V and 125 C the overdrives grow by half, the cell stack no longer
        fits below V_S, the array leaves saturation while the master does not,
@@ -44,10 +51,11 @@ unless a row says otherwise.
      - serious
      - V_S at vdda - 0.9 V, source overdrive 0.30 V and cascode 0.10 V cold,
        CG_S under 0.35 V overdrive hot.
-     - fs_temp at every corner with margins printed at 125 C. At ss_cold
-       (3.0 V) the drift is 0.0034 % and the saturation margins at 125 C are
-       185 mV (cell source), 207 mV (cascode) and 192 mV (CG_S). The crossings
-       are run with the corners closing.
+     - fs_temp at every corner with margins printed at 125 C: 0.0035 (tt),
+       0.0034 (ss_cold) and 0.0038 (ff_hot) %. ``make margins``
+       (doc/margins.rst, schematic) gives every block at least 118 mV of
+       saturation margin at 13 corners, and ``make crossings``
+       (doc/crossings.rst, extracted array) no miss at ten crossing corners.
    * - R4
      - Taking R_L out for the 0.1 V case changes the netlist, so the mismatch
        draws move and the two INL curves come from different samples, with
@@ -57,7 +65,8 @@ unless a row says otherwise.
        by alterparam within the same ngspice run.
      - the linearity bench switches back after the 0.1 V case and repeats
        codes 0, 496 and 1016, and fails if any of them moved by more than
-       1 nV. inl_source: at most 0.038 LSB over 15 samples.
+       1 nV. inl_source on the extracted array: 0.022 (tt), 0.014
+       (ss_cold) and 0.034 (ff_hot) LSB, worst of 5 samples.
    * - R5
      - The vth-side input device takes 10 to 20 fC from vth as it turns on,
        lifting the threshold by 3 to 7 mV with 2 pF and up to 23 mV without.
@@ -65,9 +74,8 @@ unless a row says otherwise.
      - A 2 mV share for the kick, the input charge kept off vth, and vth
        loaded with the comparator and 2 pF in every bench.
      - The comparator has PMOS source followers on both inputs. Kick on vth
-       at N = 8 in the scan: 1.11 (tt), 0.99 (ss_cold), 1.29 (ff_hot) mV; in
-       the comparator bench 1.15, 1.02 and 1.35 mV (``signoff sim`` runs of
-       the mended comparator, see C1).
+       at N = 8 in the scan: 1.11 (tt), 0.99 (ss_cold), 1.28 (ff_hot) mV; in
+       the comparator bench 1.15, 1.02 and 1.35 mV.
    * - R6
      - The comparator waits 300 mV below threshold with its first stage
        saturated, and the N = 8 pulse offers only about 45 mV ns above
@@ -77,11 +85,10 @@ unless a row says otherwise.
        400 uA for the comparator, and the budget stated as overdrive times
        time.
      - comparator row (highest threshold that still fires on N = 8, at least
-       308 mV): 312.5 mV at tt, ss_cold and ff_hot (``signoff sim`` runs of
-       the mended comparator, see C1). Row
-       scan_code_high runs the whole channel at ss_cold with the code 5 LSB
-       above the N = 8 scan code (vth at 307.8 mV): it fires once on N = 8
-       and stays silent on N = 7.
+       308 mV): 312.5 mV at tt, ss_cold and ff_hot. Row scan_code_high
+       runs the whole channel at ss_cold with the code 5 LSB above the N = 8
+       scan code (vth at 307.8 mV): it fires once on N = 8 and stays silent
+       on N = 7.
    * - R7
      - R_L dissipates 0.64 mW at full scale. In a 0.5 um unit it heats by
        about 12 K and bows INL by 0.6 LSB against the 0.1 V case, and the
@@ -91,7 +98,7 @@ unless a row says otherwise.
        rppd of the DAC in linearity, settling and fs_temp, and a 0.1 LSB
        share.
      - linearity with sw_et = 1 at every corner: inl_source at most
-       0.038 LSB. The comparator's own load resistors run without
+       0.034 LSB. The comparator's own load resistors run without
        self-heating in these benches, because its leaf schematic has no
        parameter to pass it.
    * - R8
@@ -102,18 +109,17 @@ unless a row says otherwise.
      - The power bench runs the synthesised decoder in transistors, and the
        budget holds the dynamic power.
      - power at tt with the code toggling between 0 and 1023 every cycle:
-       4.41 mW with the mended comparator, of which vddd carries 37.7 uA
-       (``signoff sim signoff/chathresh.toml power --corner tt``; 4.20 mW
-       before).
+       4.98 mW, of which vddd carries 37.9 uA and vdda 1.495 mA.
    * - R9
      - A full-scale step up lifts s by up to 0.4 V for a few nanoseconds,
        takes the cells out of saturation and kicks vbp by about 1 mV.
      - moderate
      - A settling share for the recovery of s, and the excursions of s, d and
        vbp printed by the settling bench.
-     - settling at every corner. Excursion of s on the step up: 391 (tt),
-       342 (ss_cold), 466 (ff_hot) mV; of vbp: 0.50, 0.25 and 1.61 mV.
-       Closing at the corners with these margins comes next.
+     - settling at every corner. Excursion of s on the step up: 367 (tt),
+       345 (ss_cold), 399 (ff_hot) mV; of vbp: 0.80, -0.50 and 1.58 mV.
+       Settling 107.0 to 111.2 ns at the CI corners and 137.1 ns at ss_cold,
+       125 C (settling_ss_hot, see C2).
    * - S1
      - The scan budget allows 3 mV of comparator offset, but the plan ran
        mismatch only on the linearity rows. An input pair small enough for
@@ -129,7 +135,9 @@ unless a row says otherwise.
        tt, the second 3.40 mV, the third 4.35 mV). comparator_fire_mismatch,
        the worst of 30 samples against 305 mV: 309.4 mV at tt, ss_cold and
        ff_hot, so every sample still fires on the N = 8 pulse with a 300 mV
-       threshold (``signoff sim`` runs of the mended comparator).
+       threshold. scan_mismatch runs the whole channel at N = 8 with three
+       samples at each corner, DAC and comparator mismatch together: no
+       error.
    * - C1
      - At ss, 3.0 V and 125 C the N = 8 pulse fired only up to 307.8 mV,
        because the gm of every stage falls by about a fifth. The bench fed
@@ -139,12 +147,12 @@ unless a row says otherwise.
      - The comparator benches take their bias from vi_bias with vref at
        1.2 V through 1 kOhm. The NMOS pair is 1 um long, the first stage
        runs at 140 uA and the second at 100 uA, so the comparator draws
-       566 uA at tt. Power at tt is 4.41 mW.
+       566 uA at tt. Power at tt went from 4.20 to 4.41 mW (``signoff
+       sim`` power at tt, schematic).
      - comparator_fire_hot and comparator_fire_mismatch_hot at ss_cold with
-       temp 125: 310.9 mV nominal and 307.8 mV in the worst of 30 samples
-       (``signoff sim signoff/chathresh.toml comparator --corner ss_cold
-       --at temp=125``). At the ten crossing corners the fire limit is
-       310.9 to 314.1 mV.
+       temp 125: 310.9 mV nominal and 307.8 mV in the worst of 30 samples.
+       At the ten crossing corners the fire limit is 310.9 to 314.1 mV
+       (``make crossings``).
    * - C2
      - At ss, 3.0 V, 125 C with slow resistors the full-scale step took
        171 ns (158 ns at ff, 3.6 V, 125 C, res wcs): vth overshot by 13 LSB
@@ -154,12 +162,14 @@ unless a row says otherwise.
      - The summing loop's amplifier runs at twice the current with a wider
        input pair, and a 7 kOhm rppd in series with its 1.35 pF CC puts a
        zero near the pole at s at code 0 (doc/design_notes.rst, summing
-       loop).
+       loop). Power at tt is 4.98 mW with the extracted array, 4.96 mW
+       with the schematic, against 4.41 mW before.
      - Own row settling_ss_hot (ss_cold at 125 C), with the extracted
-       array: 137.1 ns, overshoot 2.3 LSB (``signoff sim
-       signoff/chathresh.toml settling --corner ss_cold``); ff_wcs 132.4 ns;
-       settling at tt, ss_cold, ff_hot: 107.0, 111.2, 109.5 ns. On the
-       schematic array 149.2, 141.5, 115.4, 122.9 and 112.3 ns.
+       array: 137.1 ns, overshoot 2.3 LSB; ff_wcs 132.4 ns (``make
+       crossings``); settling at tt, ss_cold, ff_hot: 107.0, 111.2,
+       109.5 ns. With the schematic array (``signoff sim --schematic``
+       before the array was drawn) 149.2, 141.5, 115.4, 122.9 and
+       112.3 ns.
    * - C3
      - The output cascode of fc_amp kept 32 mV of saturation margin at ff,
        3.6 V, 125 C on the keep-alive current, with the loop gain down to
@@ -168,8 +178,8 @@ unless a row says otherwise.
      - vcn from a diode at MN7's current density on a 39 kOhm rppd, so b1
        and b2 sit near 0.5 V, wider NMOS cascodes and a new vcp diode.
      - ``make margins``, doc/margins.rst: every block keeps at least 118 mV
-       at the 13 corners and codes 0, 512 and 1023. Loop gain 68.4 to
-       74.8 dB at the CI corners.
+       at the 13 corners and codes 0, 512 and 1023 (schematic). Loop gain
+       of the summing and dump loops 68.4 to 74.8 dB at the CI corners.
    * - C4
      - With both comparator inputs at 1.611 V at 3.0 V, the follower current
        sources keep only 128 mV above saturation at ss_cold.
@@ -179,6 +189,16 @@ unless a row says otherwise.
      - comparator_top at ss_cold, -40 and 125 C: vth at 1.611 V through
        4 kOhm with 2 pF, sig 3 mV above and below it through 50 Ohm, no
        wrong decision; also none at the ten crossing corners.
+   * - C5
+     - The linearity bench echoed vth with six significant digits, steps of
+       10 uV above 1 V (0.006 LSB), so at tt the nominal DNL read 0.011 LSB
+       where a sweep of all 1024 codes on the same circuit gave 0.0001 LSB.
+     - minor
+     - Every probe is printed with ``print`` at ten digits, and the bench
+       fails on a probe line it cannot parse.
+     - linearity at every corner, worst of 5 samples on the extracted
+       array: DNL 0.143 (tt), 0.165 (ss_cold) and 0.120 (ff_hot) LSB. The
+       nominal case, which the rows do not run, was not rerun.
    * - C6
      - The comparator is PMOS followers and three gain stages, not the
        specified two-stage PMOS-input comparator with inverter output.
@@ -186,4 +206,24 @@ unless a row says otherwise.
      - Kept, with the deviation and its reason written in the design notes
        and the README. A direct PMOS pair kicked vth by 8.2 mV and a
        neutralised one by 2.2 to 2.8 mV, against the 2 mV share.
-     - kick on vth in the scan at N = 8 (R5): 0.99 to 1.29 mV.
+     - kick on vth in the scan at N = 8 (R5): 0.99 to 1.28 mV.
+   * - C7
+     - On a machine shared with other work the sign-off run passed its
+       10-minute time-outs (linearity at ss_cold, settling at tt), and on
+       an idle one a scan point took 3.5 minutes of wall time: every
+       transient was capped at a 0.1 ns step.
+     - moderate
+     - The steps grow where nothing moves: scan ``tran 0.1n 800n 0 1n``,
+       power ``tran 0.1n 1250n 0 1n``, settling ``tran 0.5n 950n 0 2n``,
+       start-up at most 5 ns. Each bench has a time-out of at least three
+       times its longest wall time in a whole sign-off run
+       (doc/bench_times.rst).
+     - ``signoff sim`` runs with both settings at the same corner, before
+       the comparator was mended (C1): kick on vth in the scan at N = 8
+       1.812 to 1.817 mV at tt and 1.638 to 1.640 mV at ss_cold,
+       scan_code_high's kick 1.351 to 1.377 mV, power 4.2000 to 4.2015 mW,
+       settle time at tt 115.16 to 115.44 ns; each moved by less than a
+       tenth of its margin, and no scan decision changed. In the
+       clean-clone run the longest wall times were 352 s (linearity),
+       747 s (power), 264 s (settling), 248 s (scan) and 326 s (start-up),
+       against time-outs of 30, 50, 20, 15 and 30 minutes.

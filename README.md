@@ -54,50 +54,78 @@ its 10 uA bias from xncm in vi_bias and draws 566 uA at tt (comparator bench,
 
 ## Results
 
-All figures are from the schematic, from a run made before the array was drawn. They come from one run of
-`signoff run signoff/chathresh.toml`, the configuration that CI runs, at tt (3.3 V, 27 C), ss_cold
-(3.0 V, -40 C, vddd 1.08 V) and ff_hot (3.6 V, 125 C, vddd 1.32 V). Its verdict was SIGNOFF OPEN:
-every row that failed is in signoff/pending. The comparator was mended after that run. Its rows,
-power and the scan at N = 8 come from `signoff sim signoff/chathresh.toml BENCH --corner C` runs
-of the mended comparator (for the scan, `--at pe=8`); the scan at N = 1 to 7 and the other
-benches were not rerun.
+All figures come from one clean-clone run of `bash .ci/run` at commit 6940286, which ran
+`signoff run signoff/chathresh.toml` and `signoff run signoff/cell_array.toml`. Its verdicts were
+SIGNOFF OPEN for chathresh (every row that failed is in signoff/pending) and SIGNOFF PASS for
+cell_array. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, vddd 1.08 V) and ff_hot (3.6 V,
+125 C, vddd 1.32 V).
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| inl (LSB, worst of 5 samples) | at most 1.0 | 0.247 | 0.263 | 0.221 | met on the schematic |
-| dnl (LSB, worst of 5 samples) | at most 0.5 | 0.123 | 0.143 | 0.101 | met on the schematic |
-| inl_source (LSB, worst of 5 samples) | at most 0.25 | 0.031 | 0.023 | 0.038 | met on the schematic |
-| settling (ns) | at most 200 | 119.5 | 123.0 | 123.9 | met on the schematic |
-| threshold_scan, N = 1 to 8 (errors) | 0 | 0 | 0 | 0 | met on the schematic |
-| channel_tt, N = 1 to 8 (errors) | 0 | 0 | | | met on the schematic |
-| fs_temp (%) | at most 0.5 | 0.0035 | 0.0034 | 0.0038 | met on the schematic |
-| power (mW) | at most 6.0 | 4.41 | | | met on the schematic |
-| stability_bias (deg) | at least 45 | 76.2 | 76.7 | 76.0 | met on the schematic |
-| stability_sum, codes 0 / 1023 (deg) | at least 45 | 68.8 / 82.5 | 70.4 / 82.9 | 67.3 / 81.9 | met on the schematic |
-| stability_dump, codes 0 / 1023 (deg) | at least 45 | 82.9 / 68.9 | 83.4 / 70.5 | 82.3 / 67.4 | met on the schematic |
-| logic_bench, logic_reset (failures, unknown bits) | 0 | 0, 0 | | | met (RTL in Icarus) |
-| comparator_fire (mV) | at least 308 | 312.5 | 312.5 | 312.5 | met on the schematic |
-| comparator_fire_mismatch (mV, worst of 30 samples) | at least 305 | 309.4 | 309.4 | 309.4 | met on the schematic |
-| comparator_fire_hot, ss_cold at 125 C (mV) | at least 308 | | 310.9 | | met on the schematic |
-| comparator_fire_mismatch_hot, ss_cold at 125 C (mV, worst of 30 samples) | at least 305 | | 307.8 | | met on the schematic |
-| comparator_top, ss_cold at -40 and 125 C (errors) | 0 | | 0, 0 | | met on the schematic |
-| comparator_offset (mV, mean + 3 sigma of 30 samples) | at most 3 | 4.52 | 4.37 | 5.02 | missed, listed in signoff/pending |
-| scan_code_high, N = 8 with the code 5 LSB high (errors) | 0 | | 0 | | met on the schematic |
-| drivers (errors) | 0 | 0 | 0 | 0 | met on the schematic |
-| startup, model_agreement, flow_setup, flow_hold, flow_route | | | | | not built yet, listed in signoff/pending |
-| inl_stretch (LSB, worst of 5 samples) | at most 0.5 | 0.247 | 0.263 | 0.221 | met on the schematic (stretch) |
+The source column says what was simulated. "Extracted array" means that the bench ran the netlist
+extracted from the drawn cell array (build/layout/cell_array.spice: devices and wiring
+capacitance, no wire resistance), with every other block from its schematic. signoff prints
+"met on the schematic" for these rows too, because its wording follows the kind of the
+configuration; the run folders' cells.spice hold the extracted array. "Schematic" means that
+the bench holds no part of the array.
 
-Other figures of the same run: full scale 1.6109 V and zero scale 12.50 mV at tt (nominal operating
-points of the settling bench); excursion of s on the full-scale step up 391 mV (tt), 342 mV
-(ss_cold) and 466 mV (ff_hot); vddd current in the power bench 37.7 uA. The kick on vth at the
-N = 8 crossing is 1.11, 0.99 and 1.29 mV (scan at N = 8 with the mended comparator). The SiPM
-source peaks at 320 mV at N = 8 and stays above 300 mV for 7.75 ns (comparator bench). The plots
-in doc/ (`make plots`, scripts/plots.py) are drawn from the sign-off run.
+| row | limit | tt | ss_cold | ff_hot | source | status |
+|---|---|---|---|---|---|---|
+| inl (LSB, worst of 5 samples) | at most 1.0 | 0.286 | 0.349 | 0.216 | extracted array | met |
+| dnl (LSB, worst of 5 samples) | at most 0.5 | 0.143 | 0.165 | 0.120 | extracted array | met |
+| inl_source (LSB, worst of 5 samples) | at most 0.25 | 0.022 | 0.014 | 0.034 | extracted array | met |
+| inl_stretch (LSB, worst of 5 samples) | at most 0.5 | 0.286 | 0.349 | 0.216 | extracted array | met (stretch) |
+| settling (ns) | at most 200 | 107.0 | 111.2 | 109.5 | extracted array | met |
+| settling_ss_hot, ss_cold at 125 C (ns) | at most 200 | | 137.1 | | extracted array | met |
+| threshold_scan, N = 1 to 8 (errors) | 0 | 0 | 0 | 0 | extracted array | met |
+| channel_tt, N = 1 to 8 (errors) | 0 | 0 | | | extracted array | met |
+| scan_mismatch, N = 8, 3 samples (errors) | 0 | 0 | 0 | 0 | extracted array | met |
+| scan_code_high, N = 8 with the code 5 LSB high (errors) | 0 | | 0 | | extracted array | met |
+| scan_ff_cold, N = 8 at ff_hot and -40 C (errors) | 0 | | | 0 | extracted array | met |
+| fs_temp (%) | at most 0.5 | 0.0035 | 0.0034 | 0.0038 | extracted array | met |
+| power (mW) | at most 6.0 | 4.98 | | | extracted array, decoder as gates | met |
+| startup (us) | at most 20 | 1.50 | 1.28 | 1.85 | extracted array | met |
+| startup_supply_order, vdda / vddd 5 us first (us) | at most 20 | | 0.62 / 1.29 | 0.61 / 1.85 | extracted array | met |
+| startup_release, kick gate at the end (mV) | at most 100 | 4.06 | 3.31 | 4.73 | extracted array | met |
+| stability_bias (deg) | at least 45 | 76.2 | 76.7 | 76.0 | extracted array | met |
+| stability_sum, codes 0 / 1023 (deg) | at least 45 | 97.2 / 83.3 | 99.1 / 73.2 | 90.2 / 109.3 | extracted array | met |
+| stability_dump, codes 0 / 1023 (deg) | at least 45 | 77.3 / 98.0 | 64.7 / 99.5 | 108.2 / 91.2 | extracted array | met |
+| comparator_fire (mV) | at least 308 | 312.5 | 312.5 | 312.5 | schematic | met |
+| comparator_fire_mismatch (mV, worst of 30 samples) | at least 305 | 309.4 | 309.4 | 309.4 | schematic | met |
+| comparator_fire_hot, ss_cold at 125 C (mV) | at least 308 | | 310.9 | | schematic | met |
+| comparator_fire_mismatch_hot, ss_cold at 125 C (mV, worst of 30 samples) | at least 305 | | 307.8 | | schematic | met |
+| comparator_top, ss_cold at -40 and 125 C (errors) | 0 | | 0, 0 | | schematic | met |
+| comparator_offset (mV, mean + 3 sigma of 30 samples) | at most 3 | 4.52 | 4.37 | 5.02 | schematic | missed, listed in signoff/pending |
+| drivers (errors) | 0 | 0 | 0 | 0 | schematic | met |
+| logic_bench, logic_reset (failures, unknown bits) | 0 | 0, 0 | | | RTL in Icarus | met |
+| model_agreement, flow_setup, flow_hold, flow_route | | | | | | not built yet, listed in signoff/pending |
+| cell_array full_scale (%, signoff/cell_array.toml) | within 0.5 | -0.0002 | -0.0002 | -0.0001 | extracted array | met |
+
+Other figures of the same run, all with the extracted array: full scale 1.6109 V and zero scale
+12.50 mV at tt (settling bench, nominal); vth 1.6108 V at the end of start-up at tt, 0.009 % under
+the ideal 1031 x 1.5625 mV; excursion of s on the full-scale step up 367 mV (tt), 345 mV (ss_cold), 399 mV
+(ff_hot) and 387 mV (ss_cold at 125 C), of vbp 0.80, -0.50, 1.58 and 1.38 mV; loop gain of the
+summing loop 68.4 to 74.8 dB; vdda 1.495 mA and vddd 37.9 uA in the power bench. The kick on vth at
+the N = 8 crossing is 1.11, 0.99 and 1.28 mV in the scan, and 1.15, 1.02 and 1.35 mV in the
+comparator bench, where the comparator draws 566, 513 and 621 uA. The SiPM source peaks at
+318.9 mV at N = 8 in the scan (steps of up to 1 ns) and 320.1 mV in the comparator bench (20 ps
+steps).
+The one run at ff_hot and -40 C (scan_ff_cold) took its operating point from ngspice's transient
+fallback, a 10 us supply ramp, and signoff notes that case.
+
+The drawn array (`make layout`, signoff/cell_array.toml) passed DRC with no error and matched its
+schematic in LVS. It is 307 um x 139 um, 42,673 um2, and its wiring adds 175 fF to s, 163 fF to d,
+4.7 pF to vbp and 406 fF to vbc. The plots in doc/ (`make plots`, scripts/plots.py) are drawn from
+the same run: INL at tt (doc/inl_tt.png), the full-scale steps (doc/settling_tt.png), the scan at
+N = 8 (doc/scan_tt_pe8.png) and the layout (doc/cell_array_layout.png).
+
+The corners beyond the three of CI were run once outside CI (`make crossings`, 10 corners, extracted
+array, no miss, doc/crossings.rst), and the saturation margins of every block at 13 corners are in
+doc/margins.rst (`make margins`, schematic, at least 118 mV).
 
 The row limits and their wording are in signoff/chathresh.limits.toml (the specification's, locked)
 and signoff/chathresh.toml (the project's own rows: comparator_fire, comparator_fire_mismatch,
 comparator_fire_hot, comparator_fire_mismatch_hot, comparator_top, comparator_offset,
-scan_code_high and drivers). Every row that is not met or not built stands in signoff/pending
+scan_code_high, scan_mismatch, scan_ff_cold, settling_ss_hot, startup_supply_order,
+startup_release and drivers). Every row that is not met or not built stands in signoff/pending
 with its reason.
 
 ## Set-up and use
@@ -106,8 +134,15 @@ Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make sim` | installs the Python packages, netlists the schematics, builds the decoder image for co-simulation and its gate netlist, and runs the whole channel at tt (`signoff sim signoff/chathresh.toml scan --corner tt`, N = 1 to 8) |
+| `make sim` | installs the Python packages, netlists the schematics, draws and extracts the array, builds the decoder image for co-simulation and its gate netlist, and runs the whole channel at tt (`signoff sim signoff/chathresh.toml scan --corner tt`: N = 1 to 8, and the scan's own rows with tt in place of their corners) |
 | `make test` | installs the Python packages, runs the measurement tests (pytest) and the decoder's logic benches in Icarus |
+
+Other targets:
+
+| command | what it does |
+|---|---|
+| `make layout` | draws the cell array with Magic (layout/cell_array.tcl), writes build/layout/cell_array.gds and extracts the netlist that the benches simulate; part of `make all` |
+| `make crossings JOBS=4` | outside CI: each block's shortest bench at the ten crossing corners of benches/crossings.toml, written to doc/crossings.rst |
 | `make margins` | outside CI: operating points of the DAC path at codes 0, 512 and 1023 at the CI and crossing corners (schematic), and the smallest saturation margin of each block in doc/margins.rst |
 
 `bash .ci/run` does what CI does: it installs what it uses, builds everything, runs `make test`,
@@ -130,7 +165,8 @@ matplotlib is installed by `make setup`.
 | rtl/chathresh_dec.sv | binary-to-thermometer decoder with its 67-bit retiming register |
 | tb/ | self-checking decoder bench and reset test (Icarus) |
 | benches/ | ngspice decks, command benches and their post scripts; benches/lib holds the SiPM source, the co-simulation wrapper and the channel fixture |
-| chathresh/ | measurements: INL and DNL, composition of the 1024-code map, settling, pulse counting, phase margin, saturation margins |
-| tests/ | tests of the measurements; tests/cases holds their own inputs |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, bench run times, saturation margins (generated), plots |
+| chathresh/ | measurements: INL and DNL, composition of the 1024-code map, settling, start-up, pulse counting, phase margin, saturation margins |
+| tests/ | tests of the measurements; tests/cases holds their own inputs, tests/faults the planted faults (patches that signoff applies to a copy) |
+| scripts/ | crossings and margins runners, the finger merge of the extracted array, the plots and the layout picture |
+| signoff/ | sign-off configurations (chathresh.toml for the channel, cell_array.toml for the drawn array), the locked limits and the pending list |
+| doc/ | design review, design notes, bench run times, crossings and saturation margins (generated), plots |
