@@ -50,12 +50,12 @@ The plan allows 4 minutes a linearity run, 2 minutes a scan point and
      - 15 min
    * - comparator (bias from vi_bias)
      - 124 (4 nominal, 120 under mismatch)
-     - 15 s (tt)
+     - 11.5 s (tt and tt at 125 C in 22.9 s)
      - 9 s / 24 s
      - 5 min
    * - comparator_offset (bias from vi_bias)
      - 90
-     - 7 s (tt)
+     - 5.5 s (tt, nominal)
      - 5 s / 10 s
      - 5 min
    * - comparator_top *new*
@@ -63,10 +63,20 @@ The plan allows 4 minutes a linearity run, 2 minutes a scan point and
      - 5.4 s (ss_cold, -40 C)
      - 3 s / 5 s
      - 5 min
-   * - fs_temp, loop_bias, loop_sum, loop_dump, drivers
-     - 21
-     - 4 to 9 s (tt)
+   * - fs_temp
+     - 3
+     - 27 s (tt)
+     - 19 s / 23 s
+     - 5 min
+   * - loop_bias, loop_sum, loop_dump
+     - 15
+     - 14 s (loop_bias, tt); 9 s (loop_sum, two codes at tt in 18 s)
      - 4 s / 36 s
+     - 5 min
+   * - drivers
+     - 3
+     - 9 s (tt)
+     - 11 s / 12 s
      - 5 min
    * - logic (Icarus)
      - 1
@@ -79,14 +89,20 @@ The plan allows 4 minutes a linearity run, 2 minutes a scan point and
      - not read
      - 5 min
 
-The CPU times of comparator, comparator_offset, fs_temp, the loops, drivers
-and logic are from earlier measurements: the comparator benches already with
-their bias from vi_bias, fs_temp and the loops with the schematic array. They
-were not measured again.
+The CPU time of logic is from an earlier measurement and was not measured
+again; loop_dump was not timed on its own (its deck is loop_sum's with the
+probe on the dump loop).
 
 How the time-outs were chosen: each is at least three times the longest wall
-time of that bench in the clean-clone sign-off run, rounded up to 5 minutes,
-and no bench has less than 5 minutes. The longest runs are listed first in
+time of that bench in a whole sign-off run, and no bench has less than
+5 minutes. In the clean-clone run above the ratio is 4.0 for power (50 min
+against 747 s), 5.1 for linearity, 4.5 for settling, 3.6 for scan and 5.5 for
+start-up. The final clean-clone run at c1f04cf gave longest wall times of
+711 s (power), 391 s (linearity), 243 s (settling), 226 s (scan) and 307 s
+(start-up), also under a third of each time-out. The longest settling run
+(ss_cold) and the longest scan run (ff_hot at -40 C) are the two whose
+operating point comes from ngspice's transient fallback, 20 us of the whole
+channel at 10 ns steps. The longest runs are listed first in
 signoff/chathresh.toml, so that they start first.
 
 Linearity takes 291 s of CPU time a run, against the plan's 240 s. The same

@@ -156,7 +156,9 @@ Summing loop
   whole-channel deck that was run (settling at the CI corners and at ss_hot_lv
   and ff_wcs, scan at ss_cold with three mismatch samples, power at tt, and
   operating points of the scan deck at tt and ff_hot), with the schematic and
-  with the extracted array. The whole-channel operating point stays fragile.
+  with the extracted array, on the tree of that time. The whole-channel operating
+  point stays fragile: the two entries below lost it again at ff, 3.6 V,
+  -40 C and, with the drawn array, in the settling run at ss_cold.
 
 Comparator
 ----------
@@ -380,6 +382,23 @@ Benches
   fires once on N = 8 and stays silent on N = 7. Where stepping converges the
   option changes nothing. The case is kept as row scan_ff_cold (ff_hot at
   -40 C).
+- **Settling at ss_cold lost its stepped operating point with the drawn
+  array.** In the final clean-clone run of ``.ci/run`` (c1f04cf) the settling
+  bench's step deck at ss_cold failed dynamic and true gmin stepping and
+  source stepping, and its operating point came from the supply ramp of
+  ``optran`` (settling/ss_cold/steps.log). The same command with
+  ``--schematic`` converges by dynamic gmin stepping, and with the extracted
+  array the run at ss_cold, 125 C needs source stepping (``signoff sim
+  signoff/chathresh.toml settling --corner ss_cold --samples 0``, with and
+  without ``--schematic``). The cause inside the extracted netlist was not
+  found. The ramp gives the same point as the bench's deck of final values,
+  which converges by gmin stepping: in the ``signoff sim`` run, vth at the
+  start of the step run reads 12.49857 mV against 12.4986 mV there, and s
+  2.0782 V. The settle time reads 111.24 ns, and 86.84 ns with
+  ``--schematic``. It costs time: 243 s of wall time in that run against 65 to
+  87 s for the other settling runs. signoff's report notes the fallback of the
+  scan deck but not this one of a command bench, so the settling case is
+  written here and in the README.
 - **Linearity read to six digits.** ngspice's ``echo`` of ``$&v(vth)`` prints
   six significant digits, 10 uV steps above 1 V (0.006 LSB), so at tt the
   nominal DNL read 0.011 LSB where the review's sweep of all 1024 codes on the

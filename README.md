@@ -108,8 +108,11 @@ the N = 8 crossing is 1.11, 0.99 and 1.28 mV in the scan, and 1.15, 1.02 and 1.3
 comparator bench, where the comparator draws 566, 513 and 621 uA. The SiPM source peaks at
 318.9 mV at N = 8 in the scan (steps of up to 1 ns) and 320.1 mV in the comparator bench (20 ps
 steps).
-The one run at ff_hot and -40 C (scan_ff_cold) took its operating point from ngspice's transient
-fallback, a 10 us supply ramp, and signoff notes that case.
+The final clean-clone run at c1f04cf gave the same figures as the table. In its logs, two runs
+took their operating point from ngspice's transient fallback, a supply ramp over 10 us (`optran`),
+after gmin and source stepping failed: the scan at ff_hot and -40 C (scan_ff_cold), which signoff
+notes, and the settling run at ss_cold (settling/ss_cold/steps.log), which signoff does not read
+because settling is a command bench (doc/design_notes.rst).
 
 The drawn array (`make layout`, signoff/cell_array.toml) passed DRC with no error and matched its
 schematic in LVS. It is 307 um x 139 um, 42,673 um2, and its wiring adds 175 fF to s, 163 fF to d,
