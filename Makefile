@@ -11,9 +11,9 @@ LIBERTY    := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL        := rtl/chathresh_dec.sv
 LOGIC_TBS  := chathresh_dec_tb chathresh_dec_reset_tb
 
-.PHONY: all setup netlists layout rtl logic cosim synth sim test plots crossings margins clean
+.PHONY: all setup netlists layout rtl logic cosim synth model threshold-map sim test plots crossings margins clean
 
-all: netlists rtl layout
+all: netlists rtl layout model
 
 # PYTHON PACKAGES
 setup:
@@ -53,6 +53,23 @@ build/layout/cell_array.gds: layout/cell_array.tcl
 build/layout/cell_array.spice: build/layout/cell_array.gds build/xschem/cell_array.spice scripts/merge_fingers.py
 	signoff extract signoff/cell_array.toml cell_array -D own= --to build/layout/magic
 	$(PYTHON) scripts/merge_fingers.py build/layout/magic/cell_array.spice $@
+
+# VERILOG-A MODEL
+OPENVAF ?= openvaf
+
+model: build/veriloga/chathresh.osdi
+
+build/veriloga/chathresh.osdi: veriloga/chathresh.va
+	@mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
+
+# Threshold map of the model at every CI corner, outside CI
+MAP_RUN := signoff sim signoff/chathresh.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/model
+
+threshold-map: setup all
+	$(MAP_RUN)
+	$(PYTHON) scripts/threshold_map.py build/model/spec/model build/threshold_map doc/threshold_map.png \
+	    --corners tt,ss_cold,ff_hot --command '$(MAP_RUN)'
 
 # DECODER
 rtl: cosim synth

@@ -11,19 +11,20 @@ class SimulationError(RuntimeError):
     pass
 
 
-def write_spiceinit(folder, root=None):
+def write_spiceinit(folder, root=None, extra_osdi=()):
     root = pathlib.Path.cwd() if root is None else pathlib.Path(root)
     osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     lines += [f"osdi {osdi / name}" for name in OSDI]
+    lines += [f"osdi {pathlib.Path(path).resolve()}" for path in extra_osdi]
     lines.append(f"setcs sourcepath = ( $sourcepath {root} )")
     (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run_ngspice(folder, deck_name):
+def run_ngspice(folder, deck_name, extra_osdi=()):
     """Run one deck in batch mode in its folder; return its output or raise."""
     folder = pathlib.Path(folder)
-    write_spiceinit(folder)
+    write_spiceinit(folder, extra_osdi=extra_osdi)
     log_path = folder / (pathlib.Path(deck_name).stem + ".log")
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -38,8 +39,12 @@ def signoff_includes():
     return [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
 
 
-def dac_fixture(root, vdd):
-    """The DAC with vref behind 1 kOhm, vth loaded by the comparator and 2 pF, gates from DC sources."""
+def dac_fixture(root, vdd, swept=False):
+    """The DAC with vref behind 1 kOhm, vth loaded by the comparator and 2 pF, gates from DC sources.
+
+    With swept, the gates follow the voltage on net code, so that one DC sweep of
+    vcode walks through the codes.
+    """
     ports = gate_ports()
     lines = signoff_includes() + [
         f".include {pathlib.Path(root) / 'spice' / 'dac.spice'}",
@@ -52,7 +57,29 @@ def dac_fixture(root, vdd):
         "chit hit 0 20f",
         "cvth vth 0 2p",
     ]
+    if swept:
+        return lines + swept_gates(vdd)
     return lines + [f"v{name} {name} 0 {vdd}" for name in ports]
+
+
+def swept_gates(vdd, high=None):
+    """Behavioural gate sources that decode v(code): ps and pd nets for the DAC,
+    or, with high set, t and b nets at logic levels for the model."""
+    lines = []
+    for i in range(63):
+        on = f"(v(code) > {16 * (i + 1) - 0.5})"
+        lines += _gate_lines(f"t{i}", on, vdd, high)
+    for n in range(4):
+        # the small offsets keep floor() off its steps at integer codes
+        on = f"(floor(v(code)/{2 ** n} + 1e-3) - 2*floor(v(code)/{2 ** (n + 1)} + 1e-3))"
+        lines += _gate_lines(f"b{n}", on, vdd, high)
+    return lines
+
+
+def _gate_lines(name, on, vdd, high):
+    if high is not None:
+        return [f"b{name} {name} 0 v = {high}*{on}"]
+    return [f"bps_{name} ps_{name} 0 v = {vdd}*(1 - {on})", f"bpd_{name} pd_{name} 0 v = {vdd}*{on}"]
 
 
 def code_bits(code):
