@@ -11,7 +11,7 @@ LIBERTY    := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL        := rtl/chathresh_dec.sv
 LOGIC_TBS  := chathresh_dec_tb chathresh_dec_reset_tb
 
-.PHONY: all setup netlists layout rtl logic cosim synth sim test plots crossings margins clean
+.PHONY: all setup netlists layout rtl logic cosim synth flow sim test plots crossings margins clean
 
 all: netlists rtl layout
 
@@ -109,6 +109,12 @@ build/synth/chathresh_dec.spice: $(RTL)
 	    'endmodule' > $(@D)/wrapper.v
 	$(YOSYS) -q -l $(@D)/spice.log -p '$(SPICE_SCRIPT)'
 	@! grep -q '_NC' $@ || { echo "$@: unconnected cell pins"; rm -f $@; exit 1; }
+
+# STOCK OPENROAD FLOW
+# Synthesis to routing in build/flow, then slack at the slow and fast corners
+# and the router's violations. It runs on one thread beside the ngspice jobs.
+flow:
+	bash flow/run.sh
 
 # CROSSINGS, OUTSIDE CI
 JOBS ?= 4
