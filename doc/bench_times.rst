@@ -88,6 +88,11 @@ The plan allows 4 minutes a linearity run, 2 minutes a scan point and
      - 9.2 s (tt)
      - not read
      - 5 min
+   * - flow (OpenROAD, one thread)
+     - 1
+     - 76 s
+     - not run in a whole sign-off; 72 s with ``signoff sim``
+     - 10 min
 
 The CPU time of logic is from an earlier measurement and was not measured
 again; loop_dump was not timed on its own (its deck is loop_sum's with the
@@ -119,6 +124,13 @@ and both sign-off runs, took 33 min 35 s of wall time and 234 CPU minutes
 ``signoff run signoff/chathresh.toml`` took 1932 s. Of the CPU time,
 linearity takes about 83 minutes, the scan 52, the comparator benches 40,
 start-up 32 and power 12.5 (sums of the wall times above).
+
+The flow bench was timed alone with ``/usr/bin/time signoff sim
+signoff/chathresh.toml flow``, with other runs sharing the 8-core machine
+(load average about 4.5): 72 s of wall time and 76 s of CPU time (63.1 s
+user, 13.0 s system). No whole sign-off run has included it yet. Its
+time-out of 10 minutes is eight times that wall time, to leave room for a
+slower run beside eight ngspice jobs.
 
 Runs outside CI:
 

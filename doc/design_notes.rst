@@ -308,6 +308,21 @@ Level shifter, driver and decoder
   a different pin order from the PDK's SPICE. ``make synth`` builds cell stubs
   from the SPICE pin lists and adds VDD and VSS to every instance, and fails if
   any pin is left unconnected.
+- **Clock root drove 16 buffers.** In the first run of the stock OpenROAD flow
+  (``make flow``) with 100 um between clock buffers, the tree had two levels and
+  its root drove all 16 leaf buffers, against Liberty's fanout limit of 8. The
+  repair after the tree left it, and the slack figures did not show it, but
+  the fanout check in the timing report of the routed layout did
+  (build/flow/timing_slow.rpt). At 50 um the tree has three levels and every
+  clock buffer drives 4 to 6 pins.
+- **Timing run found no Liberty file.** The flow's platform holds two slow
+  views (1.08 V and 1.35 V) and two fast ones, so a file pattern by corner
+  matched two files and OpenROAD stopped with ``cannot read file``. The run
+  script names the 1.08 V, 125 C and the 1.32 V, -40 C views, the ones the
+  flow repairs against. These copies are revision 0.1.3 of the kit's Liberty,
+  and the PDK holds 0.1.4. On the same routed layout the 0.1.4 views moved
+  the worst setup slack by 1.5 ps and the worst hold slack by 0.4 ps, in
+  scratch runs of flow/timing.tcl.
 
 Benches
 -------
