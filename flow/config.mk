@@ -32,5 +32,6 @@ export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # FILL
-# No decap cells in the fill, which stays clean when placed before routing.
+# Decap cells are only clean when placed before detailed routing, so the
+# fill after routing takes none.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
