@@ -38,6 +38,7 @@ def main():
     print(f"fired_n_minus_1 = {counts[1]}")
     print(f"vth_mv = {1e3 * rest:.3f}")
     print(f"sig_peak_mv = {1e3 * float(np.max(sig[window == 1])):.2f}")
+    print(f"above_ns = {1e9 * pulses.width_above(time[first], sig[first], rest):.3f}")
     print(f"kick_mv = {1e3 * kick:.3f}")
     print(f"errors = {errors}")
 

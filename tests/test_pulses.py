@@ -49,3 +49,10 @@ def test_width_of_triangle():
     t = np.linspace(0, 40e-9, 4001)
     v = np.maximum(0, 0.4 * (1 - np.abs(t - 20e-9) / 10e-9))
     assert pulses.width_above(t, v, 0.3) == pytest.approx(5e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("threshold,width", [(0.1, 15e-9), (0.3, 5e-9), (0.5, 0.0)])
+def test_width_shrinks_as_threshold_rises(threshold, width):
+    t = np.linspace(0, 40e-9, 4001)
+    v = np.maximum(0, 0.4 * (1 - np.abs(t - 20e-9) / 10e-9))
+    assert pulses.width_above(t, v, threshold) == pytest.approx(width, abs=1e-11)
