@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Settling bench: full-scale steps through the decoder, finals from operating points."""
+"""Settling bench: code steps through the decoder, full scale unless told, finals from operating points."""
 import os
 import pathlib
 import re
@@ -14,9 +14,12 @@ from chathresh import bench, settling, wrdata  # noqa: E402
 
 LSB = 1.6 / 1024
 PERIOD = 100e-9
-UP_EDGE = 150e-9     # clock edge that registers code 1023
-DOWN_EDGE = 550e-9   # clock edge that registers code 0
+UP_EDGE = 150e-9     # clock edge that registers the high code
+DOWN_EDGE = 550e-9   # clock edge that registers the low code
 STOP = 950e-9
+# Reset leaves code 0 in the register, so a low code other than 0 is registered
+# at UP_EDGE first and both steps come LEAD later.
+LEAD = 400e-9
 # Steps grow to MAX_STEP where nothing moves; the edges still get the truncation-error control.
 STEP = 0.5e-9
 MAX_STEP = 2e-9
@@ -24,17 +27,30 @@ FINAL = re.compile(r"^FINAL (\d+) (\S+)\s*$")
 PARENTS = ("spice/dac.spice", "spice/chathresh_core.spice", "benches/lib/channel.sp")
 
 
-def final_deck(vdd):
+def code_parameter(name, default):
+    text = os.environ.get(f"SIGNOFF_{name}")
+    if text is None:
+        return default
+    try:
+        value = float(text)
+    except ValueError:
+        raise SystemExit(f"settling: {name.lower()} = {text!r} is not a number") from None
+    if value != int(value) or not 0 <= value <= 1023:
+        raise SystemExit(f"settling: {name.lower()} = {text} is not a 10-bit code")
+    return int(value)
+
+
+def final_deck(vdd, codes):
     lines = ["chathresh settling finals"] + bench.dac_fixture(ROOT, vdd)
     lines += [".options rshunt=1e12 gminfactor=3", ".control"]
-    for code in (1023, 0):
+    for code in codes:
         lines += [f"alter v{name} dc={value}" for name, value in bench.gate_voltages(code, vdd).items()]
         lines += ["op", f'echo "FINAL {code} $&v(vth)"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def step_deck():
+def step_deck(schedule, stop):
     stdcells = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     code_src = " ".join(f"code_src{i}" for i in range(9, -1, -1))
     lines = ["chathresh settling steps"] + bench.signoff_includes() + [f".include {stdcells}"]
@@ -51,13 +67,13 @@ def step_deck():
         f"xch vdda vddd 0 vref_src clk_src rst_src {code_src} sig vth hit channel et=1",
         "chit hit 0 20f",
     ]
-    lines += bench.code_sources([(UP_EDGE - 30e-9, 1023), (DOWN_EDGE - 30e-9, 0)])
+    lines += bench.code_sources(schedule)
     lines += [
         ".options method=gear reltol=1e-4 rshunt=1e12 gminfactor=3",
         # operating point from a supply ramp where gmin and source stepping fail
         ".control",
         "optran 1 1 1 10n 20u 10u",
-        f"tran {STEP:g} {STOP:g} 0 {MAX_STEP:g}",
+        f"tran {STEP:g} {stop:g} 0 {MAX_STEP:g}",
         "wrdata settling.dat v(vth) v(xch.clk) v(xch.xcore.xdac.s) v(xch.xcore.xdac.d) v(xch.xcore.xdac.vbp)",
         ".endc",
         ".end",
@@ -78,8 +94,15 @@ def main():
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddl = float(os.environ["SIGNOFF_VDDL"])
-    (work / "finals.sp").write_text(final_deck(vdd))
-    (work / "steps.sp").write_text(step_deck())
+    low, high = code_parameter("CODE_LOW", 0), code_parameter("CODE_HIGH", 1023)
+    if not low < high:
+        raise SystemExit(f"settling: code_low {low} must lie below code_high {high}")
+    lead = 0.0 if low == 0 else LEAD
+    schedule = [(UP_EDGE - 30e-9, low)] if lead else []
+    schedule += [(UP_EDGE + lead - 30e-9, high), (DOWN_EDGE + lead - 30e-9, low)]
+
+    (work / "finals.sp").write_text(final_deck(vdd, (high, low)))
+    (work / "steps.sp").write_text(step_deck(schedule, STOP + lead))
     # signoff fills in $ROOT only in its own decks
     cosim = (ROOT / "benches" / "lib" / "decoder_cosim.sp").read_text().replace("$ROOT", str(ROOT))
     (work / "decoder_cosim.sp").write_text(cosim)
@@ -93,15 +116,17 @@ def main():
         time, (vth, clock, s, d, vbp) = wrdata.read(work / "settling.dat", 5)
     except (bench.SimulationError, wrdata.BenchDataError) as error:
         raise SystemExit(f"settling: {error}")
-    if sorted(finals) != [0, 1023]:
-        raise SystemExit("settling: operating points at codes 0 and 1023 missing")
+    if sorted(finals) != [low, high]:
+        raise SystemExit(f"settling: operating points at codes {low} and {high} missing")
 
     results = {}
-    for label, near, code, stop in (("up", UP_EDGE, 1023, DOWN_EDGE), ("down", DOWN_EDGE, 0, STOP)):
+    steps = (("up", UP_EDGE + lead, high, DOWN_EDGE + lead), ("down", DOWN_EDGE + lead, low, STOP + lead))
+    for label, near, code, stop in steps:
         start = edge_time(time, clock, near, vddl / 2)
         inside = time <= stop
         try:
             results[label] = settling.settle_time(time[inside], vth[inside], start, finals[code], LSB / 2)
+            results[f"{label}_1lsb"] = settling.settle_time(time[inside], vth[inside], start, finals[code], LSB)
         except settling.SettlingError as error:
             raise SystemExit(f"settling: {label} step: {error}")
         before = (time > start - 20e-9) & (time < start)
@@ -109,10 +134,12 @@ def main():
             rest = float(np.mean(trace[before]))
             results[f"{name}_{label}"] = settling.excursion(time, trace, start, stop, rest)
 
-    print(f"final_1023_v = {finals[1023]:.6f}")
-    print(f"final_0_mv = {1e3 * finals[0]:.4f}")
+    print(f"final_{high}_v = {finals[high]:.6f}")
+    print(f"final_{low}_mv = {1e3 * finals[low]:.4f}")
     print(f"settle_up_ns = {1e9 * results['up']:.2f}")
     print(f"settle_down_ns = {1e9 * results['down']:.2f}")
+    print(f"settle_up_1lsb_ns = {1e9 * results['up_1lsb']:.2f}")
+    print(f"settle_down_1lsb_ns = {1e9 * results['down_1lsb']:.2f}")
     for name in ("s", "d", "vbp"):
         for label in ("up", "down"):
             print(f"{name}_excursion_{label}_mv = {1e3 * results[f'{name}_{label}']:.2f}")

@@ -57,3 +57,10 @@ def test_excursion_keeps_sign_of_larger_peak(first, second):
     v = 2.1 + first * np.exp(-((t - 30e-9) / 3e-9) ** 2) + second * np.exp(-((t - 60e-9) / 3e-9) ** 2)
     larger = first if abs(first) > abs(second) else second
     assert settling.excursion(t, v, 0, 100e-9, 2.1) == pytest.approx(larger, abs=1e-3)
+
+
+def test_wider_band_settles_sooner_by_log_two():
+    t, v = step(rising=False)
+    half = settling.settle_time(t, v, T0, 0.0, 1.6e-3)
+    whole = settling.settle_time(t, v, T0, 0.0, 3.2e-3)
+    assert half - whole == pytest.approx(TAU * np.log(2), rel=1e-2)
