@@ -11,7 +11,7 @@ LIBERTY    := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL        := rtl/chathresh_dec.sv
 LOGIC_TBS  := chathresh_dec_tb chathresh_dec_reset_tb
 
-.PHONY: all setup netlists layout rtl logic cosim synth sim test plots crossings margins clean
+.PHONY: all setup netlists layout rtl logic cosim synth sim test plots crossings margins conditions clean
 
 all: netlists rtl layout
 
@@ -114,6 +114,12 @@ build/synth/chathresh_dec.spice: $(RTL)
 JOBS ?= 4
 crossings: setup all
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
+
+# CONDITIONS OF USE, OUTSIDE CI
+# Shortest front-end pole at N = 8 and settling after code changes at the CI
+# corners, written to doc/conditions.rst. Each run takes one core.
+conditions: setup all
+	$(PYTHON) scripts/conditions.py --jobs 2
 
 clean:
 	rm -rf build
