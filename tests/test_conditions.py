@@ -15,18 +15,18 @@ def test_runs_read_with_their_parameters():
     assert len(runs) == 3
     corner, params, figures = runs[1]
     assert corner == "ss_cold"
-    assert params == {"lsb_high": 0, "pe": 8, "pole_ns": 3.5}
+    assert params == {"lsb_high": 0, "pe": 8, "pole_ns": 3.5, "temp": -40}
     assert figures["above_ns"] == 5.25 and figures["vth_mv"] == 299.97
 
 
 def test_pinned_run_is_not_taken():
-    figures = conditions.select(scan_runs(), "ss_cold", {"pe": 8, "lsb_high": 0, "pole_ns": 3.5})
+    figures = conditions.select(scan_runs(), "ss_cold", {"pe": 8, "lsb_high": 0, "pole_ns": 3.5, "temp": -40})
     assert figures["vth_mv"] == 299.97
 
 
 def test_missing_run_is_refused():
     with pytest.raises(conditions.ConditionsError):
-        conditions.select(scan_runs(), "ff_hot", {"pe": 8, "lsb_high": 0, "pole_ns": 3.5})
+        conditions.select(scan_runs(), "ff_hot", {"pe": 8, "lsb_high": 0, "pole_ns": 3.5, "temp": -40})
 
 
 def test_garbled_line_is_refused():
