@@ -1,11 +1,12 @@
 chathresh threshold scan
 * The code for (pe - 0.5) x 40 mV, raised by lsb_high codes, is loaded after reset, then an N = pe flash
 * at 400 ns and an N = pe - 1 flash at 700 ns, when the first one's tail has
-* fallen under 0.5 mV. pole_ns sets the front end's pole in the SiPM source.
+* fallen under 0.5 mV. pole_ns and fegain set the front end of the SiPM source.
 
 .param pe = 8
 .param lsb_high = 0
 .param pole_ns = 5
+.param fegain = 90.93
 .param raise = {lsb_high}
 .param code = {floor(25.6*(pe - 0.5) + 0.5) - 8 + raise}
 .param bit9 = {floor(code/512) - 2*floor(code/1024)}
@@ -48,7 +49,7 @@ vcode0 code_src0 0 pwl(0 0 110n 0 111n {vddl*bit0})
 xch vdda vddd 0 vref_src clk_src rst_src
 + code_src9 code_src8 code_src7 code_src6 code_src5 code_src4 code_src3 code_src2 code_src1 code_src0
 + sig vth hit channel
-xsipm sig 0 sipm_source npe={pe} tfire=400n npe2={pe - 1} tfire2=700n pole_ns={pole_ns}
+xsipm sig 0 sipm_source npe={pe} tfire=400n npe2={pe - 1} tfire2=700n pole_ns={pole_ns} fegain={fegain}
 chit hit 0 20f
 
 .options method=gear reltol=1e-4 rshunt=1e12 gminfactor=3

@@ -1,3 +1,8 @@
+import math
+
+import numpy as np
+
+
 class ConditionsError(ValueError):
     pass
 
@@ -44,8 +49,11 @@ def select(runs, corner, params):
 
     Rows pinned to other parameters add runs of their own, which are skipped.
     """
-    found = [figures for run_corner, run_params, figures in runs
-             if run_corner == corner and run_params == {name: float(value) for name, value in params.items()}]
+    def same(run_params):
+        return run_params.keys() == params.keys() and all(
+            math.isclose(run_params[name], float(value), rel_tol=1e-6) for name, value in params.items())
+
+    found = [figures for run_corner, run_params, figures in runs if run_corner == corner and same(run_params)]
     if len(found) != 1:
         pins = " ".join(f"{name}={value}" for name, value in params.items())
         raise ConditionsError(f"{len(found)} runs at {corner} {pins}")
@@ -94,3 +102,24 @@ def shortest_passing(grid, passes):
         else:
             low = middle
     return grid[high], tried
+
+
+def pulse_peak(time, volts):
+    """Peak of a positive pulse that has fallen again before the record ends."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.shape != volts.shape or time.size < 3 or not np.all(np.isfinite(volts)):
+        raise ConditionsError("pulse record too short, unequal or not finite")
+    top = int(np.argmax(volts))
+    if volts[top] <= 0 or volts[-1] > 0.5 * volts[top]:
+        raise ConditionsError("no positive pulse that falls again inside the record")
+    return float(volts[top])
+
+
+def front_end_gains(peaks, reference_pole, reference_gain):
+    """Gain for each pole that gives the 1 pe peak that the reference pole has at its gain."""
+    if reference_pole not in peaks:
+        raise ConditionsError(f"no peak at the reference pole {reference_pole}")
+    if any(not peak > 0 for peak in peaks.values()):
+        raise ConditionsError("peaks must be positive")
+    return {pole: reference_gain * peaks[reference_pole] / peak for pole, peak in peaks.items()}

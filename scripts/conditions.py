@@ -10,13 +10,15 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from chathresh import conditions  # noqa: E402
+from chathresh import bench, conditions, wrdata  # noqa: E402
 
 CONFIG = "signoff/chathresh.toml"
 LIMITS = "signoff/chathresh.limits.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 POLES = [2.0 + 0.25 * k for k in range(13)]
 PE = 8
+REFERENCE_POLE = 5.0
+REFERENCE_GAIN = 90.93  # fegain of benches/lib/sipm.sp
 LOW_CODES = [0, 184]
 MAX_STEP_NS = 2.0  # MAX_STEP of benches/settling.py
 
@@ -36,10 +38,36 @@ TEMPERATURES = corner_temperatures()
 # Rows of these benches pin lsb_high and temp to other values and add runs of
 # their own. Giving both explicitly, at the corner's own temperature, leaves one
 # run a point.
-def scan_command(corner, pole, folder):
-    return ["signoff", "sim", CONFIG, "scan", "--corner", corner, "--samples", "0", "--at", f"pe={PE}",
-            "--at", "lsb_high=0", "--at", f"temp={TEMPERATURES[corner]}", "--at", f"pole_ns={pole:g}",
-            "-j", "1", "--out", str(folder)]
+def scan_pins(corner, pole, gain):
+    return {"pe": PE, "lsb_high": 0, "temp": TEMPERATURES[corner], "pole_ns": pole, "fegain": gain}
+
+
+def scan_command(corner, pole, gain, folder):
+    pins = [f"--at={name}={value:g}" for name, value in scan_pins(corner, pole, gain).items()]
+    return ["signoff", "sim", CONFIG, "scan", "--corner", corner, "--samples", "0"] + pins + [
+        "-j", "1", "--out", str(folder)]
+
+
+def gain_deck():
+    lines = ["chathresh front-end gain for each pole", f".include {ROOT / 'benches/lib/sipm.sp'}"]
+    lines += [f"x{k} out{k} 0 sipm_source npe=1 tfire=10n pole_ns={pole:g} fegain=1" for k, pole in enumerate(POLES)]
+    lines += [".control", "tran 10p 100n 0 10p",
+              "wrdata gain.dat " + " ".join(f"v(out{k})" for k in range(len(POLES))), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def front_end_gains(folder):
+    """fegain for each pole, so that one photoelectron peaks as with the 5 ns pole."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "gain.sp").write_text(gain_deck())
+    try:
+        bench.run_ngspice(folder, "gain.sp")
+        time, pulses = wrdata.read(folder / "gain.dat", len(POLES))
+        peaks = {pole: conditions.pulse_peak(time, pulse) for pole, pulse in zip(POLES, pulses)}
+        gains = conditions.front_end_gains(peaks, REFERENCE_POLE, REFERENCE_GAIN)
+    except (bench.SimulationError, wrdata.BenchDataError, conditions.ConditionsError) as error:
+        raise SystemExit(f"conditions: front-end gains: {error}")
+    return {pole: round(gain, 2) for pole, gain in gains.items()}, peaks
 
 
 def settling_command(corner, folder):
@@ -48,8 +76,10 @@ def settling_command(corner, folder):
             "--at", "code_low=" + ",".join(str(code) for code in LOW_CODES), "-j", "1", "--out", str(folder)]
 
 
-def shown(command):
-    return " ".join(command[:-2])
+SCAN_SHOWN = (f"signoff sim {CONFIG} scan --corner CORNER --samples 0 --at pe={PE} --at lsb_high=0 "
+              "--at temp=TEMP --at pole_ns=POLE --at fegain=GAIN -j 1")
+SETTLING_SHOWN = (f"signoff sim {CONFIG} settling --corner CORNER --samples 0 --at temp=TEMP "
+                  "--at code_low=" + ",".join(str(code) for code in LOW_CODES) + " -j 1")
 
 
 class Runner:
@@ -66,13 +96,13 @@ class Runner:
         return log.read_text()
 
 
-def search(runner, corner):
+def search(runner, corner, gains):
     figures = {}
 
     def passes(pole):
         name = f"scan_{corner}_{pole:g}"
-        text = runner.run(name, scan_command(corner, pole, runner.out / name))
-        pins = {"pe": PE, "lsb_high": 0, "temp": TEMPERATURES[corner], "pole_ns": pole}
+        text = runner.run(name, scan_command(corner, pole, gains[pole], runner.out / name))
+        pins = scan_pins(corner, pole, gains[pole])
         figures[pole] = conditions.select(conditions.parse_runs(text, "scan"), corner, pins)
         return conditions.fires_cleanly(figures[pole])
 
@@ -140,7 +170,7 @@ def settle_rows(settlings):
     return body, misses
 
 
-def write_doc(path, searches, settlings, out):
+def write_doc(path, searches, settlings, out, gains, peaks):
     pulse_body, pulse_misses = pulse_rows(searches)
     settle_body, settle_misses = settle_rows(settlings)
     lines = [
@@ -158,13 +188,16 @@ def write_doc(path, searches, settlings, out):
         "",
         "The scan bench loads code 184 (a threshold of 300 mV) and sends an N = 8 flash",
         "and then an N = 7 flash from the SiPM source. The pole of the source's front",
-        "end (pole_ns, 5 ns by default) is shortened while its gain stays, so the",
-        "pulse gets shorter and higher. A pole passes when the channel fires once on",
+        "end (pole_ns, 5 ns by default) is shortened, and its gain (fegain) is set for",
+        "each pole so that one photoelectron still peaks as with the 5 ns pole and",
+        "90.93. Only the pulse gets shorter. The gains come from one ngspice run of",
+        "the bare source at N = 1 with 10 ps steps (gain.sp in the run folder).",
+        "A pole passes when the channel fires once on",
         "N = 8 and stays silent on N = 7 and between the flashes. We bisect over a",
         "0.25 ns grid from 2 to 5 ns, both ends tried first, and take passing to be",
         "monotonic in the pole. Each point is one run of",
         "",
-        f"``{shown(scan_command('CORNER', 3.0, out))}``",
+        f"``{SCAN_SHOWN}``",
         "",
         "with the corner and pole filled in. The time above the threshold is the time",
         "that sig spends above vth as it stood before the N = 8 flash, from the",
@@ -173,6 +206,9 @@ def write_doc(path, searches, settlings, out):
     ]
     lines += table(["corner", "shortest pole (ns)", "time above threshold (ns)", "peak of sig (mV)",
                     "longest failing pole (ns)", "poles tried (ns)"], pulse_body)
+    lines += ["Gains of the front end, with the peak of one photoelectron at unit gain:", ""]
+    lines += table(["pole (ns)", "fegain", "1 pe peak at unit gain (mV)"],
+                   [[f"{pole:g}", f"{gains[pole]:.2f}", f"{1e3 * peaks[pole]:.4f}"] for pole in POLES])
     lines += [
         "Time to use the threshold after a code change",
         "---------------------------------------------",
@@ -187,7 +223,7 @@ def write_doc(path, searches, settlings, out):
         "code_low = 184 the low code is registered 400 ns ahead of the step up.",
         "Each corner is one run of",
         "",
-        f"``{shown(settling_command('CORNER', out))}``",
+        f"``{SETTLING_SHOWN}``",
         "",
     ]
     lines += table(["corner", "step (code)", "to 0.5 LSB (ns)", "to 1 LSB (ns)"], settle_body)
@@ -204,21 +240,25 @@ def main():
     parser.add_argument("--out", default="build/conditions")
     parser.add_argument("--doc", default="doc/conditions.rst")
     parser.add_argument("--reuse", action="store_true", help="read the logs of earlier runs where they exist")
+    parser.add_argument("--search", default=",".join(CORNERS), help="corners of the pole search")
     args = parser.parse_args()
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     runner = Runner(out, args.reuse)
 
-    # typical and slow first, each job one core
-    jobs = [("search", "tt"), ("search", "ss_cold"), ("settle", "tt"), ("settle", "ss_cold"),
-            ("search", "ff_hot"), ("settle", "ff_hot")]
-    work = {"search": search, "settle": settle}
+    gains, peaks = front_end_gains(out / "gain")
+    searched = [corner for corner in CORNERS if corner in args.search.split(",")]
+
+    # settling first, then the searches at typical and slow, each job one core
+    jobs = [("settle", corner) for corner in CORNERS] + [("search", corner) for corner in searched]
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        futures = {job: pool.submit(work[job[0]], runner, job[1]) for job in jobs}
-    searches = {corner: futures["search", corner].result() for corner in CORNERS}
+        futures = {(kind, corner): pool.submit(settle, runner, corner) if kind == "settle"
+                   else pool.submit(search, runner, corner, gains) for kind, corner in jobs}
+    searches = {corner: futures["search", corner].result() if corner in searched else {"error": "not run"}
+                for corner in CORNERS}
     settlings = {corner: futures["settle", corner].result() for corner in CORNERS}
 
-    misses = write_doc(ROOT / args.doc, searches, settlings, args.out)
+    misses = write_doc(ROOT / args.doc, searches, settlings, args.out, gains, peaks)
     print(f"{len(misses)} misses or failed runs; see {args.doc}")
     return 1 if misses else 0
 

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from chathresh import conditions
@@ -62,3 +63,39 @@ def test_bisection_with_nothing_passing():
 def test_bisection_refuses_descending_grid():
     with pytest.raises(conditions.ConditionsError):
         conditions.shortest_passing(GRID[::-1], lambda pole: True)
+
+
+def test_gain_run_is_found_within_rounding():
+    runs = [("tt", {"pe": 8.0, "fegain": 76.32}, {"errors": 0.0})]
+    assert conditions.select(runs, "tt", {"pe": 8, "fegain": 76.32}) == {"errors": 0.0}
+    with pytest.raises(conditions.ConditionsError):
+        conditions.select(runs, "tt", {"pe": 8, "fegain": 76.33})
+
+
+def test_peak_of_double_exponential():
+    t = np.linspace(0, 100e-9, 10001)
+    v = 1e-3 * (np.exp(-t / 10e-9) - np.exp(-t / 2e-9))
+    assert conditions.pulse_peak(t, v) == pytest.approx(1e-3 * (0.2 ** 0.25 - 0.2 ** 1.25), rel=1e-4)
+
+
+def test_negative_or_unfinished_pulse_is_refused():
+    t = np.linspace(0, 100e-9, 10001)
+    v = 1e-3 * (np.exp(-t / 10e-9) - np.exp(-t / 2e-9))
+    with pytest.raises(conditions.ConditionsError):
+        conditions.pulse_peak(t, -v)
+    with pytest.raises(conditions.ConditionsError):
+        conditions.pulse_peak(t[:500], v[:500])
+
+
+@pytest.mark.parametrize("short,long", [(0.6e-3, 0.44e-3), (0.44e-3, 0.6e-3)])
+def test_gain_scales_inversely_with_peak(short, long):
+    gains = conditions.front_end_gains({2.0: short, 5.0: long}, 5.0, 90.93)
+    assert gains[5.0] == 90.93
+    assert gains[2.0] == pytest.approx(90.93 * long / short)
+
+
+def test_gain_without_reference_or_with_empty_pulse_is_refused():
+    with pytest.raises(conditions.ConditionsError):
+        conditions.front_end_gains({2.0: 0.6e-3}, 5.0, 90.93)
+    with pytest.raises(conditions.ConditionsError):
+        conditions.front_end_gains({2.0: 0.0, 5.0: 0.44e-3}, 5.0, 90.93)

@@ -19,7 +19,7 @@ bctrl ctrl 0 v = i(vsense)/(iquench*nfire) + 10*v(trigger)
 .model avalanche sw(vt=1.5 vh=0.5 ron=1 roff=1e12)
 .ends sipm_firing
 
-.subckt sipm_source out vss params: npe=1 tfire=100n npe2=0 tfire2=1 pole_ns=5
+.subckt sipm_source out vss params: npe=1 tfire=100n npe2=0 tfire2=1 pole_ns=5 fegain=90.93
 
 * MICROCELL AND SENSOR
 .param ncell = 3600
@@ -45,9 +45,8 @@ cdp qp anode {cd*npassive}
 * FRONT END
 * With unit gain the 1 pe peak after the 5 ns pole is 0.440 mV (transient of
 * npe = 1, 10 ps steps), so a gain of 40 mV / 0.440 mV = 90.93 gives 40 mV a
-* photoelectron. The gain stays with a shorter pole, so the pulse gets both
-* shorter and higher.
-.param fegain = 90.93
+* photoelectron. A shorter pole (pole_ns) gives a higher peak, so it needs its
+* own gain for 40 mV a photoelectron (scripts/conditions.py measures it).
 efe fe vss anode vss {fegain}
 rfe fe shaped 1k
 cfe shaped vss {pole_ns*1e-12}

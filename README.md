@@ -147,6 +147,7 @@ Other targets:
 | `make layout` | draws the cell array with Magic (layout/cell_array.tcl), writes build/layout/cell_array.gds and extracts the netlist that the benches simulate; part of `make all` |
 | `make crossings JOBS=4` | outside CI: each block's shortest bench at the ten crossing corners of benches/crossings.toml, written to doc/crossings.rst |
 | `make margins` | outside CI: operating points of the DAC path at codes 0, 512 and 1023 at the CI and crossing corners (schematic), and the smallest saturation margin of each block in doc/margins.rst |
+| `make conditions` | outside CI: the shortest front-end pole at which the channel still counts N = 8, and the time after a code change until vth is within 0.5 and 1 LSB, at tt, ss_cold and ff_hot (extracted array), written to doc/conditions.rst |
 
 `bash .ci/run` does what CI does: it installs what it uses, builds everything, runs `make test`,
 then `signoff run` on each configuration in signoff/. `make plots` draws doc/*.png from the last
@@ -172,4 +173,4 @@ matplotlib is installed by `make setup`.
 | tests/ | tests of the measurements; tests/cases holds their own inputs, tests/faults the planted faults (patches that signoff applies to a copy) |
 | scripts/ | crossings and margins runners, the finger merge of the extracted array, the plots and the layout picture |
 | signoff/ | sign-off configurations (chathresh.toml for the channel, cell_array.toml for the drawn array), the locked limits and the pending list |
-| doc/ | design review, design notes, bench run times, crossings and saturation margins (generated), plots |
+| doc/ | design review, design notes, bench run times, crossings, saturation margins and conditions of use (generated), plots |
