@@ -405,3 +405,13 @@ Benches
   same circuit gave 0.0001 LSB. The bench now prints every probe with
   ``print``, which follows ``numdgt = 10``. We did not rerun the nominal
   case, because every linearity row runs under mismatch.
+- **A shorter front-end pole with the gain held fired on N = 7.** With
+  pole_ns made a parameter of the SiPM source and fegain left at 90.93, the
+  pulse grew as well as shortened. At 2 ns the N = 8 flash peaked at
+  432.6 mV (tt) and 432.5 mV (ss_cold), and at 3.5 ns at 360.7 mV (ss_cold),
+  so the N = 7 flash crossed the 300 mV threshold and the channel counted it
+  (``signoff sim signoff/chathresh.toml scan --corner ss_cold --samples 0
+  --at pe=8 --at lsb_high=0 --at temp=-40 --at pole_ns=2``, extracted array).
+  fegain is now a parameter too, and ``make conditions`` sets it for each
+  pole from a run of the bare source, so that one photoelectron peaks as
+  with the 5 ns pole.
