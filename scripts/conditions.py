@@ -137,7 +137,8 @@ def pulse_rows(searches):
     for corner in CORNERS:
         result = searches[corner]
         if "error" in result:
-            body.append([corner, "run failed", result["error"], "", "", ""])
+            state = "not run" if result["error"] == "not run" else "run failed"
+            body.append([corner, state, result["error"], "", "", ""])
             misses.append(f"scan search at {corner}: {result['error']}")
             continue
         figures, shortest = result["figures"], result["shortest"]
@@ -159,7 +160,8 @@ def settle_rows(settlings):
     for corner in CORNERS:
         result = settlings[corner]
         if "error" in result:
-            body.append([corner, "run failed", result["error"], ""])
+            state = "not run" if result["error"] == "not run" else "run failed"
+            body.append([corner, state, result["error"], ""])
             misses.append(f"settling at {corner}: {result['error']}")
             continue
         steps = [(f"{low} to 1023", result[low], "up") for low in LOW_CODES]
@@ -241,6 +243,7 @@ def main():
     parser.add_argument("--doc", default="doc/conditions.rst")
     parser.add_argument("--reuse", action="store_true", help="read the logs of earlier runs where they exist")
     parser.add_argument("--search", default=",".join(CORNERS), help="corners of the pole search")
+    parser.add_argument("--settle", default=",".join(CORNERS), help="corners of the settling runs")
     args = parser.parse_args()
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -250,13 +253,15 @@ def main():
     searched = [corner for corner in CORNERS if corner in args.search.split(",")]
 
     # settling first, then the searches at typical and slow, each job one core
-    jobs = [("settle", corner) for corner in CORNERS] + [("search", corner) for corner in searched]
+    settled = [corner for corner in CORNERS if corner in args.settle.split(",")]
+    jobs = [("settle", corner) for corner in settled] + [("search", corner) for corner in searched]
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         futures = {(kind, corner): pool.submit(settle, runner, corner) if kind == "settle"
                    else pool.submit(search, runner, corner, gains) for kind, corner in jobs}
     searches = {corner: futures["search", corner].result() if corner in searched else {"error": "not run"}
                 for corner in CORNERS}
-    settlings = {corner: futures["settle", corner].result() for corner in CORNERS}
+    settlings = {corner: futures["settle", corner].result() if corner in settled else {"error": "not run"}
+                 for corner in CORNERS}
 
     misses = write_doc(ROOT / args.doc, searches, settlings, args.out, gains, peaks)
     print(f"{len(misses)} misses or failed runs; see {args.doc}")
