@@ -430,3 +430,52 @@ Benches
   fegain is now a parameter too, and ``make conditions`` sets it for each
   pole from a run of the bare source, so that one photoelectron peaks as
   with the 5 ns pole.
+
+Model and linearity sweep
+-------------------------
+
+- **An operating point at code 1023 alone did not converge.** A scratch deck
+  of the DAC fixture at tt that stepped from code to code with ``alter`` and
+  ``op`` took about 12 s a point, and its point at code 1023 failed gmin and
+  source stepping. A DC sweep of one source, with behavioural gate sources
+  that decode its voltage into the switch gates, walks up from code 0 and
+  starts every point from the one before: all 1024 codes took 10.5 s, and the
+  points that ``op`` reached (codes 3, 6, 7, 15 and 512) agreed with it to the
+  last printed digit.
+- **The same sweep run downwards gave wrong codes.** Swept from 1023 to 0, the
+  map differed from the upward sweep by 4 to 12 LSB at codes such as 3, 7 and
+  1023, so the binary gates had not followed the code at those points (scratch
+  deck). Every sweep now runs up from code 0, and the model and linearity
+  benches read back all 67 switch gates of every point and fail on any gate
+  that does not belong to its code.
+- **The Verilog-A model stopped one iteration early.** In the model's sweep,
+  vth at code 992 repeated the value of code 991: a 1 LSB step (1.56 mV) lies
+  within ngspice's default relative tolerance at full scale (1e-3 of 1.56 V),
+  and the model's linear equations met the test before they had seen the new
+  gates. ``op`` at code 992 gave the right value. The model decks set
+  ``reltol=1e-6``, and the bench checks the model's map against its own
+  equations to 0.001 LSB. The transistor sweeps use ``reltol=1e-5``, which
+  moved no code by more than 4e-6 LSB against the default (scratch deck at tt).
+- **The transistor step has a slow tail that one pole cannot follow.** After the
+  full-scale step up at tt, with the gates switched by sources, vth passes its
+  final value, stands 0.9 LSB high 80 ns after the edge and comes back within
+  0.5 LSB only at 118 ns (model bench, extracted array). A delay and one pole
+  fitted to the crossing of half the step and to the 0.5 LSB settling time
+  would need a negative delay. The model now takes its delay and time constant
+  from half the step and from the entry into 16 LSB, and puts the time constant
+  on R_L against its load: the bench's 2 pF and the DAC's own capacitance
+  c_out (0.33 pF at tt). It settles to 0.5 LSB in 74 ns, where the transistors
+  take 118 ns, and the bench prints both (settle_ns and
+  transistor_settle_ns).
+- **Linearity took 291 s a run.** The bench stepped through its 147 operating
+  points with ``op``. It now runs the same DC sweep as the model bench over all
+  1024 codes, three times (on R_L, with vth held at 0.1 V, and on R_L again to
+  show that every draw survived ``alterparam``), and reads INL and DNL from the
+  whole map instead of composing it from 72 points. Five samples at tt took
+  3 min 38 s of CPU time in all, about 43 s a run (``signoff sim
+  signoff/chathresh.toml linearity --corner tt``), and gave INL 0.2859, DNL
+  0.1429 and an INL delta of 0.0219 LSB for the worst samples, against 0.286,
+  0.143 and 0.022 from the composition in the last clean-clone run. At ss_cold
+  and ff_hot the worst samples gave 0.3487 / 0.1649 / 0.0140 and
+  0.2153 / 0.1194 / 0.0340 LSB, against 0.349 / 0.165 / 0.014 and
+  0.216 / 0.120 / 0.034.

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Plots for the datasheet from the run folders of `signoff run signoff/chathresh.toml`."""
 import pathlib
+import subprocess
 import sys
 
 import matplotlib
@@ -16,20 +17,44 @@ from chathresh import wrdata  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "chathresh" / "spec"
 OUT = ROOT / "doc"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def worst_sample(corner):
+    """Run folder of the sample with the largest INL at a corner."""
+    samples = sorted((RUN / "linearity").glob(f"{corner}_sample_*"))
+    if not samples:
+        raise SystemExit(f"plots: no linearity samples at {corner} under {RUN}")
+    worst = {sample: np.max(np.abs(np.loadtxt(sample / "map.csv", delimiter=",", skiprows=1)[:, 3]))
+             for sample in samples}
+    return max(worst, key=worst.get)
 
 
 def inl():
-    figure, axes = plt.subplots(figsize=(6, 3))
-    for sample in sorted((RUN / "linearity").glob("tt_sample_*")):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    for corner in CORNERS:
+        sample = worst_sample(corner)
         data = np.loadtxt(sample / "map.csv", delimiter=",", skiprows=1)
-        axes.plot(data[:, 0], data[:, 3], linewidth=0.7, label=sample.name.replace("tt_", ""))
-    axes.set_xlabel("code")
-    axes.set_ylabel("INL (LSB)")
-    axes.set_title("INL on R_L, tt, mismatch samples (extracted array)")
-    axes.legend(fontsize=7, ncol=5)
-    axes.grid(alpha=0.3)
+        label = f"{corner} {sample.name.replace(corner + '_', '')}"
+        top.plot(data[:, 0], data[:, 3], linewidth=0.7, label=label)
+        lsb = (data[-1, 1] - data[0, 1]) / 1023
+        bottom.plot(data[1:, 0], np.diff(data[:, 1]) / lsb - 1, linewidth=0.5, label=label)
+    top.set_ylabel("INL (LSB)")
+    bottom.set_ylabel("DNL (LSB)")
+    bottom.set_xlabel("code")
+    top.set_title("INL and DNL on R_L, worst mismatch sample of each corner (extracted array)", fontsize=9)
+    for axes in (top, bottom):
+        axes.legend(fontsize=7, ncol=3)
+        axes.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(OUT / "inl_tt.png", dpi=110)
+    figure.savefig(OUT / "inl_dnl.png", dpi=100)
+
+
+def threshold_map():
+    subprocess.run([sys.executable, str(ROOT / "scripts" / "threshold_map.py"), str(RUN / "model"),
+                    str(ROOT / "build" / "threshold_map"), str(OUT / "threshold_map.png"),
+                    "--corners", ",".join(CORNERS), "--command", "signoff run signoff/chathresh.toml"],
+                   check=True)
 
 
 def scan():
@@ -70,5 +95,6 @@ def settling():
 
 if __name__ == "__main__":
     inl()
+    threshold_map()
     scan()
     settling()
