@@ -37,23 +37,23 @@ deck's samples (steps of up to 1 ns).
      - longest failing pole (ns)
      - poles tried (ns)
    * - tt
-     - not run
-     - not run
-     - 
-     - 
-     - 
+     - 2.5
+     - 3.59
+     - 319.2
+     - 2.25
+     - 5 fires, 2 misses, 3.5 fires, 2.75 fires, 2.25 misses, 2.5 fires
    * - ss_cold
-     - not run
-     - not run
-     - 
-     - 
-     - 
+     - 2.5
+     - 3.58
+     - 319.1
+     - 2.25
+     - 5 fires, 2 misses, 3.5 fires, 2.75 fires, 2.25 misses, 2.5 fires
    * - ff_hot
-     - not run
-     - not run
-     - 
-     - 
-     - 
+     - 2.5
+     - 3.59
+     - 319.2
+     - 2.25
+     - 5 fires, 2 misses, 3.5 fires, 2.75 fires, 2.25 misses, 2.5 fires
 
 Gains of the front end, with the peak of one photoelectron at unit gain:
 
@@ -177,6 +177,4 @@ Each corner is one run of
 Misses and failed runs
 ----------------------
 
-- scan search at tt: not run
-- scan search at ss_cold: not run
-- scan search at ff_hot: not run
+None.

@@ -63,9 +63,8 @@ benches hold no part of the array and run on the schematic.
      - moderate
      - R_L stays, and a bench source holds vth at 0.1 V beside it, switched in
        by alterparam within the same ngspice run.
-     - the linearity bench switches back after the 0.1 V case and repeats
-       codes 0, 496 and 1016, and fails if any of them moved by more than
-       1 nV. inl_source on the extracted array: 0.022 (tt), 0.014
+     - the linearity bench switches back after the 0.1 V case, sweeps all
+       1024 codes again, and fails if any of them moved by more than 1 nV. inl_source on the extracted array: 0.022 (tt), 0.014
        (ss_cold) and 0.034 (ff_hot) LSB, worst of 5 samples.
    * - R5
      - The vth-side input device takes 10 to 20 fC from vth as it turns on,
@@ -194,8 +193,9 @@ benches hold no part of the array and run on the schematic.
        10 uV above 1 V (0.006 LSB), so at tt the nominal DNL read 0.011 LSB
        where a sweep of all 1024 codes on the same circuit gave 0.0001 LSB.
      - minor
-     - Every probe is printed with ``print`` at ten digits, and the bench
-       fails on a probe line it cannot parse.
+     - The bench now sweeps all 1024 codes and writes them with ``wrdata``
+       at ten digits (before that, every probe was printed with ``print``),
+       and it fails on a file it cannot read.
      - linearity at every corner, worst of 5 samples on the extracted
        array: DNL 0.143 (tt), 0.165 (ss_cold) and 0.120 (ff_hot) LSB. The
        nominal case, which the rows do not run, was not rerun.

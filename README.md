@@ -147,6 +147,9 @@ Other targets:
 | `make layout` | draws the cell array with Magic (layout/cell_array.tcl), writes build/layout/cell_array.gds and extracts the netlist that the benches simulate; part of `make all` |
 | `make crossings JOBS=4` | outside CI: each block's shortest bench at the ten crossing corners of benches/crossings.toml, written to doc/crossings.rst |
 | `make margins` | outside CI: operating points of the DAC path at codes 0, 512 and 1023 at the CI and crossing corners (schematic), and the smallest saturation margin of each block in doc/margins.rst |
+| `make model` | compiles the Verilog-A model veriloga/chathresh.va with OpenVAF to build/veriloga/chathresh.osdi; part of `make all` |
+| `make threshold-map` | outside CI: runs the model bench at tt, ss_cold and ff_hot and writes the model's 1024-code map of each corner to build/threshold_map/CORNER.csv, with its INL and DNL in doc/threshold_map.png |
+| `make flow` | the decoder through the kit's stock OpenROAD flow at 10 MHz (flow/run.sh), timed at the slow and fast corners with a 5 % derate; CI runs it as the flow bench |
 | `make conditions` | outside CI: the shortest front-end pole at which the channel still counts N = 8, and the time after a code change until vth is within 0.5 and 1 LSB, at tt, ss_cold and ff_hot (extracted array), written to doc/conditions.rst |
 
 `bash .ci/run` does what CI does: it installs what it uses, builds everything, runs `make test`,
@@ -155,8 +158,9 @@ sign-off run.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command; only a last line of
 SIGNOFF PASS is signed off, and SIGNOFF OPEN means that all that failed is listed in
-signoff/pending), ngspice 45 with OSDI, xschem, Magic, Icarus Verilog (iverilog, vvp) and Yosys with
-read_slang, and the IHP SG13G2 PDK under $PDK_ROOT. `make plots` also needs KLayout. Python 3 with numpy, scipy, pytest and
+signoff/pending), ngspice 45 with OSDI, xschem, Magic, Icarus Verilog (iverilog, vvp), Yosys with
+read_slang, OpenVAF, OpenROAD with the stock OpenROAD flow under $FLOW_HOME, KLayout, and the IHP
+SG13G2 PDK under $PDK_ROOT. Python 3 with numpy, scipy, pytest and
 matplotlib is installed by `make setup`.
 
 ## Files
@@ -167,10 +171,12 @@ matplotlib is installed by `make setup`.
 | spice/ | hand-written parents: vi_bias, sum_stage, dac, chathresh_core |
 | layout/cell_array.tcl | Magic script that draws the current-cell array (`make layout`, GDS and extracted netlist in build/layout) |
 | rtl/chathresh_dec.sv | binary-to-thermometer decoder with its 67-bit retiming register |
+| flow/ | the decoder's run of the stock OpenROAD flow: script, flow configuration, SDC and timing script |
+| veriloga/chathresh.va | Verilog-A model of the DAC for OpenVAF |
 | tb/ | self-checking decoder bench and reset test (Icarus) |
 | benches/ | ngspice decks, command benches and their post scripts; benches/lib holds the SiPM source, the co-simulation wrapper and the channel fixture |
-| chathresh/ | measurements: INL and DNL, composition of the 1024-code map, settling, start-up, pulse counting, phase margin, saturation margins |
+| chathresh/ | measurements: INL and DNL, the model's parameters and agreement, settling, start-up, pulse counting, phase margin, saturation margins, flow reports, conditions of use |
 | tests/ | tests of the measurements; tests/cases holds their own inputs, tests/faults the planted faults (patches that signoff applies to a copy) |
-| scripts/ | crossings and margins runners, the finger merge of the extracted array, the plots and the layout picture |
+| scripts/ | crossings, margins and conditions runners, the finger merge of the extracted array, the threshold map, the plots and the layout picture |
 | signoff/ | sign-off configurations (chathresh.toml for the channel, cell_array.toml for the drawn array), the locked limits and the pending list |
-| doc/ | design review, design notes, bench run times, crossings, saturation margins and conditions of use (generated), plots |
+| doc/ | datasheet, design review, design notes, bench run times, crossings, saturation margins and conditions of use (generated), plots |
