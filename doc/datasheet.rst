@@ -1,0 +1,234 @@
+chathresh datasheet
+===================
+
+chathresh is a 10-bit threshold DAC with its discriminator for SiPM photon
+counting, on IHP SG13G2. A 10-bit code sets a threshold vth from 12.5 mV to
+1.611 V in steps of 1.5625 mV, and a continuous-time comparator holds hit
+high while the SiPM pulse on sig stands above vth. The analog blocks use
+sg13_hv MOS on a 3.0 to 3.6 V supply, and the decoder uses sg13g2_stdcell on
+1.2 V.
+
+The DAC is current-steering, with 63 unary MSB segments of 16 units and
+binary segments of 8, 4, 2 and 1 units. The cell currents sum into a node s
+that a common-gate PMOS (CG_S) holds at V_S = vdda - 0.9 V, because a
+folded-cascode amplifier drives its gate. The summed current leaves through
+CG_S into a 4 kOhm rppd load R_L on vth, so vth swings over 1.6 V while every
+cell drain stays at V_S. Cells that are off dump into d, which a second copy
+of the loop holds at V_S too.
+
+Block diagram
+-------------
+
+::
+
+      1.2 V domain            |              3.0 to 3.6 V domain
+                              |
+   code[9:0] -> chathresh_dec -> lvlshift x67 -> swdrv x67 -> cell_array
+   clk, rst_n  (decoder and   |    t[62:0], b[3:0]             63 x 16 + 8, 4, 2, 1 units
+                retiming)     |                                and 2 x 8 keep-alive units
+                              |                                   | s           | d
+   vref ------------------------> vi_bias --- vbp, vbc ------> sum_stage: CG_S, CG_D, 2 x fc_amp
+                              |   (bias_ota, R_B = 48 kOhm,       | vth (R_L = 4 kOhm)
+                              |    master of 64 units)            v
+   sig ------------------------------------------------------> comparator --> hit
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - domain
+     - function
+   * - vdda
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply: bias, array, summing stage, level shifters, switch
+       drivers and comparator
+   * - vddd
+     - supply
+     - 1.2 V +- 10 %
+     - decoder supply
+   * - vss
+     - ground
+     -
+     - common ground
+   * - vref
+     - input
+     - 1.2 V
+     - reference; a gate input, driven in every bench through 1 kOhm
+   * - clk
+     - input
+     - vddd
+     - 10 MHz clock; the code is registered on the rising edge
+   * - rst_n
+     - input
+     - vddd
+     - asynchronous reset, active low; clears every segment (code 0)
+   * - code[9:0]
+     - input
+     - vddd
+     - threshold code
+   * - sig
+     - input
+     - 0 to 1.611 V
+     - front-end output, driven through 50 Ohm in the benches
+   * - vth
+     - output
+     - 12.5 mV to 1.611 V
+     - threshold, for observation; it carries the comparator and 2 pF in every
+       bench, and any further load slows its settling
+   * - hit
+     - output
+     - vdda
+     - comparator output, high while sig is above vth
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range
+     - corners simulated in CI
+   * - vdda
+     - 3.0 to 3.6 V
+     - 3.3 V (tt), 3.0 V (ss_cold), 3.6 V (ff_hot)
+   * - vddd
+     - 1.08 to 1.32 V
+     - 1.2 V (tt), 1.08 V (ss_cold), 1.32 V (ff_hot)
+   * - temperature
+     - -40 to 125 C
+     - 27 C (tt), -40 C (ss_cold), 125 C (ff_hot)
+   * - vref
+     - 1.2 V
+     - 1.2 V
+   * - clk
+     - 10 MHz
+     - 10 MHz, 1 ns edges through 50 Ohm
+   * - load on vth
+     - the comparator and 2 pF
+     - the comparator and 2 pF
+
+Process, resistor and capacitor corners are slow with ss_cold and fast with
+ff_hot. Ten more crossings of these ranges (for example ss at 3.0 V and
+125 C, ff at 3.0 V and 125 C, sf and fs) were run once outside CI, and are
+listed in doc/crossings.rst.
+
+Transfer function
+-----------------
+
+.. math::
+
+   V_{TH}(code) = (code + 8)\, I_U R_L, \qquad I_U = \frac{V_{REF}}{64\, R_B}
+
+With V_REF = 1.2 V, R_B = 48 kOhm and R_L = 4 kOhm the LSB I_U R_L is
+1.5625 mV, so code 0 gives 12.5 mV and code 1023 gives 1.611 V. The offset of
+8 LSB is the keep-alive segment that always flows through CG_S. R_B and R_L
+are built from the same 4 kOhm rppd unit, so the gain follows V_REF and not
+the sheet resistance. For N photoelectrons at 40 mV each, the code for a
+threshold of (N - 0.5) x 40 mV is round(25.6 (N - 0.5)) - 8, which is 184
+for N = 8.
+
+The code is registered on the rising edge of clk. The decoder's retiming
+register then switches the level shifters and latched switch drivers, and
+vth moves to its new value. rst_n clears every segment, which leaves vth at
+12.5 mV.
+
+Results
+-------
+
+RESULTS_PLACEHOLDER
+
+Conditions of use
+-----------------
+
+Two limits of use follow from whole-channel runs outside CI (``make
+conditions``, extracted array, every other block from its schematic, one
+nominal run a point; doc/conditions.rst holds every run and its command).
+
+- **Shortest pulse.** The benches shape the SiPM current with a 5 ns
+  first-order pole, which holds the N = 8 pulse 7.5 ns above its 300 mV
+  threshold. With a shorter pole, and the gain raised so that one
+  photoelectron still peaks at 40 mV, the channel still fires once on N = 8
+  and stays silent on N = 7 down to a 2.5 ns pole at tt, ss_cold and
+  ff_hot. The N = 8 pulse then stands 3.6 ns above its threshold (3.58 to
+  3.59 ns). With a 2.25 ns pole it missed N = 8 at all three corners. A
+  front end whose N = 8 pulse stands less than about 3.6 ns above
+  threshold is therefore outside the use of this comparator.
+- **Time after a code change.** From the clock edge that registers a new
+  code, vth is within 0.5 LSB of its final value after at most 111.2 ns
+  (0 to 1023 at ss_cold) and within 1 LSB after at most 96.4 ns (1023 to 0 at
+  ff_hot). For the step from 1023 to 184 (the N = 8 threshold) it takes 72.1,
+  79.5 and 65.1 ns to 0.5 LSB at tt, ss_cold and ff_hot. Counts taken within
+  120 ns of the edge that changed the code must therefore be discarded. At
+  ss_cold vth still stands 11.7 LSB above 300 mV 50 ns after that edge,
+  4.5 LSB after 60 ns and 1.6 LSB after 70 ns (same run, read from its
+  waveform).
+
+Verilog-A model
+---------------
+
+veriloga/chathresh.va (module chathresh) is a behavioural model of the DAC
+for OpenVAF. ``make`` compiles it to build/veriloga/chathresh.osdi, which
+ngspice loads with ``osdi``. Its terminals are vddd, vss, vref, vth, t62 to
+t0 and b3 to b0, the analog pins of chathresh_core that carry the code in
+and the threshold out, so that a bench can put it in place of the array,
+drivers and summing stage. It has no comparator.
+
+The model computes
+
+.. math::
+
+   V_{TH} = I_U R_L \Big(8 + e_0 + 16\,n + \sum_{i} t_i e_i
+            + \sum_{n} b_n \big(2^n + (1 - n/63)\, w_{n,low} + (n/63)\, w_{n,high}\big)\Big)
+
+where n is the number of MSB segments that are on, e_i is the error of MSB
+segment t[i] and w_n the error of binary segment b[n] above codes 0 and
+1008, all in LSB, and I_U R_L follows V(vref). vth then follows after a dead
+time (four equal poles) through R_L and the model's own capacitance c_out,
+beside whatever load the bench puts on vth.
+
+The model bench (``python3 benches/model.py``, bench model of
+signoff/chathresh.toml) makes the parameters at the corner it runs at. It
+sweeps the DAC's transistors over all 1024 codes (switch gates from sources,
+the comparator and 2 pF on vth), takes the errors from the 72 codes 16 j,
+1, 2, 4, 8, 1009, 1010, 1012 and 1016, and takes the delay and c_out from a
+full-scale step up and down. It writes the model card into its run folder,
+sweeps the model over all 1024 codes and prints the model's INL and DNL, and
+compares model and transistors at 64 other codes (16 j plus one of 3, 5 to 7
+or 9 to 15). ``make threshold-map`` writes the model's map at every corner
+to build/threshold_map/CORNER.csv and doc/threshold_map.png.
+
+MODEL_PLACEHOLDER
+
+Decoder
+-------
+
+rtl/chathresh_dec.sv decodes code[9:4] into the thermometer t[62:0], passes
+code[3:0] to b[3:0], and retimes all 67 bits in one register on clk. A
+self-checking bench (tb/chathresh_dec_tb.sv) runs every code and compares
+with its own model, and a reset test (tb/chathresh_dec_reset_tb.sv) fails on
+any unknown output bit after reset. In the channel benches the RTL runs in
+ngspice's d_cosim with Icarus and drives the level shifters through the
+kit's buffer cells; the power bench runs its synthesised gate netlist as
+transistors.
+
+The decoder goes through the kit's stock OpenROAD flow by ``make flow``
+(flow/run.sh, flow/config.mk and flow/chathresh_dec.sdc) at 10 MHz, with
+the slow and fast corners repaired together and a 5 % derate.
+
+FLOW_PLACEHOLDER
+
+What the summing node buys
+--------------------------
+
+SUMMING_PLACEHOLDER
+
+Plots
+-----
+
+PLOTS_PLACEHOLDER
