@@ -11,7 +11,7 @@ LIBERTY    := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL        := rtl/chathresh_dec.sv
 LOGIC_TBS  := chathresh_dec_tb chathresh_dec_reset_tb
 
-.PHONY: all setup netlists layout rtl logic cosim synth sim test plots crossings margins clean
+.PHONY: all setup netlists layout rtl logic cosim synth sim test plots crossings margins summing clean
 
 all: netlists rtl layout
 
@@ -135,3 +135,17 @@ margins: netlists
 	$(MARGIN_RUN)
 	$(PYTHON) scripts/margins_doc.py build/margins/spec/margins doc/margins.rst \
 	    --corners $(MARGIN_CORNERS) --codes $(MARGIN_CODES) --command '$(MARGIN_RUN)'
+
+# SUMMING NODE AGAINST A PLAIN CURRENT-STEERING DAC, OUTSIDE CI
+# Variant netlists are copies made in build/summing; the product netlists stay as they are.
+SUMMING_SCALES := 1,1.1,1.2,1.3,1.4
+SUMMING_RUNS := \
+    "signoff sim benches/summing.toml lin_summing lin_plain --corner tt,ff_hot -j 2 --out build/summing/linearity" \
+    "signoff sim benches/summing.toml lin_summing_nocasc lin_plain_nocasc --corner tt,ff_hot --schematic -j 2 --out build/summing/nocasc" \
+    "signoff sim benches/summing.toml span_summing span_plain --corner ss_cold --at rl_scale=$(SUMMING_SCALES) -j 2 --out build/summing/span" \
+    "signoff sim benches/summing.toml glitch_summing glitch_plain --corner tt -j 2 --out build/summing/glitch"
+
+summing: netlists layout
+	$(PYTHON) scripts/summing_variants.py
+	@for run in $(SUMMING_RUNS); do echo "$$run"; $$run || exit 1; done
+	$(PYTHON) scripts/summing_doc.py build/summing doc/summing_node.rst $(SUMMING_RUNS)
