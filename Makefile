@@ -138,14 +138,17 @@ margins: netlists
 
 # SUMMING NODE AGAINST A PLAIN CURRENT-STEERING DAC, OUTSIDE CI
 # Variant netlists are copies made in build/summing; the product netlists stay as they are.
-SUMMING_SCALES := 1,1.1,1.2,1.3,1.4
+SUMMING_SIM  := signoff sim benches/summing.toml
 SUMMING_RUNS := \
-    "signoff sim benches/summing.toml lin_summing lin_plain --corner tt,ff_hot -j 2 --out build/summing/linearity" \
-    "signoff sim benches/summing.toml lin_summing_nocasc lin_plain_nocasc --corner tt,ff_hot --schematic -j 2 --out build/summing/nocasc" \
-    "signoff sim benches/summing.toml span_summing span_plain --corner ss_cold --at rl_scale=$(SUMMING_SCALES) -j 2 --out build/summing/span" \
-    "signoff sim benches/summing.toml glitch_summing glitch_plain --corner tt -j 2 --out build/summing/glitch"
+    "$(SUMMING_SIM) lin_summing lin_plain --corner tt,ff_hot -j 2 --out build/summing/linearity" \
+    "$(SUMMING_SIM) lin_summing_nocasc lin_plain_nocasc --corner tt,ff_hot --schematic -j 2 --out build/summing/nocasc" \
+    "$(SUMMING_SIM) span_summing span_plain --corner ss_cold --at rl_scale=1,1.1,1.2,1.3,1.4,1.5 -j 2 --out build/summing/span" \
+    "$(SUMMING_SIM) span_summing span_plain --corner ss_cold --at rl_scale=1.6,1.7,1.8 -j 2 --out build/summing/span_high" \
+    "$(SUMMING_SIM) span_summing span_plain --corner ss_cold --at temp=125 --at rl_scale=1.3,1.4,1.5,1.6 -j 2 --out build/summing/span_hot" \
+    "$(SUMMING_SIM) glitch_summing glitch_plain --corner tt -j 2 --out build/summing/glitch" \
+    "$(SUMMING_SIM) supply_summing supply_plain supply_summing_nocasc supply_plain_nocasc --corner tt,ss_cold -j 2 --out build/summing/supply"
 
 summing: netlists layout
 	$(PYTHON) scripts/summing_variants.py
 	@for run in $(SUMMING_RUNS); do echo "$$run"; $$run || exit 1; done
-	$(PYTHON) scripts/summing_doc.py build/summing doc/summing_node.rst $(SUMMING_RUNS)
+	$(PYTHON) scripts/summing_doc.py doc/summing_node.rst $(SUMMING_RUNS)
