@@ -160,6 +160,85 @@ Summing loop
   point stays fragile: the two entries below lost it again at ff, 3.6 V,
   -40 C and, with the drawn array, in the settling run at ss_cold.
 
+What the summing node buys
+--------------------------
+
+We compared the DAC with a plain current-steering DAC built from the same
+array, R_L and load. In the plain variant a short from s to vth takes the place
+of CG_S, so the on-side cell drains follow vth, while the s amplifier and the
+whole dump side stay as they are. ``make summing`` writes the variant copies to
+build/summing/netlists (scripts/summing_variants.py), runs the benches of
+benches/summing.toml on both variants and generates doc/summing_node.rst, which
+lists every figure below with its command. Every run is nominal. The product
+netlists and the benches that CI runs are unchanged.
+
+- **Linearity with the cascoded cells.** With the extracted array the nominal
+  INL is 0.0215 LSB (summing node) against 0.0207 LSB (plain) at tt, and
+  0.0334 against 0.0323 LSB at ff_hot (``signoff sim benches/summing.toml
+  lin_summing lin_plain --corner tt,ff_hot``). The 0.1 V source delta equals
+  the INL to four digits in every case, because the map with vth held at
+  0.1 V is nearly straight. Both variants bend alike, so the bend does not
+  come from the cell drain voltage. The same runs with ``--schematic`` give
+  the same figures at tt (not kept in ``make summing``). Note that ``signoff sim signoff/chathresh.toml linearity --corner tt`` runs
+  the five mismatch samples of the locked rows and no nominal point, so the
+  nominal summing figures come from the variant copy, which differs from the
+  product only in its include paths and an R_L scale parameter left at 1.
+- **Cells without cascodes.** With the 69 cascode devices of the array shorted
+  (a copy of the array's schematic, since the extracted array cannot be
+  changed that way) the summing node keeps INL at 0.0216 and 0.0335 LSB at tt
+  and ff_hot. The plain variant reaches 0.194 and 0.180 LSB, with source
+  deltas of 0.194 and 0.180 LSB (``signoff sim benches/summing.toml
+  lin_summing_nocasc lin_plain_nocasc --corner tt,ff_hot --schematic``). The
+  summing node thus makes INL independent of the cells' output resistance,
+  which the cascodes already do at this span.
+- **Span at 3.0 V.** R_L was lengthened in the variant copies (every unit by
+  the same factor) and the load case run at ss_cold with the extracted array
+  (``signoff sim benches/summing.toml span_summing span_plain --corner ss_cold
+  --at rl_scale=1,1.1,1.2,1.3,1.4,1.5``, then ``1.6,1.7,1.8``). Both variants
+  hold INL within 1 LSB up to 2.57 V of full scale (0.95 LSB with the summing
+  node, 0.77 LSB plain) and miss at 2.71 V (5.8 and 4.0 LSB). Above about
+  2.0 V the amplifier can no longer hold s (s moves by 26 mV at 2.09 V), CG_S
+  runs out of headroom, and s follows vth. The summing variant then behaves
+  like the plain one with the drop of CG_S added, and its INL rises first
+  (0.086 against 0.043 LSB at 2.41 V). The summing node therefore buys no span
+  here, because the cells' own headroom sets it in both variants. INL was the
+  only test of saturation, and its rise from 0.01 to 0.8 LSB between 2.25 and
+  2.57 V shows the top cells leaving saturation in both. At ss, 3.0 V, 125 C
+  (the same command with ``--at temp=125 --at rl_scale=1.3,1.4,1.5,1.6``) both
+  hold 2.41 V (0.30 and 0.17 LSB) and miss at 2.56 V (3.1 and 1.9 LSB).
+- **Switch feedthrough at a code change.** The glitch bench drives the
+  changing switch gates with 1 ns PWL ramps that cross at half of vdda, inside
+  the crossing that the drivers row allows, and measures the part of vth
+  outside the band between the settled levels before and after the step
+  (chathresh/glitch.py). At tt with the extracted array (``signoff sim
+  benches/summing.toml glitch_summing glitch_plain --corner tt``) the major
+  carry from 511 to 512 gives a peak of -0.02 mV and 0.008 LSB ns with the
+  summing node, against 1.16 mV and 8.1 LSB ns plain, and the carry back from
+  512 to 511 gives 0.95 mV and 0.98 LSB ns against 3.09 mV and 11.8 LSB ns.
+  In the plain variant d sits at V_S while s follows vth, so the cascode drain
+  of the switched thermometer cell has to move by about V_S - vth (1.56 V at
+  mid-scale at tt), and its charge lands on vth. With the summing node s and
+  d sit at the same voltage. The one-LSB steps between 512 and 513 are small
+  in both (peaks of 0.22 to 0.27 mV and 0.32 to 0.43 LSB ns with the summing
+  node, where the loops answer the step, and under 0.01 mV and 0.07 LSB ns
+  plain).
+- **Supply sensitivity.** Operating points 50 mV either side of vdda at tt
+  and ss_cold (``signoff sim benches/summing.toml supply_summing supply_plain
+  supply_summing_nocasc supply_plain_nocasc --corner tt,ss_cold``) move vth at
+  code 1023 by 0.021 LSB/V with the summing node and 0.028 LSB/V plain at tt
+  (extracted array), and by at most 0.038 LSB/V at ss_cold. Without the
+  cascodes (schematic array) the summing node holds 0.029 LSB/V at tt, while
+  the plain variant moves by 1.47 LSB/V (1.81 at ss_cold), so about 0.9 LSB
+  over the 0.6 V supply range.
+
+In short, at the present 1.6 V span with cascoded cells, the summing node buys
+no INL and no span. What it buys is a smaller major-carry glitch (12 times
+less area on the carry down and about 1000 times on the carry up), and INL
+and supply rejection that do not depend on the cells' output resistance, so
+the array would still be linear without its cascodes. Its cost at 3.0 V is the
+drop of CG_S, which makes its INL rise slightly earlier near the edge of the
+span.
+
 Comparator
 ----------
 

@@ -147,6 +147,7 @@ Other targets:
 | `make layout` | draws the cell array with Magic (layout/cell_array.tcl), writes build/layout/cell_array.gds and extracts the netlist that the benches simulate; part of `make all` |
 | `make crossings JOBS=4` | outside CI: each block's shortest bench at the ten crossing corners of benches/crossings.toml, written to doc/crossings.rst |
 | `make margins` | outside CI: operating points of the DAC path at codes 0, 512 and 1023 at the CI and crossing corners (schematic), and the smallest saturation margin of each block in doc/margins.rst |
+| `make summing` | outside CI: the DAC against a plain current-steering variant without CG_S (linearity, cells without cascodes, span at 3.0 V, switch glitch), into doc/summing_node.rst |
 
 `bash .ci/run` does what CI does: it installs what it uses, builds everything, runs `make test`,
 then `signoff run` on each configuration in signoff/. `make plots` draws doc/*.png from the last
