@@ -83,7 +83,8 @@ def dac(text, root, folder, nocasc):
             line = "+ cell_array_nocasc"
         lines.append(line)
     text = "\n".join(lines) + "\n"
-    for needed in (str(root / "spice" / "vi_bias.spice"), str(folder / "sum_stage.spice"), "rl_scale={rl_scale}"):
+    for needed in (str(root / "spice" / "vi_bias.spice"), str(folder / "sum_stage.spice"), "rl_scale={rl_scale}",
+                   "params: et=0 rl_scale=1"):
         if needed not in text:
             raise VariantError(f"dac.spice changed: no {needed!r} in the variant")
     if nocasc and "+ cell_array_nocasc" not in text:

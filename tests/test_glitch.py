@@ -77,3 +77,11 @@ def test_broken_records_fail():
 def test_garbled_waveform_file_fails():
     with pytest.raises(wrdata.BenchDataError):
         wrdata.read(CASES / "garbled.dat", 3)
+
+
+def test_larger_excursion_wins_in_either_order():
+    t, v = record()
+    bump = lambda center: np.clip(1 - np.abs(t - center) / 1e-9, 0, None)  # noqa: E731
+    for first, second in ((3e-3, -5e-3), (-5e-3, 3e-3)):
+        peak, _ = glitch.glitch(t, v + first * bump(70e-9) + second * bump(80e-9), T0, 250e-9, 0.8, 0.8 + LSB)
+        assert -5e-3 - 1e-6 < peak < -5e-3 + LSB
