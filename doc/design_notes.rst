@@ -239,6 +239,11 @@ the array would still be linear without its cascodes. Its cost at 3.0 V is the
 drop of CG_S, which makes its INL rise slightly earlier near the edge of the
 span.
 
+Not run: mismatch samples of either variant, the glitch through the whole
+channel (decoder, level shifters and drivers) or at any corner but tt, span
+steps finer than 0.1 of R_L (about 0.16 V of full scale), and device
+saturation margins of the variants.
+
 Comparator
 ----------
 
