@@ -11,7 +11,7 @@ LIBERTY    := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL        := rtl/chathresh_dec.sv
 LOGIC_TBS  := chathresh_dec_tb chathresh_dec_reset_tb
 
-.PHONY: all setup netlists layout rtl logic cosim synth model threshold-map flow sim test plots crossings margins conditions clean
+.PHONY: all setup netlists layout rtl logic cosim synth model threshold-map flow sim test plots crossings margins conditions summing clean
 
 all: netlists rtl layout model
 
@@ -164,3 +164,20 @@ margins: netlists
 	$(MARGIN_RUN)
 	$(PYTHON) scripts/margins_doc.py build/margins/spec/margins doc/margins.rst \
 	    --corners $(MARGIN_CORNERS) --codes $(MARGIN_CODES) --command '$(MARGIN_RUN)'
+
+# SUMMING NODE AGAINST A PLAIN CURRENT-STEERING DAC, OUTSIDE CI
+# Variant netlists are copies made in build/summing; the product netlists stay as they are.
+SUMMING_SIM  := signoff sim benches/summing.toml
+SUMMING_RUNS := \
+    "$(SUMMING_SIM) lin_summing lin_plain --corner tt,ff_hot -j 2 --out build/summing/linearity" \
+    "$(SUMMING_SIM) lin_summing_nocasc lin_plain_nocasc --corner tt,ff_hot --schematic -j 2 --out build/summing/nocasc" \
+    "$(SUMMING_SIM) span_summing span_plain --corner ss_cold --at rl_scale=1,1.1,1.2,1.3,1.4,1.5 -j 2 --out build/summing/span" \
+    "$(SUMMING_SIM) span_summing span_plain --corner ss_cold --at rl_scale=1.6,1.7,1.8 -j 2 --out build/summing/span_high" \
+    "$(SUMMING_SIM) span_summing span_plain --corner ss_cold --at temp=125 --at rl_scale=1.3,1.4,1.5,1.6 -j 2 --out build/summing/span_hot" \
+    "$(SUMMING_SIM) glitch_summing glitch_plain --corner tt -j 2 --out build/summing/glitch" \
+    "$(SUMMING_SIM) supply_summing supply_plain supply_summing_nocasc supply_plain_nocasc --corner tt,ss_cold -j 2 --out build/summing/supply"
+
+summing: netlists layout
+	$(PYTHON) scripts/summing_variants.py
+	@for run in $(SUMMING_RUNS); do echo "$$run"; $$run || exit 1; done
+	$(PYTHON) scripts/summing_doc.py doc/summing_node.rst $(SUMMING_RUNS)

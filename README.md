@@ -151,6 +151,7 @@ Other targets:
 | `make threshold-map` | outside CI: runs the model bench at tt, ss_cold and ff_hot and writes the model's 1024-code map of each corner to build/threshold_map/CORNER.csv, with its INL and DNL in doc/threshold_map.png |
 | `make flow` | the decoder through the kit's stock OpenROAD flow at 10 MHz (flow/run.sh), timed at the slow and fast corners with a 5 % derate; CI runs it as the flow bench |
 | `make conditions` | outside CI: the shortest front-end pole at which the channel still counts N = 8, and the time after a code change until vth is within 0.5 and 1 LSB, at tt, ss_cold and ff_hot (extracted array), written to doc/conditions.rst |
+| `make summing` | outside CI: the DAC against a plain current-steering variant without CG_S (linearity, cells without cascodes, span at 3.0 V, switch glitch), into doc/summing_node.rst |
 
 `bash .ci/run` does what CI does: it installs what it uses, builds everything, runs `make test`,
 then `signoff run` on each configuration in signoff/. `make plots` draws doc/*.png from the last
