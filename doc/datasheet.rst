@@ -226,7 +226,60 @@ FLOW_PLACEHOLDER
 What the summing node buys
 --------------------------
 
-SUMMING_PLACEHOLDER
+The specification's rows do not show what the common-gate summing node is
+worth, so ``make summing`` compares the DAC with a plain current-steering
+DAC built from the same array, R_L and load, with CG_S replaced by a short
+from s to vth. Every run is nominal, and doc/summing_node.rst lists each
+figure with its command; the design notes give the reasoning.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - corner
+     - summing node
+     - plain
+     - source
+   * - INL with the cascoded cells (LSB)
+     - tt / ff_hot
+     - 0.0215 / 0.0334
+     - 0.0207 / 0.0323
+     - extracted array
+   * - INL with the cell cascodes shorted (LSB)
+     - tt / ff_hot
+     - 0.0216 / 0.0335
+     - 0.194 / 0.180
+     - schematic
+   * - widest full scale with INL within 1 LSB (V)
+     - ss_cold / ss at 125 C
+     - 2.57 / 2.41
+     - 2.57 / 2.41
+     - extracted array
+   * - glitch at the major carry 511 to 512 (LSB ns)
+     - tt
+     - 0.008
+     - 8.1
+     - extracted array
+   * - glitch at the carry back 512 to 511 (LSB ns)
+     - tt
+     - 0.98
+     - 11.8
+     - extracted array
+   * - vth against vdda at code 1023, cascodes shorted (LSB/V)
+     - tt / ss_cold
+     - 0.029 / 0.045
+     - 1.47 / 1.81
+     - schematic
+
+With cascoded cells at a 1.6 V span the summing node buys neither INL nor
+span, because the cascodes already hold the output-impedance bend far below
+a tenth of an LSB and the cells' own headroom sets the widest span in both
+variants. What it buys is a major-carry glitch 12 to 1000 times smaller in
+area, because s and d stand at the same voltage and the switched cell's
+cascode drain no longer moves by about V_S - vth, and an INL and supply
+rejection that no longer depend on the cells' output resistance. The glitch
+was measured with the switch gates driven by 1 ns ramps, not through the
+decoder and drivers, and at tt only.
 
 Plots
 -----

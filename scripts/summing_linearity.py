@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Linearity of one DAC variant from build/summing/netlists, as benches/linearity.py measures it."""
+"""Linearity of one DAC variant from build/summing/netlists, composed from 72 operating points."""
 import argparse
-import importlib.util
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -17,11 +17,48 @@ from chathresh import linearity as lin  # noqa: E402
 NETLISTS = ROOT / "build" / "summing" / "netlists"
 
 
-def product_bench():
-    spec = importlib.util.spec_from_file_location("linearity_bench", ROOT / "benches" / "linearity.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+# The variants step through the composition's 72 operating points with op. A DC
+# sweep of every code, as the product bench runs, falls back to gmin stepping at
+# every point of the plain variant.
+HOLD_OFF = "1e12"
+HOLD_ON = "1e-3"
+POINT = re.compile(r"^POINT (load|source|again) (\d+)\s*$")
+PROBES = ("v(vth)", "i(vhold)", "v(xdac.s)", "v(xdac.d)")
+VALUE = re.compile(r"^(\S+) = (\S+)\s*$")
+
+
+def sweep(label, codes, vdd):
+    lines, previous = [], None
+    for code in codes:
+        levels = bench.gate_voltages(code, vdd)
+        for name, value in levels.items():
+            if previous is None or previous[name] != value:
+                lines.append(f"alter v{name} dc={value}")
+        previous = levels
+        # print gives numdgt digits, where echo gives six
+        lines += ["op", f'echo "POINT {label} {code}"', "print " + " ".join(PROBES)]
+    return lines
+
+
+def parse(log):
+    points = {"load": {}, "source": {}, "again": {}}
+    lines = log.splitlines()
+    for k, line in enumerate(lines):
+        if not line.startswith("POINT"):
+            continue
+        match = POINT.match(line)
+        if not match:
+            raise SystemExit(f"summing_linearity: unreadable line: {line!r}")
+        values = []
+        for probe, text in zip(PROBES, lines[k + 1:k + 1 + len(PROBES)]):
+            value = VALUE.match(text)
+            if not value or value.group(1) != probe:
+                raise SystemExit(f"summing_linearity: expected {probe} after {line!r}, got {text!r}")
+            values.append(float(value.group(2)))
+        if len(values) != len(PROBES):
+            raise SystemExit(f"summing_linearity: log ends inside {line!r}")
+        points[match.group(1)][int(match.group(2))] = values
+    return points
 
 
 def fixture(variant, vdd, rl_scale):
@@ -37,15 +74,15 @@ def fixture(variant, vdd, rl_scale):
     return [f"{line} rl_scale={rl_scale:g}" if line.startswith("xdac ") else line for line in lines]
 
 
-def deck(linearity, variant, vdd, rl_scale, with_source):
-    lines = ["chathresh linearity variant", f".param rhold={linearity.HOLD_OFF}"]
+def deck(variant, vdd, rl_scale, with_source):
+    lines = ["chathresh linearity variant", f".param rhold={HOLD_OFF}"]
     lines += fixture(variant, vdd, rl_scale)
     lines += ["vhold hold 0 0.1", "rhold vth hold {rhold}"]
     lines += [".options rshunt=1e12 gminfactor=3", ".control"]
     codes = lin.operating_codes()
-    lines += ["op"] + linearity.sweep("load", codes, vdd)
+    lines += ["op"] + sweep("load", codes, vdd)
     if with_source:
-        lines += [f"alterparam rhold={linearity.HOLD_ON}", "reset"] + linearity.sweep("source", codes, vdd)
+        lines += [f"alterparam rhold={HOLD_ON}", "reset"] + sweep("source", codes, vdd)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -56,13 +93,12 @@ def main():
     parser.add_argument("--load-only", action="store_true", help="leave out the 0.1 V source case")
     args = parser.parse_args()
 
-    linearity = product_bench()
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     rl_scale = float(os.environ.get("SIGNOFF_RL_SCALE", "1"))
-    (work / "linearity.sp").write_text(deck(linearity, args.variant, vdd, rl_scale, not args.load_only))
+    (work / "linearity.sp").write_text(deck(args.variant, vdd, rl_scale, not args.load_only))
     try:
-        points = linearity.parse(bench.run_ngspice(work, "linearity.sp"))
+        points = parse(bench.run_ngspice(work, "linearity.sp"))
     except bench.SimulationError as error:
         raise SystemExit(f"summing_linearity: {error}")
 
