@@ -1,16 +1,17 @@
 Bench run times
 ===============
 
-Each ngspice run uses one thread. Two kinds of time are given here, both at
-commit 6940286 with the extracted cell array in every bench that holds it:
+Each ngspice run uses one thread. Two kinds of time are given here:
 
 - The CPU time of one run: ``/usr/bin/time signoff sim signoff/chathresh.toml
   BENCH --corner tt -j 1`` (user plus system time), with up to six runs
-  sharing the 8-core machine. Where the command ran more than one run, the
-  time is divided by the number of runs.
-- The wall time of each run in the clean-clone run of ``.ci/run``, where
-  ``signoff run`` keeps eight runs going at once. It is read from the time
-  stamps of the files in each run folder, first to last.
+  sharing the 8-core machine, at commit 6940286 unless the row says
+  otherwise. Where the command ran more than one run, the time is divided by
+  the number of runs.
+- The wall time of each run in the clean-clone run of ``.ci/run`` at commit
+  215a083, where ``signoff run`` keeps eight runs going at once. It is read
+  from the modification times of the files in each run folder, first to
+  last (links left out).
 
 The plan allows 4 minutes a linearity run, 2 minutes a scan point and
 3 minutes a settling run.
@@ -26,73 +27,78 @@ The plan allows 4 minutes a linearity run, 2 minutes a scan point and
    * - power (synthesised decoder, 1250 ns)
      - 1
      - 771 s
-     - 747 s
+     - 702 s
      - 50 min
-   * - linearity (144 operating points and 3 repeats)
+   * - linearity (three DC sweeps of 1024 codes)
      - 15 (5 samples at 3 corners)
-     - 291 s (two samples in 582 s)
-     - 309 s / 352 s
+     - 43 s (5 samples in 218 s, at 016f9bb)
+     - 44 s / 67 s
      - 30 min
    * - settling (two operating points, 950 ns of the whole channel)
      - 4 (3 corners and ss_cold at 125 C)
      - 76 s (tt and tt at 125 C in 151 s)
-     - 70 s / 264 s
+     - 58 s / 205 s
      - 20 min
-   * - startup (30 us of the whole channel) *new*
+   * - startup (30 us of the whole channel)
      - 7 (3 corners, two supply orders at ss_cold and ff_hot)
      - 299 s (tt, both supplies together)
-     - 225 s / 326 s
+     - 203 s / 288 s
      - 30 min
    * - scan (whole channel, 800 ns)
      - 35 (N = 1 to 8 at 3 corners, 9 under mismatch, 2 pinned rows)
      - 104 s (three runs at N = 8 in 312 s)
-     - 65 s / 248 s
+     - 55 s / 203 s
      - 15 min
    * - comparator (bias from vi_bias)
      - 124 (4 nominal, 120 under mismatch)
      - 11.5 s (tt and tt at 125 C in 22.9 s)
-     - 9 s / 24 s
+     - 10 s / 23 s
      - 5 min
    * - comparator_offset (bias from vi_bias)
      - 90
      - 5.5 s (tt, nominal)
-     - 5 s / 10 s
+     - 4 s / 8 s
      - 5 min
-   * - comparator_top *new*
+   * - comparator_top
      - 2
      - 5.4 s (ss_cold, -40 C)
-     - 3 s / 5 s
+     - 4 s / 5 s
      - 5 min
    * - fs_temp
      - 3
      - 27 s (tt)
-     - 19 s / 23 s
+     - 20 s / 22 s
      - 5 min
    * - loop_bias, loop_sum, loop_dump
      - 15
      - 14 s (loop_bias, tt); 9 s (loop_sum, two codes at tt in 18 s)
-     - 4 s / 36 s
+     - 4 s / 34 s
      - 5 min
    * - drivers
      - 3
      - 9 s (tt)
-     - 11 s / 12 s
+     - 9 s / 12 s
+     - 5 min
+   * - model (DAC sweep and step, model sweep and step) *new*
+     - 3
+     - 33 s (tt, at 65da7f3)
+     - 22 s / 23 s
      - 5 min
    * - logic (Icarus)
      - 1
      - 2 s
      - under 1 s
      - 5 min
-   * - array (signoff/cell_array.toml) *new*
+   * - flow (OpenROAD, one thread) *new*
+     - 1
+     - 76 s (at 64fd5cf)
+     - 75 s
+     - 10 min
+   * - array (signoff/cell_array.toml)
      - 3
      - 9.2 s (tt)
      - not read
      - 5 min
-   * - flow (OpenROAD, one thread)
-     - 1
-     - 76 s
-     - not run in a whole sign-off; 72 s with ``signoff sim``
-     - 10 min
 
 The CPU time of logic is from an earlier measurement and was not measured
 again; loop_dump was not timed on its own (its deck is loop_sum's with the
@@ -100,37 +106,31 @@ probe on the dump loop).
 
 How the time-outs were chosen: each is at least three times the longest wall
 time of that bench in a whole sign-off run, and no bench has less than
-5 minutes. In the clean-clone run above the ratio is 4.0 for power (50 min
-against 747 s), 5.1 for linearity, 4.5 for settling, 3.6 for scan and 5.5 for
-start-up. The final clean-clone run at c1f04cf gave longest wall times of
-711 s (power), 391 s (linearity), 243 s (settling), 226 s (scan) and 307 s
-(start-up), also under a third of each time-out. The longest settling run
-(ss_cold) and the longest scan run (ff_hot at -40 C) are the two whose
-operating point comes from ngspice's transient fallback, 20 us of the whole
-channel at 10 ns steps. The longest runs are listed first in
+5 minutes. In the clean-clone run at 215a083 the ratio is 4.3 for power
+(50 min against 702 s), 5.9 for settling, 4.4 for scan, 6.3 for start-up,
+13 for model and 8 for flow. Linearity keeps its 30 minutes from the time
+when a run took 300 to 390 s; it now takes about a minute. The longest
+settling run (ss_cold) and the longest scan run (ff_hot at -40 C) are the
+two whose operating point comes from ngspice's transient fallback, 20 us of
+the whole channel at 10 ns steps. The longest runs are listed first in
 signoff/chathresh.toml, so that they start first.
 
-Linearity takes 291 s of CPU time a run, against the plan's 240 s. The same
-command with ``--schematic`` took 641 s for two samples (320 s a run), so the
-extracted array does not cost the time; the first channel took 141 s on the
-schematic, and the changes since (summing loop, comparator, ten-digit probes)
-were not timed one by one. Power takes 771 s, and 685 s with ``--schematic``,
+Linearity took 291 s of CPU time a run while it stepped through 147
+operating points with ``op``. It now sweeps all 1024 codes three times with
+``.dc``, each point starting from the one before, and takes about 43 s
+(doc/design_notes.rst). Power takes 771 s, and 685 s with ``--schematic``,
 against 254 s on the first channel; it gave 4.98 and 4.96 mW. Scan and
 settling stay inside their allowances.
 
-The whole of ``.ci/run`` on a clean clone, with set-up, build, layout, tests
-and both sign-off runs, took 33 min 35 s of wall time and 234 CPU minutes
-(232 min 53 s user, 1 min 12 s system). The spec step of
-``signoff run signoff/chathresh.toml`` took 1932 s. Of the CPU time,
-linearity takes about 83 minutes, the scan 52, the comparator benches 40,
-start-up 32 and power 12.5 (sums of the wall times above).
-
-The flow bench was timed alone with ``/usr/bin/time signoff sim
-signoff/chathresh.toml flow``, with other runs sharing the 8-core machine
-(load average about 4.5): 72 s of wall time and 76 s of CPU time (63.1 s
-user, 13.0 s system). No whole sign-off run has included it yet. Its
-time-out of 10 minutes is eight times that wall time, to leave room for a
-slower run beside eight ngspice jobs.
+The whole of ``.ci/run`` on a clean clone at 215a083, with set-up, build,
+layout, tests and both sign-off runs, took 23 min 21 s of wall time and
+154 CPU minutes (152 min 49 s user, 1 min 18 s system). The spec step of
+``signoff run signoff/chathresh.toml`` took 1299 s, and its fault step
+53 s. Of the CPU time, the scan takes about 45 minutes, the comparator
+benches 38, start-up 28, linearity 14 and power 12 (sums of the wall times
+above). The power run of 702 s, which starts first, sets the shortest
+possible length of the spec step. The run before it, at c1f04cf with
+linearity by operating points, took 31 min 48 s and 222 CPU minutes.
 
 Runs outside CI:
 
@@ -138,6 +138,8 @@ Runs outside CI:
   (two jobs).
 - ``make crossings JOBS=7``: 18 min 46 s of wall time for all benches at the
   ten crossing corners.
+- ``make threshold-map``: 31.5 s of wall time and 73 s of CPU time for the
+  model bench at three corners (three jobs, at 65da7f3).
 - ``make layout`` on a fresh clone: 10 s of wall time for Magic's drawing,
   the extraction and the finger merge.
 

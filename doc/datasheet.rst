@@ -141,7 +141,245 @@ vth moves to its new value. rst_n clears every segment, which leaves vth at
 Results
 -------
 
-RESULTS_PLACEHOLDER
+Every figure below comes from one clean-clone run of ``bash .ci/run`` at
+commit 215a083, which ran ``signoff run signoff/chathresh.toml`` (verdict
+SIGNOFF OPEN: the only row that failed, comparator_offset, stands in
+signoff/pending) and ``signoff run signoff/cell_array.toml`` (SIGNOFF PASS).
+The source column says what was simulated. "Extracted array" means the
+netlist extracted from the drawn cell array (devices and wiring capacitance,
+no wire resistance) with every other block from its schematic; signoff's
+report calls these rows "met on the schematic" because its wording follows
+the kind of the configuration. "Schematic" means that the bench holds no part
+of the array, and "model" that the figure is the Verilog-A model's. Mismatch
+rows give the worst of their fixed-seed samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - source
+   * - INL (LSB, worst of 5 samples)
+     - at most 1.0 (stretch 0.5)
+     - 0.286
+     - 0.349
+     - 0.215
+     - extracted array
+   * - DNL (LSB, worst of 5 samples)
+     - at most 0.5
+     - 0.143
+     - 0.165
+     - 0.119
+     - extracted array
+   * - INL with vth held at 0.1 V, difference (LSB)
+     - at most 0.25
+     - 0.022
+     - 0.014
+     - 0.034
+     - extracted array
+   * - settling of a full-scale step to 0.5 LSB (ns)
+     - at most 200
+     - 107.0
+     - 111.2
+     - 109.5
+     - extracted array
+   * - the same at ss_cold and 125 C (ns)
+     - at most 200
+     -
+     - 137.1
+     -
+     - extracted array
+   * - threshold scan, N = 1 to 8 (errors)
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted array
+   * - scan at N = 8 under mismatch, 3 samples (errors)
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted array
+   * - scan at N = 8 with the code 5 LSB high (errors)
+     - 0
+     -
+     - 0
+     -
+     - extracted array
+   * - scan at N = 8 at ff_hot and -40 C (errors)
+     - 0
+     -
+     -
+     - 0
+     - extracted array
+   * - full-scale drift from -40 to 125 C (%)
+     - at most 0.5
+     - 0.0035
+     - 0.0034
+     - 0.0038
+     - extracted array
+   * - power (mW)
+     - at most 6.0
+     - 4.98
+     -
+     -
+     - extracted array, decoder as gates
+   * - start-up to 0.5 LSB at code 1023 (us)
+     - at most 20
+     - 1.50
+     - 1.28
+     - 1.85
+     - extracted array
+   * - start-up with vdda or vddd 5 us first (us)
+     - at most 20
+     -
+     - 0.62 / 1.29
+     - 0.61 / 1.85
+     - extracted array
+   * - start-up kick gate at the end (mV)
+     - at most 100
+     - 4.06
+     - 3.31
+     - 4.73
+     - extracted array
+   * - phase margin of the bias loop (degrees)
+     - at least 45
+     - 76.2
+     - 76.7
+     - 76.0
+     - extracted array
+   * - phase margin of the summing loop, codes 0 / 1023 (degrees)
+     - at least 45
+     - 97.2 / 83.3
+     - 99.1 / 73.2
+     - 90.2 / 109.3
+     - extracted array
+   * - phase margin of the dump loop, codes 0 / 1023 (degrees)
+     - at least 45
+     - 77.3 / 98.0
+     - 64.7 / 99.5
+     - 108.2 / 91.2
+     - extracted array
+   * - highest threshold that still fires on the N = 8 pulse (mV)
+     - at least 308
+     - 312.5
+     - 312.5
+     - 312.5
+     - schematic
+   * - the same under mismatch, 30 samples (mV)
+     - at least 305
+     - 309.4
+     - 309.4
+     - 309.4
+     - schematic
+   * - the same at ss_cold and 125 C, nominal / 30 samples (mV)
+     - at least 308 / 305
+     -
+     - 310.9 / 307.8
+     -
+     - schematic
+   * - decisions at full scale, ss_cold at -40 and 125 C (errors)
+     - 0
+     -
+     - 0 / 0
+     -
+     - schematic
+   * - comparator offset, mean plus 3 sigma of 30 samples (mV)
+     - at most 3
+     - 4.52
+     - 4.37
+     - 5.02
+     - schematic, **missed**
+   * - level shifters and switch drivers (errors)
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+   * - model against transistors at 64 codes (LSB)
+     - at most 0.25
+     - 0.00056
+     -
+     -
+     - model against extracted array
+   * - INL / DNL of the model's map (LSB)
+     - at most 1.0 / 0.5
+     - 0.0215 / 0.0006
+     - 0.0138 / 0.0004
+     - 0.0334 / 0.0009
+     - model
+   * - gain error of the model's map (%)
+     - within 1
+     - -0.0042
+     - -0.0074
+     - 0.0003
+     - model
+   * - decoder bench and reset test (failures, unknown bits)
+     - 0
+     - 0 / 0
+     -
+     -
+     - RTL in Icarus
+   * - decoder setup / hold slack, slow and fast with 5 % derate (ns)
+     - at least 0
+     - 4.530 / 0.151
+     -
+     -
+     - routed decoder, OpenROAD
+   * - decoder routing violations
+     - 0
+     - 0
+     -
+     -
+     - routed decoder, OpenROAD
+   * - array current at code 1023 against 1031/64 of a 64-unit master (%)
+     - within 0.5
+     - -0.0002
+     - -0.0002
+     - -0.0001
+     - extracted array (signoff/cell_array.toml)
+
+The rows of the locked limits are the specification's. The comparator
+offset is the one row that is not met. Four comparator designs gave 8.45,
+3.40, 4.35 and 4.52 mV at tt, and their follower and pair sizes are tied to
+the fire limit, so the row stays in signoff/pending with its best figure.
+The offset is inside every mismatch sample of the fire and scan rows: the
+fire limit stayed at 307.8 mV or above in all 120 samples, and the whole
+channel under mismatch (3 samples a corner) fired once on N = 8 and stayed
+silent on N = 7 in every sample. Four
+planted faults were each caught by their row in the same run: a Miller
+capacitor a tenth of its size (stability_bias), the bias resistor R_B closed
+after eleven of its twelve units (model_gain, 9.09 % at tt in a scratch run
+of the patched copy), an off-by-one in the thermometer decode (logic_bench,
+3040 failures in a scratch run) and the keep-alive switch gates swapped in
+the layout (LVS of signoff/cell_array.toml).
+
+Power and area
+~~~~~~~~~~~~~~
+
+At tt the channel draws 4.98 mW with the code toggling between 0 and 1023
+every cycle: 1.495 mA from vdda and 37.9 uA from vddd (power bench, decoder
+as its synthesised gate netlist in transistors). The drawn cell array is
+307 um x 139 um (42,673 um2) and passes DRC with no error and LVS. The
+routed decoder takes a 138.8 um square die (19,264 um2) with 5,392 um2 of
+cells (67 flip-flops, 89 logic cells, 102 buffers from timing repair and 30
+clock-tree cells) at 51 % utilisation (flow bench of the same run). The
+bias, summing stage, level shifters, drivers and comparator are not drawn
+yet.
+
+Crossings and margins
+~~~~~~~~~~~~~~~~~~~~~
+
+Each block's shortest bench was run once at ten crossings of the operating
+ranges that the CI corners do not reach (``make crossings``, extracted array,
+doc/crossings.rst), with no miss. The saturation margin of every block at
+codes 0, 512 and 1023 at thirteen corners is at least 118 mV (``make
+margins``, schematic, doc/margins.rst). Both were run on an earlier tree
+(the files name their commands), and no circuit has changed since.
 
 Conditions of use
 -----------------
@@ -203,7 +441,73 @@ compares model and transistors at 64 other codes (16 j plus one of 3, 5 to 7
 or 9 to 15). ``make threshold-map`` writes the model's map at every corner
 to build/threshold_map/CORNER.csv and doc/threshold_map.png.
 
-MODEL_PLACEHOLDER
+The model's figures at each corner come from the sign-off run named under
+Results (bench model, nominal, extracted array in the transistor runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - source
+   * - INL of the model's map (LSB)
+     - 0.0215
+     - 0.0138
+     - 0.0334
+     - model
+   * - DNL of the model's map (LSB)
+     - 0.0006
+     - 0.0004
+     - 0.0009
+     - model
+   * - gain error of the model's map (%)
+     - -0.0042
+     - -0.0074
+     - 0.0003
+     - model
+   * - largest difference from the transistors at 64 codes (LSB)
+     - 0.00056
+     - 0.00035
+     - 0.00088
+     - model against extracted array
+   * - delay (ns)
+     - 2.61
+     - 2.32
+     - 2.59
+     - fitted to the extracted array's step
+   * - time constant with the bench load (ns)
+     - 9.30
+     - 10.25
+     - 8.53
+     - fitted to the extracted array's step
+   * - c_out (pF)
+     - 0.325
+     - 0.563
+     - 0.132
+     - fitted to the extracted array's step
+   * - settling of a full-scale step to 0.5 LSB, model (ns)
+     - 74.1
+     - 81.0
+     - 68.2
+     - model
+   * - the same, transistors with the gates from sources (ns)
+     - 118.5
+     - 118.7
+     - 117.8
+     - extracted array
+
+The model reproduces the map to well under a thousandth of an LSB at codes
+it was not built from, because the thermometer code switches whole segments
+and each binary segment's weight drifts only with the output voltage. It
+does not reproduce the small slow part of the transistors' step: after the
+step up at tt vth passes its final value and stands up to 1.1 LSB high about
+70 ns after the edge, and after the step down it rings once (6.7 LSB under at
+70 ns, then 1 LSB over at 100 ns; tt run of the model bench). The model takes its delay and time constant from the
+crossing of half the step and the entry into 16 LSB, so it settles to
+0.5 LSB some 40 ns sooner than the transistors. Use the transistor figures
+(Conditions of use) for the time after a code change.
 
 Decoder
 -------
@@ -221,7 +525,11 @@ The decoder goes through the kit's stock OpenROAD flow by ``make flow``
 (flow/run.sh, flow/config.mk and flow/chathresh_dec.sdc) at 10 MHz, with
 the slow and fast corners repaired together and a 5 % derate.
 
-FLOW_PLACEHOLDER
+In the run named under Results the worst setup slack over both corners was
+4.530 ns and the worst hold slack 0.151 ns, each with its corner's Liberty
+loaded alone in OpenROAD on the routed design and its extracted
+parasitics, and the detailed router left no violation. The flow's own
+``make lvs`` is not used.
 
 What the summing node buys
 --------------------------
@@ -284,4 +592,28 @@ decoder and drivers, and at tt only.
 Plots
 -----
 
-PLOTS_PLACEHOLDER
+``make plots`` draws these from the sign-off run named under Results.
+
+.. figure:: inl_dnl.png
+
+   INL and DNL on R_L of the worst mismatch sample at each corner (extracted
+   array).
+
+.. figure:: threshold_map.png
+
+   The model's INL and DNL at each corner, and its difference from the
+   transistors at the 64 check codes.
+
+.. figure:: settling_tt.png
+
+   Full-scale steps up and down through the decoder at tt, with s and d
+   (extracted array).
+
+.. figure:: scan_tt_pe8.png
+
+   Scan at N = 8, tt: the N = 8 pulse fires, the N = 7 pulse does not
+   (extracted array).
+
+.. figure:: cell_array_layout.png
+
+   The drawn cell array.

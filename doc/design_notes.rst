@@ -239,6 +239,16 @@ the array would still be linear without its cascodes. Its cost at 3.0 V is the
 drop of CG_S, which makes its INL rise slightly earlier near the edge of the
 span.
 
+- **The plain variant did not take the DC sweep.** Once the linearity bench
+  moved to a DC sweep of all 1024 codes, the plain variant fell back to
+  dynamic gmin stepping at every point (400 codes in more than 5 minutes at
+  tt, where the product takes 1024 in about 14 s), most likely because the
+  s amplifier's output is left driving nothing. The variants therefore keep
+  the composition from 72 operating points with ``op``, which the figures
+  above came from (scripts/summing_linearity.py); its rerun of the plain
+  variant at tt gave INL 0.0207 LSB again (``signoff sim benches/summing.toml
+  lin_plain --corner tt``).
+
 Not run: mismatch samples of either variant, the glitch through the whole
 channel (decoder, level shifters and drivers) or at any corner but tt, span
 steps finer than 0.1 of R_L (about 0.16 V of full scale), and device

@@ -5,7 +5,7 @@ The plan was reviewed before design work by reading and calculation only. The
 table keeps each fault that the review showed, in our words, with the fix that
 went into the plan and the run that covers it. A second review of the plan
 added case S1, and a review of the first whole channel added cases C1 to C7.
-Figures are from the clean-clone run of ``.ci/run`` at commit 6940286
+Figures are from the clean-clone run of ``.ci/run`` at commit 215a083
 (``signoff run signoff/chathresh.toml``) that the README's results table
 gives, unless a row says otherwise. In that run the linearity, settling,
 scan, fs_temp, power, start-up and loop benches simulate the extracted cell
@@ -197,8 +197,10 @@ benches hold no part of the array and run on the schematic.
        at ten digits (before that, every probe was printed with ``print``),
        and it fails on a file it cannot read.
      - linearity at every corner, worst of 5 samples on the extracted
-       array: DNL 0.143 (tt), 0.165 (ss_cold) and 0.120 (ff_hot) LSB. The
-       nominal case, which the rows do not run, was not rerun.
+       array: DNL 0.143 (tt), 0.165 (ss_cold) and 0.119 (ff_hot) LSB. The
+       nominal DNL of a DC sweep of all 1024 codes at tt is 0.0001 LSB
+       (scratch deck of the linearity fixture, extracted array), and the
+       model bench's nominal map at tt gives 0.0006 LSB.
    * - C6
      - The comparator is PMOS followers and three gain stages, not the
        specified two-stage PMOS-input comparator with inverter output.
@@ -224,6 +226,9 @@ benches hold no part of the array and run on the schematic.
        scan_code_high's kick 1.351 to 1.377 mV, power 4.2000 to 4.2015 mW,
        settle time at tt 115.16 to 115.44 ns; each moved by less than a
        tenth of its margin, and no scan decision changed. In the
-       clean-clone run the longest wall times were 352 s (linearity),
-       747 s (power), 264 s (settling), 248 s (scan) and 326 s (start-up),
-       against time-outs of 30, 50, 20, 15 and 30 minutes.
+       clean-clone run at 215a083 the longest wall times were 67 s
+       (linearity), 702 s (power), 205 s (settling), 203 s (scan) and 288 s
+       (start-up), against time-outs of 30, 50, 20, 15 and 30 minutes.
+       Linearity now sweeps all 1024 codes with ``.dc`` in about 43 s of CPU
+       time a run, where its 147 operating points took 291 s, and the whole
+       of ``.ci/run`` took 23 min 21 s and 154 CPU minutes (doc/bench_times.rst).

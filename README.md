@@ -54,25 +54,28 @@ its 10 uA bias from xncm in vi_bias and draws 566 uA at tt (comparator bench,
 
 ## Results
 
-All figures come from one clean-clone run of `bash .ci/run` at commit 6940286, which ran
+All figures come from one clean-clone run of `bash .ci/run` at commit 215a083, which ran
 `signoff run signoff/chathresh.toml` and `signoff run signoff/cell_array.toml`. Its verdicts were
-SIGNOFF OPEN for chathresh (every row that failed is in signoff/pending) and SIGNOFF PASS for
-cell_array. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, vddd 1.08 V) and ff_hot (3.6 V,
-125 C, vddd 1.32 V).
+SIGNOFF OPEN for chathresh (the one row that failed, comparator_offset, is in signoff/pending) and
+SIGNOFF PASS for cell_array, and it caught all four planted faults. It took 23 min 21 s of wall
+time and 154 CPU minutes on 8 cores. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, vddd
+1.08 V) and ff_hot (3.6 V, 125 C, vddd 1.32 V). The datasheet (doc/datasheet.rst) holds the same
+figures with the conditions of use, the model and the comparison of the summing node with a plain
+current-steering DAC.
 
 The source column says what was simulated. "Extracted array" means that the bench ran the netlist
 extracted from the drawn cell array (build/layout/cell_array.spice: devices and wiring
 capacitance, no wire resistance), with every other block from its schematic. signoff prints
 "met on the schematic" for these rows too, because its wording follows the kind of the
 configuration; the run folders' cells.spice hold the extracted array. "Schematic" means that
-the bench holds no part of the array.
+the bench holds no part of the array, and "model" that the figure is the Verilog-A model's.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| inl (LSB, worst of 5 samples) | at most 1.0 | 0.286 | 0.349 | 0.216 | extracted array | met |
-| dnl (LSB, worst of 5 samples) | at most 0.5 | 0.143 | 0.165 | 0.120 | extracted array | met |
+| inl (LSB, worst of 5 samples) | at most 1.0 | 0.286 | 0.349 | 0.215 | extracted array | met |
+| dnl (LSB, worst of 5 samples) | at most 0.5 | 0.143 | 0.165 | 0.119 | extracted array | met |
 | inl_source (LSB, worst of 5 samples) | at most 0.25 | 0.022 | 0.014 | 0.034 | extracted array | met |
-| inl_stretch (LSB, worst of 5 samples) | at most 0.5 | 0.286 | 0.349 | 0.216 | extracted array | met (stretch) |
+| inl_stretch (LSB, worst of 5 samples) | at most 0.5 | 0.286 | 0.349 | 0.215 | extracted array | met (stretch) |
 | settling (ns) | at most 200 | 107.0 | 111.2 | 109.5 | extracted array | met |
 | settling_ss_hot, ss_cold at 125 C (ns) | at most 200 | | 137.1 | | extracted array | met |
 | threshold_scan, N = 1 to 8 (errors) | 0 | 0 | 0 | 0 | extracted array | met |
@@ -95,41 +98,48 @@ the bench holds no part of the array.
 | comparator_top, ss_cold at -40 and 125 C (errors) | 0 | | 0, 0 | | schematic | met |
 | comparator_offset (mV, mean + 3 sigma of 30 samples) | at most 3 | 4.52 | 4.37 | 5.02 | schematic | missed, listed in signoff/pending |
 | drivers (errors) | 0 | 0 | 0 | 0 | schematic | met |
+| model_agreement, model against transistors at 64 codes (LSB) | at most 0.25 | 0.00056 | | | model against extracted array | met |
+| model_inl (LSB) | at most 1.0 | 0.0215 | 0.0138 | 0.0334 | model | met |
+| model_dnl (LSB) | at most 0.5 | 0.0006 | 0.0004 | 0.0009 | model | met |
+| model_gain (%) | within 1 | -0.0042 | -0.0074 | 0.0003 | model | met |
 | logic_bench, logic_reset (failures, unknown bits) | 0 | 0, 0 | | | RTL in Icarus | met |
-| model_agreement, flow_setup, flow_hold, flow_route | | | | | | not built yet, listed in signoff/pending |
+| flow_setup, flow_hold, worst of slow and fast with 5 % derate (ns) | at least 0 | 4.530, 0.151 | | | routed decoder (OpenROAD) | met |
+| flow_route (violations) | 0 | 0 | | | routed decoder (OpenROAD) | met |
 | cell_array full_scale (%, signoff/cell_array.toml) | within 0.5 | -0.0002 | -0.0002 | -0.0001 | extracted array | met |
 
 Other figures of the same run, all with the extracted array: full scale 1.6109 V and zero scale
-12.50 mV at tt (settling bench, nominal); vth 1.6108 V at the end of start-up at tt, 0.009 % under
-the ideal 1031 x 1.5625 mV; excursion of s on the full-scale step up 367 mV (tt), 345 mV (ss_cold), 399 mV
-(ff_hot) and 387 mV (ss_cold at 125 C), of vbp 0.80, -0.50, 1.58 and 1.38 mV; loop gain of the
-summing loop 68.4 to 74.8 dB; vdda 1.495 mA and vddd 37.9 uA in the power bench. The kick on vth at
-the N = 8 crossing is 1.11, 0.99 and 1.28 mV in the scan, and 1.15, 1.02 and 1.35 mV in the
-comparator bench, where the comparator draws 566, 513 and 621 uA. The SiPM source peaks at
-318.9 mV at N = 8 in the scan (steps of up to 1 ns) and 320.1 mV in the comparator bench (20 ps
-steps).
-The final clean-clone run at c1f04cf gave the same figures as the table. In its logs, two runs
-took their operating point from ngspice's transient fallback, a supply ramp over 10 us (`optran`),
-after gmin and source stepping failed: the scan at ff_hot and -40 C (scan_ff_cold), which signoff
-notes, and the settling run at ss_cold (settling/ss_cold/steps.log), which signoff does not read
-because settling is a command bench (doc/design_notes.rst).
+12.50 mV at tt (settling bench, nominal); excursion of s on the full-scale step up 367 mV (tt), 345 mV
+(ss_cold), 399 mV (ff_hot) and 387 mV (ss_cold at 125 C); vdda 1.495 mA and vddd 37.9 uA in the power
+bench. The kick on vth at the N = 8 crossing is 1.11, 0.99 and 1.28 mV in the scan. The model
+bench's fit to the transistors' full-scale step gives a delay of 2.61, 2.32 and 2.59 ns and a time
+constant of 9.30, 10.25 and 8.53 ns with the bench's 2 pF; the model settles to 0.5 LSB in 74, 81
+and 68 ns, where the transistors take 118 ns because of a slow part of the step that the model
+leaves out. In the logs, two runs took their operating point from ngspice's transient fallback, a
+supply ramp over 10 us (`optran`), after gmin and source stepping failed: the scan at ff_hot and
+-40 C (scan_ff_cold), which signoff notes, and the settling run at ss_cold
+(settling/ss_cold/steps.log), which signoff does not read because settling is a command bench
+(doc/design_notes.rst).
 
 The drawn array (`make layout`, signoff/cell_array.toml) passed DRC with no error and matched its
 schematic in LVS. It is 307 um x 139 um, 42,673 um2, and its wiring adds 175 fF to s, 163 fF to d,
-4.7 pF to vbp and 406 fF to vbc. The plots in doc/ (`make plots`, scripts/plots.py) are drawn from
-the same run: INL at tt (doc/inl_tt.png), the full-scale steps (doc/settling_tt.png), the scan at
-N = 8 (doc/scan_tt_pe8.png) and the layout (doc/cell_array_layout.png).
+4.7 pF to vbp and 406 fF to vbc. The routed decoder takes a 138.8 um square die. The plots in doc/
+(`make plots`, scripts/plots.py) are drawn from the same run: INL and DNL of the worst sample at
+each corner (doc/inl_dnl.png), the model's map (doc/threshold_map.png), the full-scale steps
+(doc/settling_tt.png), the scan at N = 8 (doc/scan_tt_pe8.png) and the layout
+(doc/cell_array_layout.png).
 
-The corners beyond the three of CI were run once outside CI (`make crossings`, 10 corners, extracted
-array, no miss, doc/crossings.rst), and the saturation margins of every block at 13 corners are in
-doc/margins.rst (`make margins`, schematic, at least 118 mV).
+Outside CI, the corners beyond the three of CI were run once (`make crossings`, 10 corners,
+extracted array, no miss, doc/crossings.rst), the saturation margins of every block at 13 corners
+are in doc/margins.rst (`make margins`, schematic, at least 118 mV), the conditions of use are in
+doc/conditions.rst (`make conditions`) and the comparison with a plain current-steering DAC is in
+doc/summing_node.rst (`make summing`).
 
 The row limits and their wording are in signoff/chathresh.limits.toml (the specification's, locked)
 and signoff/chathresh.toml (the project's own rows: comparator_fire, comparator_fire_mismatch,
 comparator_fire_hot, comparator_fire_mismatch_hot, comparator_top, comparator_offset,
 scan_code_high, scan_mismatch, scan_ff_cold, settling_ss_hot, startup_supply_order,
-startup_release and drivers). Every row that is not met or not built stands in signoff/pending
-with its reason.
+startup_release, drivers, model_inl, model_dnl and model_gain). Every row that is not met stands in
+signoff/pending with its reason.
 
 ## Set-up and use
 
