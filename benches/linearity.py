@@ -9,24 +9,23 @@ import numpy as np
 ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from chathresh import bench, model, wrdata  # noqa: E402
+from chathresh import bench, wrdata  # noqa: E402
 from chathresh import linearity as lin  # noqa: E402
 
 HOLD_OFF = "1e12"
 HOLD_ON = "1e-3"
-GATES = [f"ps_t{i}" for i in range(63)] + [f"ps_b{n}" for n in range(4)]
+GATES = bench.SWEPT_GATES
 PROBES = ["v(vth)", "i(vhold)", "v(xdac.s)", "v(code)"]
 
 
 def deck(vdd):
     lines = ["chathresh linearity", f".param rhold={HOLD_OFF}"] + bench.dac_fixture(ROOT, vdd, swept=True)
-    lines += ["vcode code 0 0", "vhold hold 0 0.1", "rhold vth hold {rhold}"]
+    lines += bench.CODE_SWEEP + ["vhold hold 0 0.1", "rhold vth hold {rhold}"]
     # The self-heating network of rppd leaves inner nodes nearly floating, and
     # one operating point in the 0.1 V case failed without this shunt.
     lines += [".options rshunt=1e12 gminfactor=3 reltol=1e-5", ".control"]
-    # Each point starts from the one before, so the sweeps run up from code 0.
     # The third sweep repeats the first, to show that every draw survived.
-    sweep = "dc vcode 0 1023 1"
+    sweep = bench.SWEEP
     lines += [sweep, "wrdata load.dat " + " ".join(PROBES + [f"v({name})" for name in GATES])]
     lines += [f"alterparam rhold={HOLD_ON}", "reset", sweep, "wrdata source.dat " + " ".join(PROBES)]
     lines += [f"alterparam rhold={HOLD_OFF}", "reset", sweep, "wrdata again.dat v(vth)"]
@@ -47,9 +46,9 @@ def main():
         raise SystemExit(f"linearity: {error}")
 
     try:
-        model.check_sweep(load_columns[3], dict(zip(GATES, load_columns[len(PROBES):])), vdd)
-        model.check_sweep(source_columns[3], {}, vdd)
-    except model.ModelError as error:
+        bench.check_sweep(load_columns[3], dict(zip(GATES, load_columns[len(PROBES):])), vdd)
+        bench.check_sweep(source_columns[3], {}, vdd)
+    except bench.SweepError as error:
         raise SystemExit(f"linearity: {error}")
     load_map = load_columns[0]
     # the draws must survive alterparam and reset, or the two maps come from different samples

@@ -23,15 +23,14 @@ DOWN_EDGE = 320e-9
 STOP = 620e-9
 STEP = 0.2e-9
 MAX_STEP = 1e-9
-GATES = [f"ps_t{i}" for i in range(63)] + [f"ps_b{n}" for n in range(4)]
+GATES = bench.SWEPT_GATES
 
 
 def sweep_deck(vdd):
     lines = ["chathresh model: transistor sweep"] + bench.dac_fixture(ROOT, vdd, swept=True)
-    lines += ["vcode code 0 0"]
-    # Every point starts from the one before, which is why this sweep runs up
-    # from code 0 and converges where a lone operating point at code 1023 may not.
-    lines += [".options rshunt=1e12 gminfactor=3 reltol=1e-5", ".control", "dc vcode 0 1023 1"]
+    lines += bench.CODE_SWEEP
+    # The sweep converges where a lone operating point at code 1023 may not.
+    lines += [".options rshunt=1e12 gminfactor=3 reltol=1e-5", ".control", bench.SWEEP]
     lines += ["wrdata sweep.dat v(vth) v(code) " + " ".join(f"v({name})" for name in GATES)]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -61,8 +60,8 @@ def model_deck(vddl, card, analysis):
     # the model's linear equations then stop one iteration early.
     lines.append(".options reltol=1e-6 vntol=1e-9")
     if analysis == "sweep":
-        lines += ["vcode code 0 0"] + bench.swept_gates(None, high=vddl)
-        lines += [".control", "dc vcode 0 1023 1", "wrdata model_sweep.dat v(vth)", ".endc", ".end", ""]
+        lines += bench.CODE_SWEEP + bench.swept_gates(None, high=vddl)
+        lines += [".control", bench.SWEEP, "wrdata model_sweep.dat v(vth)", ".endc", ".end", ""]
     else:
         # every t and b input rises together, then falls together
         pulse = f"pwl(0 0 {UP_EDGE:g} 0 {UP_EDGE + 1e-9:g} {vddl} {DOWN_EDGE:g} {vddl} {DOWN_EDGE + 1e-9:g} 0)"
@@ -107,11 +106,11 @@ def main():
         fail(error)
     transistors = columns[0]
     try:
-        model.check_sweep(columns[1], dict(zip(GATES, columns[2:])), vdd)
+        bench.check_sweep(columns[1], dict(zip(GATES, columns[2:])), vdd)
         params = model.parameters(transistors[lin.operating_codes()], lsb)
         timing = steps(time, vth_step, transistors[0], transistors[-1], FIT_BAND * lsb)
         settled = steps(time, vth_step, transistors[0], transistors[-1], 0.5 * lsb)
-    except (model.ModelError, lin.LinearityError) as error:
+    except (bench.SweepError, model.ModelError, lin.LinearityError) as error:
         fail(error)
     # The slower step sets the model. The fit takes the main response down to
     # FIT_BAND, because a small slow tail after it is not modelled. Its time
@@ -144,8 +143,7 @@ def main():
         fail(error)
 
     try:
-        if modelled.shape != (lin.CODES,):
-            fail(f"model sweep holds {modelled.size} codes")
+        bench.check_sweep(model_codes, {}, vdd)
         # the Verilog-A must compute the equations that its parameters came from
         equations = np.array([model.threshold(code, params, lsb) for code in range(lin.CODES)])
         drift = np.max(np.abs(modelled - equations)) / lsb
@@ -154,7 +152,7 @@ def main():
         agree = model.agreement(modelled, transistors, model.check_codes(), lsb)
         model_timing = steps(model_time, model_step, modelled[0], modelled[-1], 0.5 * lsb)
         inl, dnl = lin.inl(modelled), lin.dnl(modelled)
-    except (model.ModelError, lin.LinearityError) as error:
+    except (bench.SweepError, model.ModelError, lin.LinearityError) as error:
         fail(error)
 
     np.savetxt(work / "map.csv",

@@ -3,11 +3,17 @@ import pathlib
 import re
 import subprocess
 
+import numpy as np
+
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 ERROR = re.compile(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|doAnalyses: TRAN:  Timestep too small", re.M)
 
 
 class SimulationError(RuntimeError):
+    pass
+
+
+class SweepError(ValueError):
     pass
 
 
@@ -60,6 +66,28 @@ def dac_fixture(root, vdd, swept=False):
     if swept:
         return lines + swept_gates(vdd)
     return lines + [f"v{name} {name} 0 {vdd}" for name in ports]
+
+
+# The switch gates that a swept bench writes out, and the sweep itself. Every
+# point starts from the one before, so the sweep runs up from code 0.
+SWEPT_GATES = [f"ps_t{i}" for i in range(63)] + [f"ps_b{n}" for n in range(4)]
+CODE_SWEEP = ["vcode code 0 0"]
+SWEEP = "dc vcode 0 1023 1"
+
+
+def check_sweep(codes, gates, vdd):
+    """Every swept point holds an integer code and the switch gates of that code.
+
+    gates: {net name: voltages at each point}, for ps_t<i> and ps_b<n>.
+    """
+    codes = np.asarray(codes, dtype=float)
+    if codes.shape != (1024,) or np.any(np.abs(codes - np.arange(1024)) > 1e-6):
+        raise SweepError("sweep does not hold codes 0 to 1023 in order")
+    for code in range(1024):
+        wanted = gate_voltages(code, vdd)
+        for name, volts in gates.items():
+            if abs(volts[code] - wanted[name]) > 1e-3 * vdd:
+                raise SweepError(f"gate {name} at code {code} is {volts[code]:.3f} V, wanted {wanted[name]:.3f}")
 
 
 def swept_gates(vdd, high=None):

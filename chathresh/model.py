@@ -117,20 +117,3 @@ def agreement(model_volts, transistor_volts, codes, lsb):
     if not codes:
         raise ModelError("no codes to compare")
     return float(np.max(np.abs(model_volts[codes] - transistor_volts[codes]))) / lsb
-
-
-def check_sweep(codes, gates, vdd):
-    """Every swept point holds an integer code and the switch gates of that code.
-
-    gates: {net name: voltages at each point}, for ps_t<i> and ps_b<n>.
-    """
-    from chathresh import bench
-
-    codes = np.asarray(codes, dtype=float)
-    if codes.shape != (lin.CODES,) or np.any(np.abs(codes - np.arange(lin.CODES)) > 1e-6):
-        raise ModelError("sweep does not hold codes 0 to 1023 in order")
-    for code in range(lin.CODES):
-        wanted = bench.gate_voltages(code, vdd)
-        for name, volts in gates.items():
-            if abs(volts[code] - wanted[name]) > 1e-3 * vdd:
-                raise ModelError(f"gate {name} at code {code} is {volts[code]:.3f} V, wanted {wanted[name]:.3f}")

@@ -10,7 +10,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from chathresh import bench, conditions, wrdata  # noqa: E402
+from chathresh import bench, conditions, rst, wrdata  # noqa: E402
 
 CONFIG = "signoff/chathresh.toml"
 LIMITS = "signoff/chathresh.limits.toml"
@@ -124,14 +124,6 @@ def settle(runner, corner):
         return {"error": str(error)}
 
 
-def table(header, body):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + body:
-        lines.append("   * - " + row[0])
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
-
-
 def pulse_rows(searches):
     body, misses = [], []
     for corner in CORNERS:
@@ -206,10 +198,10 @@ def write_doc(path, searches, settlings, out, gains, peaks):
         "deck's samples (steps of up to 1 ns).",
         "",
     ]
-    lines += table(["corner", "shortest pole (ns)", "time above threshold (ns)", "peak of sig (mV)",
+    lines += rst.list_table(["corner", "shortest pole (ns)", "time above threshold (ns)", "peak of sig (mV)",
                     "longest failing pole (ns)", "poles tried (ns)"], pulse_body)
     lines += ["Gains of the front end, with the peak of one photoelectron at unit gain:", ""]
-    lines += table(["pole (ns)", "fegain", "1 pe peak at unit gain (mV)"],
+    lines += rst.list_table(["pole (ns)", "fegain", "1 pe peak at unit gain (mV)"],
                    [[f"{pole:g}", f"{gains[pole]:.2f}", f"{1e3 * peaks[pole]:.4f}"] for pole in POLES])
     lines += [
         "Time to use the threshold after a code change",
@@ -228,7 +220,7 @@ def write_doc(path, searches, settlings, out, gains, peaks):
         f"``{SETTLING_SHOWN}``",
         "",
     ]
-    lines += table(["corner", "step (code)", "to 0.5 LSB (ns)", "to 1 LSB (ns)"], settle_body)
+    lines += rst.list_table(["corner", "step (code)", "to 0.5 LSB (ns)", "to 1 LSB (ns)"], settle_body)
     misses = pulse_misses + settle_misses
     lines += ["Misses and failed runs", "----------------------", ""]
     lines += [f"- {miss}" for miss in misses] or ["None."]

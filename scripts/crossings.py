@@ -6,6 +6,11 @@ import pathlib
 import subprocess
 import sys
 
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from chathresh import rst  # noqa: E402
+
 CONFIG = "benches/crossings.toml"
 CORNERS = ["ss_cold_hv", "ss_hot_lv", "ff_hot_lv", "ff_cold_hv", "sf_cold", "sf_hot", "fs_cold", "fs_hot",
            "ss_bcs", "ff_wcs"]
@@ -43,14 +48,6 @@ def summary(text, bench):
             name, _, verdict = line[4:].partition(", ")
             rows.append((name, verdict))
     return figures, rows
-
-
-def table(header, body):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + body:
-        lines.append("   * - " + row[0])
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
 
 
 def main():
@@ -105,7 +102,7 @@ def main():
             if code != 0 or not rows:
                 misses.append(f"{bench} at {corner}: signoff sim exit {code}, {len(rows)} rows")
             body.append([corner, " | ".join(figures) or "none", verdicts])
-        lines += table(["corner", "figures", "rows"], body)
+        lines += rst.list_table(["corner", "figures", "rows"], body)
 
     lines += ["Misses", "------", ""]
     lines += [f"- {miss}" for miss in misses] or ["None."]

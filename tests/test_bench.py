@@ -1,6 +1,7 @@
+import numpy as np
 import pytest
 
-from chathresh import bench
+from chathresh import bench, rst
 
 
 def test_code_bits_known_answer():
@@ -25,3 +26,34 @@ def test_gate_ports_follow_dac_order():
     ports = bench.gate_ports()
     assert len(ports) == 134
     assert ports[0] == "ps_t62" and ports[63] == "pd_t62" and ports[126] == "ps_b3" and ports[-1] == "pd_b0"
+
+
+def sweep_gates(vdd, codes):
+    names = [f"ps_t{i}" for i in range(63)] + [f"ps_b{n}" for n in range(4)]
+    return {name: np.array([bench.gate_voltages(code, vdd)[name] for code in codes]) for name in names}
+
+
+def test_sweep_with_its_own_gates_passes():
+    bench.check_sweep(np.arange(1024.0), sweep_gates(3.3, range(1024)), 3.3)
+
+
+def test_sweep_with_a_wrong_gate_fails():
+    gates = sweep_gates(3.3, range(1024))
+    gates["ps_b2"][7] = 3.3 - gates["ps_b2"][7]
+    with pytest.raises(bench.SweepError):
+        bench.check_sweep(np.arange(1024.0), gates, 3.3)
+
+
+def test_sweep_out_of_order_fails():
+    with pytest.raises(bench.SweepError):
+        bench.check_sweep(np.arange(1023.0, -1.0, -1.0), sweep_gates(3.3, range(1024)), 3.3)
+
+
+def test_list_table_rows():
+    lines = rst.list_table(["a", "b"], [["1", "2"]])
+    assert lines == [".. list-table::", "   :header-rows: 1", "", "   * - a", "     - b", "   * - 1", "     - 2", ""]
+
+
+def test_list_table_rejects_short_row():
+    with pytest.raises(ValueError):
+        rst.list_table(["a", "b"], [["1"]])

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from chathresh import bench, model
+from chathresh import model
 from chathresh import linearity as lin
 
 LSB = model.nominal_lsb(1.2)
@@ -127,27 +127,6 @@ def test_model_card_holds_every_parameter():
     assert card.startswith(".model chathresh_dac chathresh")
     assert card.count("\n+ ") == len(params) + 2
     assert "+ delay=2.5e-09" in card and "+ c_out=3e-13" in card
-
-
-def sweep_gates(vdd, codes):
-    names = [f"ps_t{i}" for i in range(63)] + [f"ps_b{n}" for n in range(4)]
-    return {name: np.array([bench.gate_voltages(code, vdd)[name] for code in codes]) for name in names}
-
-
-def test_sweep_with_its_own_gates_passes():
-    model.check_sweep(np.arange(1024.0), sweep_gates(3.3, range(1024)), 3.3)
-
-
-def test_sweep_with_a_wrong_gate_fails():
-    gates = sweep_gates(3.3, range(1024))
-    gates["ps_b2"][7] = 3.3 - gates["ps_b2"][7]
-    with pytest.raises(model.ModelError):
-        model.check_sweep(np.arange(1024.0), gates, 3.3)
-
-
-def test_sweep_out_of_order_fails():
-    with pytest.raises(model.ModelError):
-        model.check_sweep(np.arange(1023.0, -1.0, -1.0), sweep_gates(3.3, range(1024)), 3.3)
 
 
 def test_ln_band_constant():
