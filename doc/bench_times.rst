@@ -31,7 +31,7 @@ The plan allows 4 minutes a linearity run, 2 minutes a scan point and
      - 50 min
    * - linearity (three DC sweeps of 1024 codes)
      - 15 (5 samples at 3 corners)
-     - 43 s (5 samples in 218 s, at 016f9bb)
+     - 44 s (5 samples in 220 s, before 016f9bb was committed)
      - 44 s / 67 s
      - 30 min
    * - settling (two operating points, 950 ns of the whole channel)
@@ -81,7 +81,7 @@ The plan allows 4 minutes a linearity run, 2 minutes a scan point and
      - 5 min
    * - model (DAC sweep and step, model sweep and step) *new*
      - 3
-     - 33 s (tt, at 65da7f3)
+     - 34 s (tt, before 65da7f3 was committed)
      - 22 s / 23 s
      - 5 min
    * - logic (Icarus)
@@ -117,7 +117,7 @@ signoff/chathresh.toml, so that they start first.
 
 Linearity took 291 s of CPU time a run while it stepped through 147
 operating points with ``op``. It now sweeps all 1024 codes three times with
-``.dc``, each point starting from the one before, and takes about 43 s
+``.dc``, each point starting from the one before, and takes about 44 s
 (doc/design_notes.rst). Power takes 771 s, and 685 s with ``--schematic``,
 against 254 s on the first channel; it gave 4.98 and 4.96 mW. Scan and
 settling stay inside their allowances.

@@ -366,8 +366,8 @@ every cycle: 1.495 mA from vdda and 37.9 uA from vddd (power bench, decoder
 as its synthesised gate netlist in transistors). The drawn cell array is
 307 um x 139 um (42,673 um2) and passes DRC with no error and LVS. The
 routed decoder takes a 138.8 um square die (19,264 um2) with 5,392 um2 of
-cells (67 flip-flops, 89 logic cells, 102 buffers from timing repair and 30
-clock-tree cells) at 51 % utilisation (flow bench of the same run). The
+cells (67 flip-flops, 89 logic cells, 9 inverters, 102 buffers from timing
+repair and 30 clock-tree cells) at 51 % utilisation (flow bench of the same run). The
 bias, summing stage, level shifters, drivers and comparator are not drawn
 yet.
 

@@ -566,7 +566,7 @@ Model and linearity sweep
   1024 codes, three times (on R_L, with vth held at 0.1 V, and on R_L again to
   show that every draw survived ``alterparam``), and reads INL and DNL from the
   whole map instead of composing it from 72 points. Five samples at tt took
-  3 min 38 s of CPU time in all, about 43 s a run (``signoff sim
+  3 min 40 s of CPU time in all, about 44 s a run (``signoff sim
   signoff/chathresh.toml linearity --corner tt``), and gave INL 0.2859, DNL
   0.1429 and an INL delta of 0.0219 LSB for the worst samples, against 0.286,
   0.143 and 0.022 from the composition in the last clean-clone run. At ss_cold

@@ -229,6 +229,6 @@ benches hold no part of the array and run on the schematic.
        clean-clone run at 215a083 the longest wall times were 67 s
        (linearity), 702 s (power), 205 s (settling), 203 s (scan) and 288 s
        (start-up), against time-outs of 30, 50, 20, 15 and 30 minutes.
-       Linearity now sweeps all 1024 codes with ``.dc`` in about 43 s of CPU
+       Linearity now sweeps all 1024 codes with ``.dc`` in about 44 s of CPU
        time a run, where its 147 operating points took 291 s, and the whole
        of ``.ci/run`` took 23 min 21 s and 154 CPU minutes (doc/bench_times.rst).
