@@ -142,7 +142,7 @@ Results
 -------
 
 Every figure below comes from one clean-clone run of ``bash .ci/run`` at
-commit 215a083, which ran ``signoff run signoff/chathresh.toml`` (verdict
+commit 5b246e5, which ran ``signoff run signoff/chathresh.toml`` (verdict
 SIGNOFF OPEN: the only row that failed, comparator_offset, stands in
 signoff/pending) and ``signoff run signoff/cell_array.toml`` (SIGNOFF PASS).
 The source column says what was simulated. "Extracted array" means the

@@ -5,7 +5,7 @@ The plan was reviewed before design work by reading and calculation only. The
 table keeps each fault that the review showed, in our words, with the fix that
 went into the plan and the run that covers it. A second review of the plan
 added case S1, and a review of the first whole channel added cases C1 to C7.
-Figures are from the clean-clone run of ``.ci/run`` at commit 215a083
+Figures are from the clean-clone run of ``.ci/run`` at commit 5b246e5
 (``signoff run signoff/chathresh.toml``) that the README's results table
 gives, unless a row says otherwise. In that run the linearity, settling,
 scan, fs_temp, power, start-up and loop benches simulate the extracted cell
@@ -226,9 +226,9 @@ benches hold no part of the array and run on the schematic.
        scan_code_high's kick 1.351 to 1.377 mV, power 4.2000 to 4.2015 mW,
        settle time at tt 115.16 to 115.44 ns; each moved by less than a
        tenth of its margin, and no scan decision changed. In the
-       clean-clone run at 215a083 the longest wall times were 67 s
-       (linearity), 702 s (power), 205 s (settling), 203 s (scan) and 288 s
+       clean-clone run at 5b246e5 the longest wall times were 46 s
+       (linearity), 592 s (power), 201 s (settling), 202 s (scan) and 245 s
        (start-up), against time-outs of 30, 50, 20, 15 and 30 minutes.
        Linearity now sweeps all 1024 codes with ``.dc`` in about 44 s of CPU
        time a run, where its 147 operating points took 291 s, and the whole
-       of ``.ci/run`` took 23 min 21 s and 154 CPU minutes (doc/bench_times.rst).
+       of ``.ci/run`` took 20 min 38 s and 135 CPU minutes (doc/bench_times.rst).

@@ -54,11 +54,12 @@ its 10 uA bias from xncm in vi_bias and draws 566 uA at tt (comparator bench,
 
 ## Results
 
-All figures come from one clean-clone run of `bash .ci/run` at commit 215a083, which ran
+All figures come from one clean-clone run of `bash .ci/run` at commit 5b246e5, which ran
 `signoff run signoff/chathresh.toml` and `signoff run signoff/cell_array.toml`. Its verdicts were
 SIGNOFF OPEN for chathresh (the one row that failed, comparator_offset, is in signoff/pending) and
-SIGNOFF PASS for cell_array, and it caught all four planted faults. It took 23 min 21 s of wall
-time and 154 CPU minutes on 8 cores. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, vddd
+SIGNOFF PASS for cell_array, and it caught all four planted faults. It took 20 min 38 s of wall
+time and 135 CPU minutes on 8 cores. An earlier clean-clone run at 215a083, before the sweep code
+was shared between benches, gave the same figures. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, vddd
 1.08 V) and ff_hot (3.6 V, 125 C, vddd 1.32 V). The datasheet (doc/datasheet.rst) holds the same
 figures with the conditions of use, the model and the comparison of the summing node with a plain
 current-steering DAC.
