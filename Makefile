@@ -9,6 +9,7 @@ YOSYS      ?= yosys
 STDCELL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY    := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL        := rtl/chathresh_dec.sv
+CLOCK_GATE := build/rtl/sg13g2_lgcp_1.v $(STDCELL)/verilog/sg13g2_udp.v
 LOGIC_TBS  := chathresh_dec_tb chathresh_dec_reset_tb
 
 .PHONY: all setup netlists layout rtl logic cosim synth model threshold-map flow sim test plots crossings margins conditions summing clean
@@ -74,12 +75,19 @@ threshold-map: setup all
 # DECODER
 rtl: cosim synth
 
+# The kit's clock-gate cell alone, for Icarus: the whole cell library holds
+# timing checks that Icarus does not support.
+build/rtl/sg13g2_lgcp_1.v: $(STDCELL)/verilog/sg13g2_stdcell.v
+	@mkdir -p $(@D)
+	{ echo '`timescale 1ns / 10ps'; awk '/^module sg13g2_lgcp_1 /,/^endmodule/' $<; } > $@
+	@grep -q '^endmodule' $@ || { echo "$@: clock gate not found in the kit"; rm -f $@; exit 1; }
+
 # Both testbenches are rebuilt from source on every run, and a run that
 # prints no figure is an error.
-logic:
+logic: build/rtl/sg13g2_lgcp_1.v
 	@mkdir -p build/tb
 	@for tb in $(LOGIC_TBS); do \
-	    $(IVERILOG) -g2012 -Wall -o build/tb/$$tb.vvp $(RTL) tb/$$tb.sv || exit 1; \
+	    $(IVERILOG) -g2012 -Wall -o build/tb/$$tb.vvp $(RTL) $(CLOCK_GATE) tb/$$tb.sv || exit 1; \
 	    $(VVP) -n build/tb/$$tb.vvp > build/tb/$$tb.log 2>&1 || { cat build/tb/$$tb.log; exit 1; }; \
 	    grep -E '^(failures|reset_unknowns) = [0-9]+$$' build/tb/$$tb.log || { cat build/tb/$$tb.log; exit 1; }; \
 	done
@@ -88,14 +96,14 @@ logic:
 # each port as one 32-bit word, so t is split in two words for it.
 cosim: build/cosim/chathresh_dec.vvp
 
-build/cosim/chathresh_dec.vvp: $(RTL)
+build/cosim/chathresh_dec.vvp: $(RTL) build/rtl/sg13g2_lgcp_1.v
 	@mkdir -p $(@D)
 	printf '%s\n' '`timescale 1ns / 1ps' \
-	    'module chathresh_dec_cosim (input clk, input rst_n, input [9:0] code,' \
+	    'module chathresh_dec_cosim (input clk, input rst_n, input pd, input [9:0] code,' \
 	    '    output [62:32] t_high, output [31:0] t_low, output [3:0] b);' \
-	    '  chathresh_dec decoder (.clk, .rst_n, .code, .t({t_high, t_low}), .b);' \
+	    '  chathresh_dec decoder (.clk, .rst_n, .pd, .code, .t({t_high, t_low}), .b);' \
 	    'endmodule' > $(@D)/chathresh_dec_cosim.v
-	$(IVERILOG) -g2012 -Wall -s chathresh_dec_cosim -o $@ $< $(@D)/chathresh_dec_cosim.v
+	$(IVERILOG) -g2012 -Wall -s chathresh_dec_cosim -o $@ $(RTL) $(CLOCK_GATE) $(@D)/chathresh_dec_cosim.v
 
 # Gate netlist in kit cells for the power bench. The cell stubs take their
 # port order from the kit's SPICE, and VDD and VSS are appended to every
@@ -121,8 +129,8 @@ build/synth/chathresh_dec.spice: $(RTL)
 	    print "module " $$2 "(" ports "); inout " ports "; endmodule" }' \
 	    $(STDCELL)/spice/sg13g2_stdcell.spice > $(@D)/cells.v
 	printf '%s\n' 'module chathresh_dec_gates (inout vddd, inout vss, input clk, input rst_n,' \
-	    '    input [9:0] code, output [62:0] t, output [3:0] b);' \
-	    '  chathresh_dec_core core (.VDD(vddd), .VSS(vss), .clk, .rst_n, .code, .t, .b);' \
+	    '    input pd, input [9:0] code, output [62:0] t, output [3:0] b);' \
+	    '  chathresh_dec_core core (.VDD(vddd), .VSS(vss), .clk, .rst_n, .pd, .code, .t, .b);' \
 	    'endmodule' > $(@D)/wrapper.v
 	$(YOSYS) -q -l $(@D)/spice.log -p '$(SPICE_SCRIPT)'
 	@! grep -q '_NC' $@ || { echo "$@: unconnected cell pins"; rm -f $@; exit 1; }

@@ -11,7 +11,7 @@ vrefs vrefs 0 1.2
 rref vrefs vref 1k
 
 * DAC PATH, broken between the s amplifier and the gate of CG_S
-xbias vdda 0 vref vbp vbc icmp ivs ibs ibd gate gate vi_bias
+xbias vdda 0 vref vbp vbc icmp ivs ibs ibd gate gate 0 vdda off vi_bias
 xarray vdda 0 vbp vbc s d
 + ps_t[62] ps_t[61] ps_t[60] ps_t[59] ps_t[58] ps_t[57] ps_t[56] ps_t[55] ps_t[54] ps_t[53] ps_t[52] ps_t[51] ps_t[50] ps_t[49] ps_t[48] ps_t[47]
 + ps_t[46] ps_t[45] ps_t[44] ps_t[43] ps_t[42] ps_t[41] ps_t[40] ps_t[39] ps_t[38] ps_t[37] ps_t[36] ps_t[35] ps_t[34] ps_t[33] ps_t[32] ps_t[31]
@@ -23,7 +23,7 @@ xarray vdda 0 vbp vbc s d
 + pd_t[13] pd_t[12] pd_t[11] pd_t[10] pd_t[9] pd_t[8] pd_t[7] pd_t[6] pd_t[5] pd_t[4] pd_t[3] pd_t[2] pd_t[1] pd_t[0] ps_b[3] ps_b[2]
 + ps_b[1] ps_b[0] pd_b[3] pd_b[2] pd_b[1] pd_b[0]
 + cell_array
-xsum vdda 0 s d vth ivs ibs ibd drive_s gs gd gd sum_stage
+xsum vdda 0 s d vth ivs ibs ibd drive_s gs gd gd 0 vdda sum_stage
 vprobe gs drive_s dc 0 ac 1
 iprobe 0 drive_s dc 0 ac 0
 

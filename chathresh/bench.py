@@ -57,7 +57,7 @@ def dac_fixture(root, vdd, swept=False):
         "vdda vdda 0 {vdd}",
         "vrefsrc vrefin 0 1.2",
         "rref vrefin vref 1k",
-        "xdac vdda 0 vref vth icmp " + " ".join(ports) + " dac et=1",
+        "xdac vdda 0 vref vth icmp " + " ".join(ports) + " 0 vdda off dac et=1",
         "xcmp vdda 0 sig vth icmp hit comparator",
         "vsig sig 0 0",
         "chit hit 0 20f",

@@ -4,6 +4,7 @@
 module chathresh_dec (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        pd,    // power-down, high asserted
     input  logic [9:0]  code,
     output logic [62:0] t,     // unary MSB segments
     output logic [3:0]  b      // binary LSB segments
@@ -19,8 +20,15 @@ module chathresh_dec (
         assign thermometer[i] = (msb > 6'(i));
     end
 
+    // CLOCK GATE
+    // The kit's latch-based gate stops the register clock in power-down, so
+    // the code is kept and the flip-flops draw no clock power.
+    logic gated_clk;
+
+    sg13g2_lgcp_1 clock_gate (.GCLK(gated_clk), .CLK(clk), .GATE(~pd));
+
     // RETIMING REGISTER
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
             t <= '0;
             b <= '0;

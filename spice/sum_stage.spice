@@ -1,4 +1,4 @@
-.subckt sum_stage vdda vss s d vth ivs ibs ibd drive_s gs drive_d gd params: et=0
+.subckt sum_stage vdda vss s d vth ivs ibs ibd drive_s gs drive_d gd pdh pdhb params: et=0
 
 * V_S REFERENCE
 * 9.375 uA from vi_bias through 24 units (96 kOhm) gives vdda - 0.9 V, which is 3/4 of V_REF
@@ -43,6 +43,14 @@ xrl0 vth rl1 vss rppd w=2e-6 l=30.6e-6 m=1 b=0 sw_et={et}
 xrl1 rl1 vss vss rppd w=2e-6 l=30.6e-6 m=1 b=0 sw_et={et}
 xrl2 vth rl2 vss rppd w=2e-6 l=30.6e-6 m=1 b=0 sw_et={et}
 xrl3 rl2 vss vss rppd w=2e-6 l=30.6e-6 m=1 b=0 sw_et={et}
+
+* POWER-DOWN
+* Both amplifiers lose their sinks in vi_bias, so their bias diodes are pulled up here, and
+* CG_S and CG_D are cut so that vth falls to vss through R_L.
+xpd1 gs pdhb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+xpd2 gd pdhb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+xpd3 ibs pdhb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+xpd4 ibd pdhb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 
 * wire loads
 xcw1 gs vss cparasitic C=20f

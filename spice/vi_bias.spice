@@ -1,10 +1,10 @@
-.subckt vi_bias vdda vss vref vbp vbc icmp ivs ibs ibd drive gate params: et=0
+.subckt vi_bias vdda vss vref vbp vbc icmp ivs ibs ibd drive gate pdh pdhb off params: et=0
 
 * V-TO-I LOOP
 * drive and gate are one net, joined in the parent; loop_bias breaks it there
-xota vdda vss vref nfb drive nbo bias_ota
+xota vdda vss vref nfb drive nbo pdh bias_ota
 * follower, 25 uA at about 0.25 V overdrive, wide so its Vgs leaves the OTA output room
-xmf vbp gate nfb vss sg13_hv_nmos w=20u l=1u ng=4 m=1
+xmf fr gate nfb vss sg13_hv_nmos w=20u l=1u ng=4 m=1
 * R_B, twelve 4 kOhm units (48 kOhm), identical to the units of R_L
 xrb0 nfb rb1 vss rppd w=2e-6 l=30.6e-6 m=1 b=0 sw_et={et}
 xrb1 rb1 rb2 vss rppd w=2e-6 l=30.6e-6 m=1 b=0 sw_et={et}
@@ -71,10 +71,44 @@ xmr vbc vbc nx vdda sg13_hv_pmos w=16u l=1u ng=4 m=1
 * With no current anywhere, su is pulled up and the two kick devices draw current out of vbp
 * and vbc. Both are needed, because every copy of the master is cascoded at vbc and vbc only
 * comes down once the NMOS reference carries current. Once it does, xsu2 pulls su to vss.
-xsu1 su vss vdda vdda sg13_hv_pmos w=0.5u l=40u ng=1 m=1  ; weak pull-up, under 1 uA
+* The kick flows only while vref is up: without a reference it would hold the array half on
+* and give a threshold with no meaning.
+xsu1 su vss sup vdda sg13_hv_pmos w=0.5u l=40u ng=1 m=1   ; weak pull-up, under 1 uA
+xsu6 sup pdh vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1  ; pull-up cut in power-down
 xsu2 su nref vss vss sg13_hv_nmos w=4u l=1u ng=1 m=1      ; strong against xsu1
-xsu3 vbp su vss vss sg13_hv_nmos w=0.5u l=4u ng=1 m=1     ; kick on vbp, tens of uA
-xsu4 vbc su vss vss sg13_hv_nmos w=0.5u l=4u ng=1 m=1     ; kick on vbc
+xsu3 vbp su kick vss sg13_hv_nmos w=0.5u l=4u ng=1 m=1    ; kick on vbp, tens of uA
+xsu4 vbc su kick vss sg13_hv_nmos w=0.5u l=4u ng=1 m=1    ; kick on vbc
+xsu5 kick vref vss vss sg13_hv_nmos w=4u l=0.5u ng=1 m=1  ; on only with vref present
+
+* REFERENCE PRESENT
+* With vref at 0 V the OTA's NMOS pair has no headroom, so nothing would hold the follower
+* off, and it would run the array at a current set by chance. novref cuts it instead.
+xvr1 novref vss sup vdda sg13_hv_pmos w=0.5u l=40u ng=1 m=1 ; weak pull-up, under 1 uA
+xvr2 novref vref vss vss sg13_hv_nmos w=2u l=1u ng=1 m=1    ; low once vref passes about 0.7 V
+xvr3 fr novref fd vdda sg13_hv_pmos w=4u l=0.5u ng=1 m=1    ; follower cut, 0.1 V drop at 25 uA
+
+* POWER-DOWN
+* pdh and pdhb come from the pd level shifter. Inside bias_ota the tail is off and the output
+* is held high, so the follower is cut in its drain instead: it then conducts as soon as pd
+* falls, and the bias starts as fast as on a supply ramp. su is held at vss so that the kick
+* draws nothing while vbp is pulled up.
+xpd1 vbp pdhb vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 m=1  ; array and every copy off
+xpd2 fd pdh vbp vdda sg13_hv_pmos w=4u l=0.5u ng=1 m=1     ; follower cut, 0.1 V drop at 25 uA
+xpd3 nref pdh vss vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1    ; every NMOS sink off
+xpd4 su pdh vss vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1      ; kick held off
+
+* BIAS VALID
+* An 8-unit copy of I_REF (3.125 uA) into 1 MOhm of rhigh. ok crosses the NAND's threshold
+* near half the nominal current, about 0.7 us after the current arrives through 1 pF, and
+* with no current it sits at vss at any supply. off is high in power-down at once.
+xva1 cva vbp vdda vdda sg13_hv_pmos w=12u l=8u ng=8 m=1
+xva2 ok vbc cva vdda sg13_hv_pmos w=8u l=1u ng=2 m=1
+xva3 ok vss vss rhigh w=0.5e-6 l=338e-6 m=1 b=0
+xva4 ok vss cap_cmim w=26u l=26u m=1
+xva5 off ok vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+xva6 off pdhb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+xva7 off ok va vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1
+xva8 va pdhb vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1
 
 * gate line wire load to the array
 xcw1 gate vss cparasitic C=20f

@@ -7,6 +7,7 @@ module chathresh_dec_reset_tb;
 
     logic        clk = 1'b0;
     logic        rst_n;
+    logic        pd;
     logic [9:0]  code;
     logic [62:0] t;
     logic [3:0]  b;
@@ -14,7 +15,7 @@ module chathresh_dec_reset_tb;
     int unknowns = 0;
     int samples = 0;
 
-    chathresh_dec dut (.clk, .rst_n, .code, .t, .b);
+    chathresh_dec dut (.clk, .rst_n, .pd, .code, .t, .b);
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -28,9 +29,10 @@ module chathresh_dec_reset_tb;
     endtask
 
     initial begin
-        // Reset is asserted with the code still unknown, so no clock edge
-        // may let an unknown through while rst_n is low.
+        // Reset is asserted with the code and pd still unknown, so no clock
+        // edge may let an unknown through while rst_n is low.
         code = 'x;
+        pd = 'x;
         rst_n = 1'b0;
         #1;
         sample();
@@ -43,6 +45,7 @@ module chathresh_dec_reset_tb;
         // Release between edges with a known code, then count every cycle.
         @(negedge clk);
         code = 10'd0;
+        pd = 1'b0;
         #(PERIOD / 4);
         rst_n = 1'b1;
         #1;

@@ -7,6 +7,7 @@ module chathresh_dec_tb;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
+    logic        pd = 1'b0;
     logic [9:0]  code = '0;
     logic [62:0] t;
     logic [3:0]  b;
@@ -14,7 +15,7 @@ module chathresh_dec_tb;
     int failures = 0;
     int checks = 0;
 
-    chathresh_dec dut (.clk, .rst_n, .code, .t, .b);
+    chathresh_dec dut (.clk, .rst_n, .pd, .code, .t, .b);
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -48,6 +49,25 @@ module chathresh_dec_tb;
         expect_outputs(model(value), $sformatf("code %0d", value));
     endtask
 
+    // With pd high the register must keep its code over every edge, and the
+    // first edge after pd falls must take the code.
+    task automatic power_down(input logic [9:0] kept, input logic [9:0] value);
+        load(kept);
+        @(negedge clk);
+        pd = 1'b1;
+        code = value;
+        repeat (3) begin
+            @(posedge clk);
+            #1;
+            expect_outputs(model(kept), $sformatf("code %0d kept in power-down", kept));
+        end
+        @(negedge clk);
+        pd = 1'b0;
+        @(posedge clk);
+        #1;
+        expect_outputs(model(value), $sformatf("code %0d after power-down", value));
+    endtask
+
     initial begin
         // RESET
         #(PERIOD * 1.25);
@@ -62,6 +82,23 @@ module chathresh_dec_tb;
             load(10'(value));
         end
 
+        // POWER-DOWN
+        for (int value = 0; value < 1024; value += 73)
+            power_down(10'(1023 - value), 10'(value));
+
+        // pd rising and falling while the clock is high
+        load(10'd184);
+        @(posedge clk);
+        #(PERIOD / 8);
+        pd = 1'b1;
+        code = 10'd700;
+        @(negedge clk);
+        #(PERIOD / 8);
+        pd = 1'b0;
+        @(posedge clk);
+        #1;
+        expect_outputs(model(10'd700), "pd pulse while the clock was high");
+
         // ASYNCHRONOUS RESET WITH THE CLOCK LOW
         @(negedge clk);
         #(PERIOD / 8);
@@ -72,7 +109,20 @@ module chathresh_dec_tb;
         #1;
         expect_outputs('0, "reset held over an edge");
 
-        if (checks != 4 * 1024 * 2 + 3) begin
+        // reset while powered down
+        rst_n = 1'b1;
+        load(10'd1023);
+        @(negedge clk);
+        pd = 1'b1;
+        rst_n = 1'b0;
+        #1;
+        expect_outputs('0, "reset in power-down");
+        rst_n = 1'b1;
+        @(posedge clk);
+        #1;
+        expect_outputs('0, "reset kept in power-down");
+
+        if (checks != 4 * 1024 * 2 + 3 + 15 * 6 + 3 + 2 + 2) begin
             $display("only %0d checks ran", checks);
             failures++;
         end

@@ -74,3 +74,16 @@ C {sg13g2_pr/cap_cpara.sym} 600 1200 0 0 {name=CW3 model=cparasitic C=3f spicepr
 C {lab_pin.sym} 600 1170 0 0 {name=lw5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 600 1230 0 0 {name=lw6 sig_type=std_logic lab=vss}
 T {tail, local wire} 620 1260 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -160 0 0 {name=p7 lab=pd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MNO l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l35 sig_type=std_logic lab=o1}
+C {lab_pin.sym} -20 600 0 0 {name=l36 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 20 630 0 0 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 600 0 0 {name=l38 sig_type=std_logic lab=vss}
+T {power-down: MP5 on, so that the follower conducts as soon as pd falls} 40 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=MND l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 570 0 0 {name=l39 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 380 600 0 0 {name=l40 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 420 630 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 600 0 0 {name=l42 sig_type=std_logic lab=vss}
+T {power-down: tail and sink off} 440 540 0 0 0.2 0.2 {}

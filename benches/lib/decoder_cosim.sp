@@ -1,4 +1,4 @@
-.subckt decoder_cosim vddd vss clk rst_n code_9 code_8 code_7 code_6 code_5 code_4 code_3
+.subckt decoder_cosim vddd vss clk rst_n pd code_9 code_8 code_7 code_6 code_5 code_4 code_3
 + code_2 code_1 code_0 t[62] t[61] t[60] t[59] t[58] t[57] t[56] t[55] t[54] t[53] t[52] t[51]
 + t[50] t[49] t[48] t[47] t[46] t[45] t[44] t[43] t[42] t[41] t[40] t[39] t[38] t[37] t[36] t[35]
 + t[34] t[33] t[32] t[31] t[30] t[29] t[28] t[27] t[26] t[25] t[24] t[23] t[22] t[21] t[20] t[19]
@@ -6,15 +6,15 @@
 + t[1] t[0] b[3] b[2] b[1] b[0]
 
 * INPUT BRIDGES
-ain [clk rst_n code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0] [dclk
-+ drst_n dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0] logic_in
+ain [clk rst_n pd code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0] [dclk
++ drst_n dpd dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0] logic_in
 .model logic_in adc_bridge in_low={0.45*vddl} in_high={0.55*vddl}
 + rise_delay=10p fall_delay=10p
 
 * DECODER RTL IN ICARUS
 * signoff replaces $ROOT by the project root and runs a copy of the image
 * that make cosim builds. Outside signoff, edit the path to the image.
-adec [dclk drst_n dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0] [dt62
+adec [dclk drst_n dpd dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0] [dt62
 + dt61 dt60 dt59 dt58 dt57 dt56 dt55 dt54 dt53 dt52 dt51 dt50 dt49 dt48 dt47 dt46 dt45 dt44 dt43
 + dt42 dt41 dt40 dt39 dt38 dt37 dt36 dt35 dt34 dt33 dt32 dt31 dt30 dt29 dt28 dt27 dt26 dt25 dt24
 + dt23 dt22 dt21 dt20 dt19 dt18 dt17 dt16 dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4
