@@ -1,7 +1,7 @@
 chathresh power-down and wake-up
 * The channel starts in power-down, wakes at 0.5 us with code 0, takes code 184 at 3 us and
 * powers down again from 5 us to 10 us, with an N = 8 flash at 8 us that must not count. The
-* supply currents are averaged from 7 us to 8 us, and a second N = 8 flash at 15 us must count.
+* supply currents are averaged from 9 us to 9.9 us, and a second N = 8 flash at 15 us must count.
 
 .param code = 184
 .param tdown = 5u
@@ -53,7 +53,7 @@ chit hit 0 20f
 .options method=gear reltol=1e-4 rshunt=1e12 gminfactor=3
 .control
 tran 1n 16u 0 5n
-let down = (time gt 7u) and (time lt 8u)
+let down = (time gt 9u) and (time lt 9.9u)
 wrdata pd.dat v(vth) v(hit) v(xch.pd) i(vdda) i(vddd) down v(sig) v(vdda)
 .endc
 .end

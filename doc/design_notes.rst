@@ -573,3 +573,46 @@ Model and linearity sweep
   and ff_hot the worst samples gave 0.3487 / 0.1649 / 0.0140 and
   0.2153 / 0.1194 / 0.0340 LSB, against 0.349 / 0.165 / 0.014 and
   0.216 / 0.120 / 0.034.
+
+Power-down and power-up
+-----------------------
+
+pd reaches the analog blocks through its own level shifter (xls_pd in
+chathresh_core) as pdh and pdhb. In power-down vbp is pulled to vdda, the
+NMOS reference nref and every sink on it are pulled to vss, su is held at vss
+and its pull-up is cut, the follower is cut in its drain, the bias OTA's tail
+is off and its first-stage output is held low, both amplifiers' bias diodes
+and the CG gates are pulled to vdda, and the comparator gets off. The decoder
+stops its register clock through sg13g2_lgcp_1 and keeps the code. off comes
+from a NAND of pdhb and ok, where ok is an 8-unit copy of I_REF into 1 MOhm
+of rhigh and 1 pF. It stays high at any supply while there is no reference
+current, and for about 0.7 us after the current arrives, so hit is held low
+through a supply ramp and through the start of the comparator after a wake.
+We met these failures on the way:
+
+- **The bias stayed off after power-down.** The first design held the bias
+  OTA's first-stage output o1 at vdda in power-down and pulled the follower
+  gate to vss. After pd fell, the kick pulled vbp to 2.57 V and let go as soon
+  as nref carried current, but the OTA, biased only from that weak current,
+  took microseconds to slew o1 down to where its output stage conducts. vth
+  stayed near 8 mV at code 184 (``signoff sim signoff/chathresh.toml pd
+  --corner tt``, schematic, with vdda drawing 50 uA instead of about 1.5 mA).
+  o1 is now held low in power-down, so the OTA's output is high, and the
+  follower is cut in its drain by xpd2 instead. It conducts as soon as pd
+  falls, as on a supply ramp, and vth then settled at code 184 within 2.94 us
+  at tt, 2.61 us at ss_cold and 3.30 us at ff_hot (same bench).
+- **The bias ran without vref.** With the kick gated by vref (xsu5) the first
+  power-up run at ss_cold (``signoff sim signoff/chathresh.toml powerup
+  --corner ss_cold``, schematic) still gave vth = 0.307 V once code 184 was
+  loaded, 145 mV at the end of the 10 us without vref, and a low off, so hit
+  would have counted against a threshold with no reference. With vref at 0 V
+  the OTA's NMOS pair has no headroom, and its output stage held the follower
+  on at a current set by chance. xvr1 to xvr3 now cut the follower while vref
+  is under about 0.7 V. In the same run vth then stayed under 0.97 mV until
+  vref arrived and settled 2.13 us after it, and hit had no rising edge.
+- **Current left in power-down.** With the comparator's bias lines left to
+  float after its sink stopped, vdda drew 1.12 uA at tt, 4 us after pd
+  (``signoff sim signoff/chathresh.toml pd --corner tt``, schematic), and
+  was still falling: the NMOS diode nb of the comparator decayed slowly and
+  held its tails in weak inversion. The comparator now pulls its own bias
+  lines off with off.
