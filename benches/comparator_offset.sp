@@ -20,7 +20,7 @@ rdac vset inn 4k
 cvth inn 0 2p
 vdiff inp vset 0
 
-xdut vdda vss inp inn icmp hit comparator
+xdut vdda vss inp inn icmp hit vss comparator
 chit hit 0 20f
 
 .save v(hit) v(vdda)

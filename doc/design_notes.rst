@@ -322,17 +322,76 @@ Comparator
   146 mV at ss, 125 C (scratch operating points). They stay saturated, and the
   comparator_top bench shows correct decisions with sig 3 mV above and below
   the full-scale threshold at both temperature ends, so nothing was changed.
+- **Overload kick on vth (review F3).** A 60 pe flash (2.39 V on sig) drives
+  the sig follower's source fp to within a few tens of mV of vdda, and its
+  current source MSP enters triode. MSP and MSN shared the gate net ibias, so
+  the charge of MSP's gate-drain capacitance lifted ibias by 49 mV for about
+  15 ns. MSN then lost about a quarter of its current, fn fell by 21 mV and
+  pulled vth down through the gate of MFN. A second path was found ahead of
+  that one. As sig rises at about 1 V/ns, tail1 jumps with fp, pushes fn up by
+  32 mV through the gate of M2, and that also reaches vth through MFN. In a
+  scratch deck of the comparator at ss, 3.0 V and 125 C (vi_bias, vth through
+  4 kOhm with 2 pF) vth moved by +8.5 mV 1.2 ns after the flash and by
+  -5.3 mV 7.5 ns after it. nb rises by 17 mV through the drain of MT1, but it
+  reaches vth only through the same tail1 path. Two changes mend it. MSN's
+  gate is its own net gn, fed from ibias through RGN (rhigh, about 240 kOhm).
+  RGN carries no DC, so MSN still copies ibias exactly and the offset does
+  not move, while the 0.6 pF of MSN's gate filters the kick. ibias now rises
+  by 79 mV in the flash, but gn moves by 3.8 mV. MFN's gate is fed from inn
+  through RGI (rppd, about 19 kOhm), so the charge that the pair pushes into
+  fn leaves through RGI over tens of ns and vth sees little of it. In the
+  same scratch deck vth moves by +1.18 / -0.39 mV. The overload bench gave
+  8.184 mV before the change and 1.167 mV after it
+  (``signoff sim signoff/chathresh.toml overload --corner ss_cold --at
+  temp=125 --schematic``, whole channel with the schematic array).
+- **Separate follower gates cost fire limit.** The shared gate had helped the
+  N = 8 pulse, because MSP's kick on ibias also weakened MSN and lowered fn
+  as sig rose. In scratch searches of the fire limit at ss, 3.0 V and 125 C
+  (steps of 0.1 mV, vi_bias bias), the old comparator fired up to
+  311.05 mV, with MSN's gate behind 1 MOhm 308.89 mV and with MSP's gate
+  behind 1 MOhm 308.12 mV. A capacitor on gi made it worse (0.5 pF 308.07 mV,
+  1 pF 307.89 mV), and so did a larger RGI (39 kOhm, 309.0 mV against 309.65
+  mV with 19 kOhm). A smaller RGI (about 10 kOhm) reached 310.06 mV but let
+  2.0 mV onto vth in the overload. Wider M8, a stronger o3 stage and a
+  120 uA second stage each moved the limit by 0.2 mV or less. With MSN
+  behind RGN and RGI at about 19 kOhm the scratch search gives 309.53 mV at
+  ss, 3.0 V, 125 C and 312.23, 311.82 and 312.29 mV at tt, ss_cold and
+  ff_hot. With MSP behind its resistor instead it gave 308.77 mV, which the
+  bench's 1.5625 mV steps read as 307.8 mV, under the 308 mV row.
+- **hit fired at start with MSN behind RGN.** When off fell, gn came down
+  from vdda through RGN (a time constant of about 150 ns), so for several
+  hundred ns MSN carried less than MSP, fn sat low and the comparator saw sig
+  above vth. In a scratch deck (ideal 10 uA sink switched on with off, sig at
+  0 V, vth rising from 0 V to 12.5 mV) hit rose as soon as the hold was
+  released, 0.52 to 0.54 us after off fell, at every CI corner. MSW now
+  shorts RGN while hit is held, so gn starts with ibias, and hit stayed under
+  0.2 mV at tt, ss_cold, ff_hot and ss, 3.0 V, 125 C with vth ramps of 100 ns
+  and 2 us.
+
+The off input (high asserted, vdda level) stops the comparator. MOB pulls
+ibias to vdda, which turns off MB, MBP, MSP and, through MSW, MSN. MON pulls nb
+to vss, which turns off every NMOS tail. MO2 and MO3 hold o2 high and o3 low,
+so that no gate is left floating. The output stage is a NOR of o4 and hold,
+so hit stays low. When off falls, the bias restarts from the sink in vi_bias,
+and hold stays high until MD1, a tenth of MBN, has discharged CD. That ties
+the release to the comparator's own bias and adds about 0.5 us. In the scratch
+deck above, the comparator drew 0.01 nA with off high at tt, 11 nA at ss,
+3.0 V, 125 C and 24 nA at ff_hot (at 125 C), and hold fell 0.53 to 0.56 us
+after off. No bench of the signoff configuration drives off yet. Every
+instance ties it to vss, and in chathresh_core that net goes to the bias
+block's output later.
 
 The specification names a continuous-time two-stage PMOS-input comparator
 with inverter output. The comparator in the tree departs from it. Its PMOS
 input devices are source followers at constant current, not a pair, and three
 gain stages follow them before the inverters:
 
-- PMOS source followers on sig and vth, bodies at vdda;
+- PMOS source followers on sig and vth, bodies at vdda, the vth side's gate
+  and current-source gate each behind a resistor;
 - an NMOS pair with rppd loads (gain about 7, swing clamped by the loads);
 - an NMOS pair with a PMOS mirror, to single-ended;
 - a PMOS common-source stage with a current-source load;
-- two inverters.
+- an inverter and a NOR that holds hit low while off is high and shortly after.
 
 The reason is the charge that a direct PMOS pair kicks onto vth as its
 vth-side device turns on. The first design, a plain PMOS pair, kicked vth by

@@ -10,6 +10,7 @@ C {devices/ipin.sym} -400 -520 0 0 {name=p3 lab=inp}
 C {devices/ipin.sym} -400 -480 0 0 {name=p4 lab=inn}
 C {devices/iopin.sym} -400 -440 0 0 {name=p5 lab=ibias}
 C {devices/opin.sym} -400 -400 0 0 {name=p6 lab=hit}
+C {devices/ipin.sym} -400 -360 0 0 {name=p7 lab=off}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MB l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdda}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
@@ -36,10 +37,10 @@ C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 lab=vdda}
 T {14 units, 140 uA follower bias, long to keep its share of the offset under 0.3 mV} 1140 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=MSN l=2u w=140u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l17 lab=vdda}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=ibias}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=gn}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l19 lab=fn}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l20 lab=vdda}
-T {matches MSP} 1540 60 0 0 0.2 0.2 {}
+T {matches MSP, gate on gn behind RGN, so that MSP in triode cannot pull it} 1540 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=MFP l=1u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l21 lab=fp}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 lab=inp}
@@ -48,7 +49,7 @@ C {devices/lab_pin.sym} 2020 0 0 1 {name=l24 lab=vdda}
 T {400 um2 follower for offset, keeps the pair charge off inn, body at vdda lifts 0 V inputs clear of the tail sink} 1940 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 250 0 0 {name=MFN l=1u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l25 lab=fn}
-C {devices/lab_pin.sym} -20 250 0 0 {name=l26 lab=inn}
+C {devices/lab_pin.sym} -20 250 0 0 {name=l26 lab=gi}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l28 lab=vdda}
 T {matches MFP} -60 310 0 0 0.2 0.2 {}
@@ -125,11 +126,11 @@ C {devices/lab_pin.sym} 20 780 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l76 lab=vss}
 T {light inverter, small load on o3} -60 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 750 0 0 {name=M10 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 720 0 1 {name=l77 lab=vdda}
+C {devices/lab_pin.sym} 420 720 0 1 {name=l77 lab=nh}
 C {devices/lab_pin.sym} 380 750 0 0 {name=l78 lab=o4}
 C {devices/lab_pin.sym} 420 780 0 1 {name=l79 lab=hit}
 C {devices/lab_pin.sym} 420 750 0 1 {name=l80 lab=vdda}
-T {drives 20 fF in under 1 ns} 340 810 0 0 0.2 0.2 {}
+T {output NOR with M12 and M13, drives 20 fF in under 1 ns} 340 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 750 0 0 {name=M11 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 720 0 1 {name=l81 lab=hit}
 C {devices/lab_pin.sym} 780 750 0 0 {name=l82 lab=o4}
@@ -200,3 +201,105 @@ C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=CW10 model=cparasitic C=5f spicepre
 C {devices/lab_pin.sym} 0 1470 0 1 {name=l115 lab=fn}
 C {devices/lab_pin.sym} 0 1530 0 1 {name=l116 lab=vss}
 T {wire load} -60 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 400 1500 0 0 {name=RGN w=0.5u l=73u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 1470 0 1 {name=l117 lab=ibias}
+C {devices/lab_pin.sym} 400 1530 0 1 {name=l118 lab=gn}
+T {about 240 kOhm, carries no DC, so MSN copies ibias exactly, and with the 0.6 pF of MSN gate it filters the kick that MSP puts on ibias in an overload} 340 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 1500 0 0 {name=RGI w=1u l=75u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 1470 0 1 {name=l119 lab=inn}
+C {devices/lab_pin.sym} 800 1530 0 1 {name=l120 lab=gi}
+T {about 19 kOhm, spreads the charge that the pair pushes through MFN over tens of ns, so vth sees a fraction of it} 740 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1500 0 0 {name=M12 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1470 0 1 {name=l121 lab=vdda}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=l122 lab=hold}
+C {devices/lab_pin.sym} 1220 1530 0 1 {name=l123 lab=nh}
+C {devices/lab_pin.sym} 1220 1500 0 1 {name=l124 lab=vdda}
+T {series pull-up of the output NOR, twice M10 so hit rises as before} 1140 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1500 0 0 {name=M13 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1470 0 1 {name=l125 lab=hit}
+C {devices/lab_pin.sym} 1580 1500 0 0 {name=l126 lab=hold}
+C {devices/lab_pin.sym} 1620 1530 0 1 {name=l127 lab=vss}
+C {devices/lab_pin.sym} 1620 1500 0 1 {name=l128 lab=vss}
+T {holds hit low} 1540 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1500 0 0 {name=MI1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1470 0 1 {name=l129 lab=vdda}
+C {devices/lab_pin.sym} 1980 1500 0 0 {name=l130 lab=off}
+C {devices/lab_pin.sym} 2020 1530 0 1 {name=l131 lab=offb}
+C {devices/lab_pin.sym} 2020 1500 0 1 {name=l132 lab=vdda}
+T {off inverter} 1940 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1750 0 0 {name=MI2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1720 0 1 {name=l133 lab=offb}
+C {devices/lab_pin.sym} -20 1750 0 0 {name=l134 lab=off}
+C {devices/lab_pin.sym} 20 1780 0 1 {name=l135 lab=vss}
+C {devices/lab_pin.sym} 20 1750 0 1 {name=l136 lab=vss}
+T {off inverter} -60 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1750 0 0 {name=MOB l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1720 0 1 {name=l137 lab=vdda}
+C {devices/lab_pin.sym} 380 1750 0 0 {name=l138 lab=offb}
+C {devices/lab_pin.sym} 420 1780 0 1 {name=l139 lab=ibias}
+C {devices/lab_pin.sym} 420 1750 0 1 {name=l140 lab=vdda}
+T {turns the PMOS mirrors off, wins against the sink in vi_bias} 340 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1750 0 0 {name=MSW l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1720 0 1 {name=l141 lab=ibias}
+C {devices/lab_pin.sym} 780 1750 0 0 {name=l142 lab=dlyb}
+C {devices/lab_pin.sym} 820 1780 0 1 {name=l143 lab=gn}
+C {devices/lab_pin.sym} 820 1750 0 1 {name=l144 lab=vdda}
+T {shorts RGN while hit is held, so gn starts with ibias} 740 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1750 0 0 {name=MON l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1720 0 1 {name=l145 lab=nb}
+C {devices/lab_pin.sym} 1180 1750 0 0 {name=l146 lab=off}
+C {devices/lab_pin.sym} 1220 1780 0 1 {name=l147 lab=vss}
+C {devices/lab_pin.sym} 1220 1750 0 1 {name=l148 lab=vss}
+T {turns the NMOS tails off} 1140 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1750 0 0 {name=MO2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1720 0 1 {name=l149 lab=vdda}
+C {devices/lab_pin.sym} 1580 1750 0 0 {name=l150 lab=offb}
+C {devices/lab_pin.sym} 1620 1780 0 1 {name=l151 lab=o2}
+C {devices/lab_pin.sym} 1620 1750 0 1 {name=l152 lab=vdda}
+T {keeps M9 off while o2 has no bias} 1540 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1750 0 0 {name=MO3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1720 0 1 {name=l153 lab=o3}
+C {devices/lab_pin.sym} 1980 1750 0 0 {name=l154 lab=off}
+C {devices/lab_pin.sym} 2020 1780 0 1 {name=l155 lab=vss}
+C {devices/lab_pin.sym} 2020 1750 0 1 {name=l156 lab=vss}
+T {keeps the inverter input at vss while o3 has no bias} 1940 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2000 0 0 {name=MD1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1970 0 1 {name=l157 lab=dly}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l158 lab=nb}
+C {devices/lab_pin.sym} 20 2030 0 1 {name=l159 lab=vss}
+C {devices/lab_pin.sym} 20 2000 0 1 {name=l160 lab=vss}
+T {0.1 of MBN, about 1 uA once the bias runs, so hit is held until the bias is up and 0.5 us more} -60 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2000 0 0 {name=MD2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1970 0 1 {name=l161 lab=vdda}
+C {devices/lab_pin.sym} 380 2000 0 0 {name=l162 lab=offb}
+C {devices/lab_pin.sym} 420 2030 0 1 {name=l163 lab=dly}
+C {devices/lab_pin.sym} 420 2000 0 1 {name=l164 lab=vdda}
+T {sets dly while off is high} 340 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 2000 0 0 {name=CD model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1970 0 1 {name=l165 lab=dly}
+C {devices/lab_pin.sym} 800 2030 0 1 {name=l166 lab=vss}
+T {about 0.15 pF, hold of about 0.5 us after off falls} 740 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2000 0 0 {name=MH1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1970 0 1 {name=l167 lab=vdda}
+C {devices/lab_pin.sym} 1180 2000 0 0 {name=l168 lab=dly}
+C {devices/lab_pin.sym} 1220 2030 0 1 {name=l169 lab=dlyb}
+C {devices/lab_pin.sym} 1220 2000 0 1 {name=l170 lab=vdda}
+T {squares dly} 1140 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2000 0 0 {name=MH2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1970 0 1 {name=l171 lab=dlyb}
+C {devices/lab_pin.sym} 1580 2000 0 0 {name=l172 lab=dly}
+C {devices/lab_pin.sym} 1620 2030 0 1 {name=l173 lab=vss}
+C {devices/lab_pin.sym} 1620 2000 0 1 {name=l174 lab=vss}
+T {squares dly} 1540 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2000 0 0 {name=MH3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1970 0 1 {name=l175 lab=vdda}
+C {devices/lab_pin.sym} 1980 2000 0 0 {name=l176 lab=dlyb}
+C {devices/lab_pin.sym} 2020 2030 0 1 {name=l177 lab=hold}
+C {devices/lab_pin.sym} 2020 2000 0 1 {name=l178 lab=vdda}
+T {hold buffer} 1940 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2250 0 0 {name=MH4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2220 0 1 {name=l179 lab=hold}
+C {devices/lab_pin.sym} -20 2250 0 0 {name=l180 lab=dlyb}
+C {devices/lab_pin.sym} 20 2280 0 1 {name=l181 lab=vss}
+C {devices/lab_pin.sym} 20 2250 0 1 {name=l182 lab=vss}
+T {hold buffer} -60 2310 0 0 0.2 0.2 {}
