@@ -2,7 +2,12 @@
 """Model bench: Verilog-A parameters from the DAC's transistors, then the model's map."""
 import json
 import os
+
+# one thread for numpy and scipy, as for ngspice
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -18,11 +23,14 @@ OSDI = ROOT / "build" / "veriloga" / "chathresh.osdi"
 VREF = 1.2
 C_BENCH = 2e-12
 FIT_BAND = 16
+TAIL_SPAN = 1.25
 UP_EDGE = 20e-9
 DOWN_EDGE = 320e-9
 STOP = 620e-9
 STEP = 0.2e-9
 MAX_STEP = 1e-9
+LOGIC_EDGE = 100e-12  # edge of the decoder's output bridges
+LOGIC_NETS = [f"t{i}" for i in range(63)] + [f"b{n}" for n in range(4)]
 GATES = bench.SWEPT_GATES
 
 
@@ -36,16 +44,45 @@ def sweep_deck(vdd):
     return "\n".join(lines)
 
 
-def step_deck(vdd):
-    """Full-scale step up and down on the switch gates, 1 ns edges."""
-    lines = ["chathresh model: transistor step"]
-    fixture = bench.dac_fixture(ROOT, vdd)
-    lines += [line for line in fixture if not line.startswith(("vps_", "vpd_"))]
-    low, high = bench.gate_voltages(0, vdd), bench.gate_voltages(1023, vdd)
-    for name in low:
-        a, b = low[name], high[name]
-        lines.append(f"v{name} {name} 0 pwl(0 {a} {UP_EDGE:g} {a} {UP_EDGE + 1e-9:g} {b} "
-                     f"{DOWN_EDGE:g} {b} {DOWN_EDGE + 1e-9:g} {a})")
+def core_ports():
+    """Port order of chathresh_core as its netlist declares it."""
+    text = (ROOT / "spice" / "chathresh_core.spice").read_text()
+    match = re.search(r"^\.subckt\s+chathresh_core\s+(.*?)(?=^[^+])", text, re.M | re.S)
+    if not match:
+        fail("no .subckt chathresh_core in spice/chathresh_core.spice")
+    words = match.group(1).replace("\n+", " ").split()
+    return [word for word in words if "=" not in word and word != "params:"]
+
+
+def core_instance():
+    nets = {"vdda": "vdda", "vddd": "vddd", "vss": "0", "vref": "vref", "sig": "sig", "vth": "vth", "hit": "hit",
+            "pd": "0"}
+    nets.update({f"t[{i}]": f"t{i}" for i in range(63)})
+    nets.update({f"b[{n}]": f"b{n}" for n in range(4)})
+    ports = core_ports()
+    unknown = [port for port in ports if port not in nets]
+    if unknown or not set(nets) - {"pd"} <= set(ports):
+        fail(f"chathresh_core ports not understood: {' '.join(unknown) or 'some missing'}")
+    return "xcore " + " ".join(nets[port] for port in ports) + " chathresh_core et=1"
+
+
+def logic_steps(vddl):
+    """PWL of the decoder's register outputs: every t and b rises at UP_EDGE and falls at DOWN_EDGE."""
+    return (f"pwl(0 0 {UP_EDGE:g} 0 {UP_EDGE + LOGIC_EDGE:g} {vddl} "
+            f"{DOWN_EDGE:g} {vddl} {DOWN_EDGE + LOGIC_EDGE:g} 0)")
+
+
+def step_deck(vdd, vddl):
+    """Full-scale step up and down through the level shifters and switch drivers of chathresh_core."""
+    stdcells = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    lines = ["chathresh model: transistor step"] + bench.signoff_includes() + [f".include {stdcells}"]
+    lines += [f".include {ROOT / 'spice' / name}" for name in ("dac.spice", "chathresh_core.spice")]
+    lines += [f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vddl}", "vrefsrc vrefin 0 1.2", "rref vrefin vref 1k",
+              core_instance(), "vsig sig_src 0 0", "rsig sig_src sig 50", "cvth vth 0 2p", "chit hit 0 20f"]
+    # The register bits reach the shifters through the kit buffers, as in the decoder's co-simulation.
+    for net in LOGIC_NETS:
+        lines.append(f"vr_{net} r_{net} 0 {logic_steps(vddl)}")
+        lines.append(f"xbuf_{net} {net} r_{net} vddd 0 sg13g2_buf_1")
     lines += [".options method=gear reltol=1e-4 rshunt=1e12 gminfactor=3", ".control",
               f"tran {STEP:g} {STOP:g} 0 {MAX_STEP:g}", "wrdata step.dat v(vth)", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -63,10 +100,7 @@ def model_deck(vddl, card, analysis):
         lines += bench.CODE_SWEEP + bench.swept_gates(None, high=vddl)
         lines += [".control", bench.SWEEP, "wrdata model_sweep.dat v(vth)", ".endc", ".end", ""]
     else:
-        # every t and b input rises together, then falls together
-        pulse = f"pwl(0 0 {UP_EDGE:g} 0 {UP_EDGE + 1e-9:g} {vddl} {DOWN_EDGE:g} {vddl} {DOWN_EDGE + 1e-9:g} 0)"
-        nets = [f"t{i}" for i in range(63)] + [f"b{n}" for n in range(4)]
-        lines += [f"v{net} {net} 0 {pulse}" for net in nets]
+        lines += [f"v{net} {net} 0 {logic_steps(vddl)}" for net in LOGIC_NETS]
         lines += [".control", f"tran {STEP:g} {STOP:g} 0 {MAX_STEP:g}", "wrdata model_step.dat v(vth)",
                   ".endc", ".end", ""]
     return "\n".join(lines)
@@ -86,6 +120,18 @@ def steps(time, vth, initial, final, band):
     return results
 
 
+def tail_record(time, vth, label, transistors, lsb, settle):
+    """Time from the edge and error in LSB, positive beyond the final value, of one step.
+
+    The record ends TAIL_SPAN times the settling time after the edge, because the
+    last few tenths of an LSB decay more slowly and would pull the fit off the
+    0.5 LSB crossing.
+    """
+    start, final, sign = (UP_EDGE, transistors[-1], 1.0) if label == "up" else (DOWN_EDGE, transistors[0], -1.0)
+    inside = (time >= start) & (time <= start + TAIL_SPAN * settle)
+    return time[inside] - start, sign * (vth[inside] - final) / lsb
+
+
 def main():
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -96,7 +142,7 @@ def main():
 
     # TRANSISTORS
     (work / "sweep.sp").write_text(sweep_deck(vdd))
-    (work / "step.sp").write_text(step_deck(vdd))
+    (work / "step.sp").write_text(step_deck(vdd, vddl))
     try:
         bench.run_ngspice(work, "sweep.sp")
         codes, columns = wrdata.read(work / "sweep.dat", 2 + len(GATES))
@@ -112,14 +158,17 @@ def main():
         settled = steps(time, vth_step, transistors[0], transistors[-1], 0.5 * lsb)
     except (bench.SweepError, model.ModelError, lin.LinearityError) as error:
         fail(error)
-    # The slower step sets the model. The fit takes the main response down to
-    # FIT_BAND, because a small slow tail after it is not modelled. Its time
-    # constant is R_L against the bench's 2 pF and the DAC's own c_out.
+    # The slower step sets the main part of the model: its delay and time
+    # constant come from half the step and the entry into FIT_BAND, and the
+    # time constant is R_L against the bench's 2 pF and the DAC's own c_out.
     slow = max(timing, key=lambda label: timing[label][1])
     t50, t_band = timing[slow]
-    transistor_settle = max(entry[1] for entry in settled.values())
+    step_lsb = abs(transistors[-1] - transistors[0]) / lsb
     try:
-        delay, tau = model.fit_settling(t50, t_band, FIT_BAND * lsb / abs(transistors[-1] - transistors[0]))
+        delay, tau = model.fit_settling(t50, t_band, FIT_BAND / step_lsb)
+        tails = {label: model.fit_tail(*tail_record(time, vth_step, label, transistors, lsb, settled[label][1]),
+                                      step_lsb, delay, tau)
+                 for label in ("up", "down")}
     except model.ModelError as error:
         fail(error)
     c_out = tau / model.R_L - C_BENCH
@@ -127,11 +176,13 @@ def main():
         fail(f"time constant {1e9 * tau:.2f} ns is under R_L times the bench's {1e12 * C_BENCH:g} pF")
 
     # MODEL
-    card = model.model_card("chathresh_dac", params, delay, c_out)
+    card = model.model_card("chathresh_dac", params, delay, c_out, tails)
     (work / "chathresh_dac.model").write_text(card)
     (work / "parameters.json").write_text(json.dumps(
         {"corner": os.environ.get("SIGNOFF_CORNER"), "lsb_v": lsb, "delay_s": delay, "tau_s": tau, "c_out_f": c_out,
-         "fitted_to": slow, "t50_s": t50, "t_band_s": t_band, "band_lsb": FIT_BAND, "errors_lsb": params}, indent=1))
+         "fitted_to": slow, "t50_s": t50, "t_band_s": t_band, "band_lsb": FIT_BAND,
+         "tails": {label: dict(zip(("share", "period_s", "q"), values)) for label, values in tails.items()},
+         "errors_lsb": params}, indent=1))
     (work / "model_sweep.sp").write_text(model_deck(vddl, card, "sweep"))
     (work / "model_step.sp").write_text(model_deck(vddl, card, "step"))
     try:
@@ -151,6 +202,8 @@ def main():
             fail(f"Verilog-A map departs from its equations by {drift:.4f} LSB")
         agree = model.agreement(modelled, transistors, model.check_codes(), lsb)
         model_timing = steps(model_time, model_step, modelled[0], modelled[-1], 0.5 * lsb)
+        settle_error = model.settle_error_pct({label: entry[1] for label, entry in model_timing.items()},
+                                              {label: entry[1] for label, entry in settled.items()})
         inl, dnl = lin.inl(modelled), lin.dnl(modelled)
     except (bench.SweepError, model.ModelError, lin.LinearityError) as error:
         fail(error)
@@ -159,7 +212,6 @@ def main():
                np.column_stack([np.arange(lin.CODES), transistors, modelled, inl, np.append(0.0, dnl)]),
                delimiter=",", header="code,transistor_v,model_v,model_inl_lsb,model_dnl_lsb", comments="")
     gain = 100 * ((modelled[-1] - modelled[0]) / ((lin.CODES - 1) * lsb) - 1)
-    model_settle = max(entry[1] for entry in model_timing.values())
     print(f"inl_lsb = {lin.worst(inl):.4f}")
     print(f"dnl_lsb = {lin.worst(dnl):.4f}")
     print(f"gain_error_pct = {gain:.4f}")
@@ -167,8 +219,17 @@ def main():
     print(f"delay_ns = {1e9 * delay:.2f}")
     print(f"tau_ns = {1e9 * tau:.2f}")
     print(f"c_out_pf = {1e12 * c_out:.3f}")
-    print(f"transistor_settle_ns = {1e9 * transistor_settle:.2f}")
-    print(f"settle_ns = {1e9 * model_settle:.2f}")
+    for label in ("up", "down"):
+        share, period, q = tails[label]
+        print(f"tail_{label}_lsb = {share * step_lsb:.3f}")
+        print(f"tail_period_{label}_ns = {1e9 * period:.2f}")
+        print(f"tail_q_{label} = {q:.3f}")
+    for label in ("up", "down"):
+        print(f"transistor_settle_{label}_ns = {1e9 * settled[label][1]:.2f}")
+        print(f"settle_{label}_ns = {1e9 * model_timing[label][1]:.2f}")
+    print(f"transistor_settle_ns = {1e9 * max(entry[1] for entry in settled.values()):.2f}")
+    print(f"settle_ns = {1e9 * max(entry[1] for entry in model_timing.values()):.2f}")
+    print(f"settle_error_pct = {settle_error:.2f}")
 
 
 if __name__ == "__main__":

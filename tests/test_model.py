@@ -129,6 +129,54 @@ def test_model_card_holds_every_parameter():
     assert "+ delay=2.5e-09" in card and "+ c_out=3e-13" in card
 
 
+def test_card_holds_the_tails_of_both_steps():
+    card = model.model_card("chathresh_dac", {}, 2.5e-9, 0.3e-12, {"up": (0.01, 8e-9, 0.25), "down": (-0.02, 16e-9, 0.75)})
+    assert "+ tail_up=0.01" in card and "+ tail_period_up=8e-09" in card and "+ tail_q_up=0.25" in card
+    assert "+ tail_down=-0.02" in card and "+ tail_period_down=1.6e-08" in card and "+ tail_q_down=0.75" in card
+
+
+def test_step_response_without_tail_is_the_delayed_pole():
+    time = np.linspace(0, 200e-9, 2001)
+    response = model.step_response(time, 0.0, 10e-9)
+    assert response[100] == pytest.approx(1 - math.exp(-1), abs=2e-3)
+    assert response[-1] == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("share, period, q", [(4.0 / 1023, 10e-9, 0.3), (-6.0 / 1023, 15e-9, 1.2)])
+def test_fit_recovers_the_tail(share, period, q):
+    time = np.linspace(0, 250e-9, 2501)
+    error = 1023 * (model.step_response(time, 3e-9, 9e-9, share, period, q) - 1.0)
+    fitted = model.fit_tail(time, error, 1023, 3e-9, 9e-9)
+    assert fitted[0] == pytest.approx(share, rel=0.05)
+    assert fitted[1] == pytest.approx(period, rel=0.05)
+    assert fitted[2] == pytest.approx(q, rel=0.05)
+
+
+def test_fit_tail_rejects_a_record_that_never_settles():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(model.ModelError):
+        model.fit_tail(time, np.full(101, 5.0), 1023, 3e-9, 9e-9)
+
+
+def test_fit_tail_rejects_non_finite_records():
+    time = np.linspace(0, 100e-9, 101)
+    error = np.zeros(101)
+    error[50] = np.nan
+    with pytest.raises(model.ModelError):
+        model.fit_tail(time, error, 1023, 3e-9, 9e-9)
+
+
+def test_settle_error_takes_the_worse_step_in_both_orders():
+    transistors = {"up": 100e-9, "down": 120e-9}
+    assert model.settle_error_pct({"up": 105e-9, "down": 96e-9}, transistors) == pytest.approx(20.0)
+    assert model.settle_error_pct({"up": 80e-9, "down": 126e-9}, transistors) == pytest.approx(20.0)
+
+
+def test_settle_error_needs_both_steps():
+    with pytest.raises(model.ModelError):
+        model.settle_error_pct({"up": 100e-9}, {"up": 100e-9, "down": 120e-9})
+
+
 def test_ln_band_constant():
     # 16 LSB of a 1023 LSB step
     assert math.log(0.5 / (16 / 1023)) == pytest.approx(3.465, abs=1e-3)

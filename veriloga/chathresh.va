@@ -25,7 +25,7 @@ module chathresh(vddd, vss, vref, vth,
         t41, t40, t39, t38, t37, t36, t35, t34, t33, t32, t31, t30, t29, t28, t27, t26, t25, t24, t23, t22, t21,
         t20, t19, t18, t17, t16, t15, t14, t13, t12, t11, t10, t9, t8, t7, t6, t5, t4, t3, t2, t1, t0;
     electrical b3, b2, b1, b0;
-    electrical delay1, delay2, delay3, delayed;
+    electrical delay1, delay2, delay3, delayed, recent, ring_low, ring;
 
     // TRANSFER
     parameter real r_l = 4e3 from (0:inf);        // load, 4 rppd units
@@ -54,7 +54,16 @@ module chathresh(vddd, vss, vref, vth,
     parameter real delay = 0.0 from [0:inf);       // dead time, as four equal poles
     parameter real c_out = 0.0 from [0:inf);       // own capacitance on vth, beside R_L
 
-    real lsb, segments, share, codes, target;
+    // SLOW PART OF THE STEP
+    // A band-pass of centre 1 / tail_period and quality tail_q adds tail times
+    // its step response, with its own values after a step up and a step down.
+    parameter real tail_up = 0.0, tail_down = 0.0;
+    parameter real tail_period_up = 1e-9 from (0:inf), tail_period_down = 1e-9 from (0:inf);
+    parameter real tail_q_up = 0.5 from (0:inf), tail_q_down = 0.5 from (0:inf);
+    parameter real t_direction = 50e-9 from (0:inf);   // memory of the last step's direction
+    parameter real vdirection = 1e-3 from (0:inf);
+
+    real lsb, segments, share, codes, target, rising, tail, period, quality;
 
     analog begin
         lsb = V(vref, vss) * r_l / (units_ref * r_b);
@@ -102,7 +111,18 @@ module chathresh(vddd, vss, vref, vth,
         I(delay2, vss) <+ V(delay2, vss) - V(delay1, vss) + 0.25 * delay * ddt(V(delay2, vss));
         I(delay3, vss) <+ V(delay3, vss) - V(delay2, vss) + 0.25 * delay * ddt(V(delay3, vss));
         I(delayed, vss) <+ V(delayed, vss) - V(delay3, vss) + 0.25 * delay * ddt(V(delayed, vss));
-        I(vth, vss) <+ (V(vth, vss) - V(delayed, vss)) / r_l + c_out * ddt(V(vth, vss));
+
+        // The direction comes from a lagging copy of the step, which never
+        // overshoots, so it holds while the ring swings both ways.
+        I(recent, vss) <+ V(recent, vss) - V(delayed, vss) + t_direction * ddt(V(recent, vss));
+        rising = 0.5 * (1.0 + tanh((V(delayed, vss) - V(recent, vss)) / vdirection));
+        tail = rising * tail_up + (1.0 - rising) * tail_down;
+        period = rising * tail_period_up + (1.0 - rising) * tail_period_down;
+        quality = rising * tail_q_up + (1.0 - rising) * tail_q_down;
+        I(ring, vss) <+ V(ring, vss) - period * ddt(V(ring_low, vss));
+        I(ring_low, vss) <+ V(ring_low, vss) + V(ring, vss) / quality + period * ddt(V(ring, vss)) - V(delayed, vss);
+
+        I(vth, vss) <+ (V(vth, vss) - V(delayed, vss) - tail * V(ring, vss)) / r_l + c_out * ddt(V(vth, vss));
     end
 
 endmodule
