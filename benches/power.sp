@@ -6,6 +6,17 @@ chathresh power
 .include spice/dac.spice
 .include spice/chathresh_core.spice
 .include build/synth/chathresh_dec.spice
+.include benches/lib/op_reset.sp
+
+* The core sits in xch, as in the channel, so that the nodesets of op_reset.sp
+* reach its nodes.
+.subckt core vdda vddd vss vref sig vth hit
++ t[62] t[61] t[60] t[59] t[58] t[57] t[56] t[55] t[54] t[53] t[52] t[51] t[50] t[49] t[48] t[47] t[46] t[45] t[44] t[43] t[42] t[41] t[40] t[39] t[38] t[37] t[36] t[35] t[34] t[33] t[32] t[31] t[30] t[29] t[28] t[27] t[26] t[25] t[24] t[23] t[22] t[21] t[20] t[19] t[18] t[17] t[16] t[15] t[14] t[13] t[12] t[11] t[10] t[9] t[8] t[7] t[6] t[5] t[4] t[3] t[2] t[1] t[0]
++ b[3] b[2] b[1] b[0]
+xcore vdda vddd vss vref sig vth hit
++ t[62] t[61] t[60] t[59] t[58] t[57] t[56] t[55] t[54] t[53] t[52] t[51] t[50] t[49] t[48] t[47] t[46] t[45] t[44] t[43] t[42] t[41] t[40] t[39] t[38] t[37] t[36] t[35] t[34] t[33] t[32] t[31] t[30] t[29] t[28] t[27] t[26] t[25] t[24] t[23] t[22] t[21] t[20] t[19] t[18] t[17] t[16] t[15] t[14] t[13] t[12] t[11] t[10] t[9] t[8] t[7] t[6] t[5] t[4] t[3] t[2] t[1] t[0]
++ b[3] b[2] b[1] b[0] chathresh_core
+.ends core
 
 * SUPPLIES AND REFERENCE
 vdda vdda 0 {vdd}
@@ -34,17 +45,18 @@ rcode0 code_src code0 50
 xdec vddd 0 clk rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + t[62] t[61] t[60] t[59] t[58] t[57] t[56] t[55] t[54] t[53] t[52] t[51] t[50] t[49] t[48] t[47] t[46] t[45] t[44] t[43] t[42] t[41] t[40] t[39] t[38] t[37] t[36] t[35] t[34] t[33] t[32] t[31] t[30] t[29] t[28] t[27] t[26] t[25] t[24] t[23] t[22] t[21] t[20] t[19] t[18] t[17] t[16] t[15] t[14] t[13] t[12] t[11] t[10] t[9] t[8] t[7] t[6] t[5] t[4] t[3] t[2] t[1] t[0]
 + b[3] b[2] b[1] b[0] chathresh_dec_gates
-xcore vdda vddd 0 vref sig vth hit
+xch vdda vddd 0 vref sig vth hit
 + t[62] t[61] t[60] t[59] t[58] t[57] t[56] t[55] t[54] t[53] t[52] t[51] t[50] t[49] t[48] t[47] t[46] t[45] t[44] t[43] t[42] t[41] t[40] t[39] t[38] t[37] t[36] t[35] t[34] t[33] t[32] t[31] t[30] t[29] t[28] t[27] t[26] t[25] t[24] t[23] t[22] t[21] t[20] t[19] t[18] t[17] t[16] t[15] t[14] t[13] t[12] t[11] t[10] t[9] t[8] t[7] t[6] t[5] t[4] t[3] t[2] t[1] t[0]
-+ b[3] b[2] b[1] b[0] chathresh_core
++ b[3] b[2] b[1] b[0] core
 vsig sig_src 0 0
 rsig sig_src sig 50
 cvth vth 0 2p
 chit hit 0 20f
 
 .options method=gear reltol=1e-4 rshunt=1e12 gminfactor=3
-* Where gmin and source stepping both fail (the scan at ff, 3.6 V, -40 C), the
-* operating point comes from a 20 us transient with the supplies ramped over 10 us.
+* The nodesets of op_reset.sp let Newton converge from the reset state. Where it
+* still fails, the operating point comes from a 20 us transient with the supplies
+* ramped over 10 us, and the post script prints op_fallback = 1.
 .control
 optran 1 1 1 10n 20u 10u
 tran 0.1n 1250n 0 1n

@@ -25,6 +25,7 @@ chathresh threshold scan
 .include benches/lib/decoder_cosim.sp
 .include benches/lib/channel.sp
 .include benches/lib/sipm.sp
+.include benches/lib/op_reset.sp
 
 * SUPPLIES AND REFERENCE
 vdda vdda 0 {vdd}
@@ -53,8 +54,9 @@ xsipm sig 0 sipm_source npe={pe} tfire=400n npe2={pe - 1} tfire2=700n pole_ns={p
 chit hit 0 20f
 
 .options method=gear reltol=1e-4 rshunt=1e12 gminfactor=3
-* Where gmin and source stepping both fail (the scan at ff, 3.6 V, -40 C), the
-* operating point comes from a 20 us transient with the supplies ramped over 10 us.
+* The nodesets of op_reset.sp let Newton converge from the reset state. Where it
+* still fails, the operating point comes from a 20 us transient with the supplies
+* ramped over 10 us, and the post script prints op_fallback = 1.
 .control
 optran 1 1 1 10n 20u 10u
 tran 0.1n 800n 0 1n

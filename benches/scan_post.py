@@ -8,14 +8,15 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path.cwd()))
 
-from chathresh import pulses, settling, wrdata  # noqa: E402
+from chathresh import oplog, pulses, settling, wrdata  # noqa: E402
 
 
 def main():
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
     try:
         time, (hit, vth, sig, window, vdda) = wrdata.read(work / "scan.dat", 5)
-    except wrdata.BenchDataError as error:
+        fallback = oplog.op_fallback(work / "run.log")
+    except (wrdata.BenchDataError, oplog.OpLogError) as error:
         raise SystemExit(f"scan: {error}")
     rail = float(np.median(vdda))
     high, low = 0.7 * rail, 0.3 * rail
@@ -40,6 +41,7 @@ def main():
     print(f"sig_peak_mv = {1e3 * float(np.max(sig[window == 1])):.2f}")
     print(f"above_ns = {1e9 * pulses.width_above(time[first], sig[first], rest):.3f}")
     print(f"kick_mv = {1e3 * kick:.3f}")
+    print(f"op_fallback = {fallback}")
     print(f"errors = {errors}")
 
 

@@ -10,7 +10,7 @@ import numpy as np
 ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from chathresh import bench, settling, wrdata  # noqa: E402
+from chathresh import bench, oplog, settling, wrdata  # noqa: E402
 
 LSB = 1.6 / 1024
 PERIOD = 100e-9
@@ -56,6 +56,7 @@ def step_deck(schedule, stop):
     lines = ["chathresh settling steps"] + bench.signoff_includes() + [f".include {stdcells}"]
     lines += [f".include {ROOT / parent}" for parent in PARENTS]
     lines.append(".include decoder_cosim.sp")
+    lines.append(f".include {ROOT / 'benches' / 'lib' / 'op_reset.sp'}")
     lines += [
         "vdda vdda 0 {vdd}",
         "vddd vddd 0 {vddl}",
@@ -70,7 +71,8 @@ def step_deck(schedule, stop):
     lines += bench.code_sources(schedule)
     lines += [
         ".options method=gear reltol=1e-4 rshunt=1e12 gminfactor=3",
-        # operating point from a supply ramp where gmin and source stepping fail
+        # The nodesets of op_reset.sp let Newton converge from the reset state. The
+        # supply ramp stays as the last resort, and op_fallback reports its use.
         ".control",
         "optran 1 1 1 10n 20u 10u",
         f"tran {STEP:g} {stop:g} 0 {MAX_STEP:g}",
@@ -114,7 +116,8 @@ def main():
                 finals[int(match.group(1))] = float(match.group(2))
         bench.run_ngspice(work, "steps.sp")
         time, (vth, clock, s, d, vbp) = wrdata.read(work / "settling.dat", 5)
-    except (bench.SimulationError, wrdata.BenchDataError) as error:
+        fallback = oplog.op_fallback(work / "steps.log")
+    except (bench.SimulationError, wrdata.BenchDataError, oplog.OpLogError) as error:
         raise SystemExit(f"settling: {error}")
     if sorted(finals) != [low, high]:
         raise SystemExit(f"settling: operating points at codes {low} and {high} missing")
@@ -143,6 +146,7 @@ def main():
     for name in ("s", "d", "vbp"):
         for label in ("up", "down"):
             print(f"{name}_excursion_{label}_mv = {1e3 * results[f'{name}_{label}']:.2f}")
+    print(f"op_fallback = {fallback}")
     print(f"settle_ns = {1e9 * max(results['up'], results['down']):.2f}")
 
 

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path.cwd()))
 
-from chathresh import startup, wrdata  # noqa: E402
+from chathresh import oplog, startup, wrdata  # noqa: E402
 
 LSB = 1.6 / 1024
 TAIL = 1e-6
@@ -20,7 +20,8 @@ def main():
     try:
         time, (vth, vdda, vddd, su) = wrdata.read(work / "startup.dat", 4)
         delay, final = startup.startup_time(time, vth, [vdda, vddd], LSB / 2, TAIL)
-    except (wrdata.BenchDataError, startup.StartupError) as error:
+        fallback = oplog.op_fallback(work / "run.log")
+    except (wrdata.BenchDataError, startup.StartupError, oplog.OpLogError) as error:
         raise SystemExit(f"startup: {error}")
     if abs(final - FULL_SCALE) > 0.05 * FULL_SCALE:
         raise SystemExit(f"startup: vth ends at {final:.4f} V, not at code 1023")
@@ -28,6 +29,7 @@ def main():
     print(f"final_v = {final:.6f}")
     print(f"fs_error_pct = {100 * (final - FULL_SCALE) / FULL_SCALE:.4f}")
     print(f"su_mv = {1e3 * float(np.max(su[tail])):.3f}")
+    print(f"op_fallback = {fallback}")
     print(f"startup_us = {1e6 * delay:.4f}")
 
 

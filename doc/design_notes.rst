@@ -508,6 +508,44 @@ Benches
   87 s for the other settling runs. signoff's report notes the fallback of the
   scan deck but not this one of a command bench, so the settling case is
   written here and in the README.
+- **Whole-channel operating point from the reset state.** With the nodesets
+  of benches/lib/op_reset.sp the whole channel converges by Newton from the
+  reset state (code 0), and the transient fallback is no longer met. The file
+  holds 792 nodes of the channel: bias lines, summing stage, comparator,
+  shifter and driver latches and the inner nodes of the extracted array.
+  scripts/op_reset.py writes it from the initial transient solutions of the
+  settling run at ss_cold (3.0 V) and the scan at ff, 3.6 V, -40 C, both
+  taken from the fallback: a node that followed vdda between the two points
+  keeps its offset from vdda, any other node its mean, and one block of
+  plain values is written for each of 3.0, 3.3 and 3.6 V. On scratch copies
+  of the two failing runs (an ``op`` alone, extracted array) the fallback
+  took 132 s at ss_cold, and the nodesets converged by Newton in 7.0 s there
+  and 7.2 s at ff, 3.6 V, -40 C. Through the benches
+  (``signoff sim signoff/chathresh.toml settling --corner ss_cold`` and
+  ``signoff sim signoff/chathresh.toml scan --corner ff_hot --at pe=8 --at
+  temp=-40``, extracted array) settling at ss_cold reads op_fallback 0 and
+  110.57 ns (111.24 ns with the fallback) in 71 s of wall time against 243 s,
+  and every scan run at ff, 3.6 V, -40 C (nominal, code 5 LSB high and three
+  mismatch samples) reads op_fallback 0 and no error. The scan at N = 8 at tt
+  and ff_hot converged by Newton as well. Every whole-channel bench prints
+  op_fallback, read from its ngspice log (chathresh/oplog.py), and keeps
+  ``optran`` as the last resort. Rows op_fallback_settling (ss_cold) and
+  op_fallback_scan (ff_hot at -40 C) hold it at 0 where it was met.
+- **Too few nodesets.** Nodesets on the 469 shifter and driver nodes alone,
+  or on 16 bias and summing nodes (vbp, vbc, s, d, gs, gd, vth and the bias
+  currents), still fell back at ss_cold (scratch copy of the settling run,
+  172 s). 118 nodes of the bias, summing stage and comparator, with every
+  node above 1.5 V at ss_cold taken as an offset from vdda, converged there
+  in 5.4 s but fell back in the scan at ff, 3.6 V, -40 C: vbc, gs, gd and the
+  fc_amp tails lie below 1.5 V at 3.0 V and still follow vdda, and the bias
+  OTA output (gate) lies above it and does not. The two-point rule on those
+  118 nodes converged at ss_cold only by true gmin stepping (65.7 s) and fell
+  back at ff, 3.6 V, -40 C. Every node of the channel was needed.
+- **A nodeset written as an expression stops ngspice on a missing node.**
+  ngspice warns and goes on for ``.nodeset v(node)=0.3`` on a node that does
+  not exist, but stops with a syntax error for ``.nodeset v(node)={vdd-0.6}``
+  (a three-line scratch deck). The inner nodes of a drawn block differ from
+  its schematic, so the include holds plain values in ``.if`` blocks on vdd.
 - **Linearity read to six digits.** ngspice's ``echo`` of ``$&v(vth)`` prints
   six significant digits, 10 uV steps above 1 V (0.006 LSB), so at tt the
   nominal DNL read 0.011 LSB where the review's sweep of all 1024 codes on the
@@ -573,3 +611,42 @@ Model and linearity sweep
   and ff_hot the worst samples gave 0.3487 / 0.1649 / 0.0140 and
   0.2153 / 0.1194 / 0.0340 LSB, against 0.349 / 0.165 / 0.014 and
   0.216 / 0.120 / 0.034.
+- **The model left out the slow part of the step.** The model bench now
+  steps the transistors through chathresh_core, with every t and b driven by
+  the kit's sg13g2_buf_1 from 100 ps edges as in the decoder's co-simulation,
+  and the model from the same edges. Through the shifters and drivers the
+  transistors take 99.68 ns (up) and 107.95 ns (down) to 0.5 LSB at tt,
+  against 94.8 and 118.5 ns with ideal 1 ns ramps on the switch gates
+  (extracted array). The step up ends in a hump of 0.8 LSB that decays over
+  about 50 ns, and the step down undershoots by 4.4 LSB at 60 ns and then
+  rings back by 0.9 LSB. The model adds a slow part: a band-pass of centre
+  1 / tail_period and quality tail_q, whose step response is scaled by tail,
+  with its own values after a step up and after a step down. A lagging copy
+  of the step picks the set, because it never overshoots. The bench fits the
+  three values of each direction by least squares to the transistors' error
+  from the last time it stands outside 2 LSB until 1.25 times its settling
+  time, with delay and tau held (chathresh/model.py, ``fit_tail``). With
+  ``signoff sim signoff/chathresh.toml model --corner tt,ss_cold,ff_hot``
+  (extracted array) the model settles in 101.26 / 107.08 ns at tt against
+  99.68 / 107.95 ns (settle_error_pct 1.58), 112.32 / 121.52 ns at ss_cold
+  against 110.41 / 110.41 ns (10.06) and 96.37 / 109.71 ns at ff_hot against
+  95.27 / 110.39 ns (1.16). Row model_settling holds the figure at tt. At
+  ss_cold the fit of the step down takes a ring of the other sign, with
+  its share at the bound of 32 LSB, and misses by 10 %. The model's map,
+  INL, DNL and gain are unchanged, because the slow part carries no DC.
+- **A slow part of two exponentials could not follow the step down.** The
+  first slow part was tail times exp(-t / fall) - exp(-t / rise), which is a
+  hump of one sign. Fitted to the tt step of the model bench (scratch fit on
+  its step.dat), it gave 106.6 ns against 99.68 ns up, but 78.2 ns against
+  107.95 ns down, because the step down rings through zero before its last
+  0.9 LSB. The band-pass of the present model covers both shapes.
+- **The fit ran on every core.** scipy's ``signal.step`` of the seventh-order
+  response at every iteration took 86 s of wall time and 9.6 min of CPU time
+  for three fits, on threads of the linear-algebra library. The fit now
+  computes the main poles' step once and convolves the slow part with it,
+  about 5 s a fit, and the bench sets one thread for numpy.
+- **Fits at their bound.** With the share bounded at 32 LSB, and with the
+  window running to the end of the record, the model missed by 8.66 % at tt
+  (117.30 ns down against 107.95 ns), because the last tenths of an LSB of the
+  step up decay more slowly than the part that sets the crossing. Ending the
+  window at 1.25 times the settling time brought tt to 1.58 %.
