@@ -79,11 +79,11 @@ The plan allows 4 minutes a linearity run, 2 minutes a scan point and
      - 9 s (tt)
      - 8 s / 8 s
      - 5 min
-   * - model (DAC sweep and step, model sweep and step) *new*
+   * - model (DAC sweep, step through the drivers, tail fit, model sweep and step)
      - 3
-     - 34 s (tt, before 65da7f3 was committed)
-     - 19 s / 24 s
-     - 5 min
+     - not measured on its own
+     - 57 s / 192 s (``signoff sim signoff/chathresh.toml model --corner tt,ss_cold,ff_hot -j 1``, shared machine)
+     - 12 min
    * - logic (Icarus)
      - 1
      - 2 s
@@ -110,9 +110,11 @@ time of that bench in a whole sign-off run, and no bench has less than
 (50 min against 592 s), 6.0 for settling, 4.5 for scan, 7.3 for start-up,
 12 for model and 9 for flow. Linearity keeps its 30 minutes from the time
 when a run took 300 to 390 s; it now takes under a minute. The longest
-settling run (ss_cold) and the longest scan run (ff_hot at -40 C) are the
-two whose operating point comes from ngspice's transient fallback, 20 us of
-the whole channel at 10 ns steps. The longest runs are listed first in
+settling run (ss_cold) and the longest scan run (ff_hot at -40 C) were the
+two whose operating point came from ngspice's transient fallback, 20 us of
+the whole channel at 10 ns steps. With the nodesets of
+benches/lib/op_reset.sp the settling run at ss_cold took 71 s of wall time
+(``signoff sim signoff/chathresh.toml settling --corner ss_cold -j 1``). The longest runs are listed first in
 signoff/chathresh.toml, so that they start first.
 
 Linearity took 291 s of CPU time a run while it stepped through 147

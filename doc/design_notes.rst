@@ -520,15 +520,21 @@ Benches
   plain values is written for each of 3.0, 3.3 and 3.6 V. On scratch copies
   of the two failing runs (an ``op`` alone, extracted array) the fallback
   took 132 s at ss_cold, and the nodesets converged by Newton in 7.0 s there
-  and 7.2 s at ff, 3.6 V, -40 C. Through the benches
-  (``signoff sim signoff/chathresh.toml settling --corner ss_cold`` and
-  ``signoff sim signoff/chathresh.toml scan --corner ff_hot --at pe=8 --at
-  temp=-40``, extracted array) settling at ss_cold reads op_fallback 0 and
-  110.57 ns (111.24 ns with the fallback) in 71 s of wall time against 243 s,
-  and every scan run at ff, 3.6 V, -40 C (nominal, code 5 LSB high and three
-  mismatch samples) reads op_fallback 0 and no error. The scan at N = 8 at tt
-  and ff_hot converged by Newton as well. Every whole-channel bench prints
-  op_fallback, read from its ngspice log (chathresh/oplog.py), and keeps
+  and 7.2 s at ff, 3.6 V, -40 C. Through the benches, with the extracted
+  array, ``signoff sim signoff/chathresh.toml settling --corner ss_cold``
+  reads op_fallback 0 and 110.57 ns (111.24 ns with the fallback) in 71 to
+  100 s of wall time against 243 s, and ss_cold at 125 C reads 0 and
+  137.07 ns. ``signoff sim signoff/chathresh.toml scan --corner ff_hot --at
+  pe=8 --at temp=-40 --at lsb_high=0 --samples 0`` reads op_fallback 0 and no
+  error in 65 s. Runs with the same values written as offsets from vdda
+  (a form ruled out below) gave op_fallback 0 and no error in the scan at
+  N = 8 at tt, ss_cold and ff_hot, at tt at -40 C, with the code 5 LSB high at
+  each of the three corners and at ff, 3.6 V, -40 C, and in three mismatch
+  samples at ff, 3.6 V, -40 C, and the power bench at tt gave 4.9789 mW with
+  its operating point
+  from dynamic gmin stepping (``signoff sim signoff/chathresh.toml power
+  --corner tt``). Every whole-channel bench prints op_fallback, read from its
+  ngspice log (chathresh/oplog.py), and keeps
   ``optran`` as the last resort. Rows op_fallback_settling (ss_cold) and
   op_fallback_scan (ff_hot at -40 C) hold it at 0 where it was met.
 - **Too few nodesets.** Nodesets on the 469 shifter and driver nodes alone,
