@@ -46,7 +46,7 @@ vcode0 code_src0 0 pwl(0 0 3u 0 3.001u {vddl*bit0})
 * CHANNEL AND FLASHES
 xch vdda vddd 0 vref_src clk_src rst_src
 + code_src9 code_src8 code_src7 code_src6 code_src5 code_src4 code_src3 code_src2 code_src1 code_src0
-+ sig vth hit pd_src channel_pd
++ sig vth hit pd_src channel
 xsipm sig 0 sipm_source npe=8 tfire=8u npe2=8 tfire2=15u
 chit hit 0 20f
 

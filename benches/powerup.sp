@@ -45,7 +45,7 @@ vcode0 code_src0 0 pwl(0 0 {tramp + 410n} 0 {tramp + 411n} {vddl*bit0})
 * CHANNEL
 xch vdda vddd 0 vref_src clk_src rst_src
 + code_src9 code_src8 code_src7 code_src6 code_src5 code_src4 code_src3 code_src2 code_src1 code_src0
-+ sig vth hit 0 channel_pd
++ sig vth hit 0 channel
 vsig sig_src 0 0
 rsig sig_src sig 50
 chit hit 0 20f

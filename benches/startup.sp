@@ -29,7 +29,7 @@ vcode code_src 0 pwl({td} 0 {td + 10u} {vddl})
 * CHANNEL
 xch vdda vddd 0 vref_src clk_src rst_src
 + code_src code_src code_src code_src code_src code_src code_src code_src code_src code_src
-+ sig vth hit channel
++ sig vth hit 0 channel
 vsig sig_src 0 0
 rsig sig_src sig 50
 chit hit 0 20f

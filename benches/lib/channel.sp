@@ -1,5 +1,5 @@
 * whole channel as the benches see it: sources behind their impedances
-.subckt channel_pd vdda vddd vss vref_src clk_src rst_src
+.subckt channel vdda vddd vss vref_src clk_src rst_src
 + code_src9 code_src8 code_src7 code_src6 code_src5 code_src4 code_src3 code_src2 code_src1 code_src0
 + sig vth hit pd_src params: et=0
 
@@ -31,13 +31,4 @@ xcore vdda vddd vss vref sig vth hit
 
 * ROUTING AND PAD ON VTH
 cvth vth vss 2p
-.ends channel_pd
-
-* the same with pd held low
-.subckt channel vdda vddd vss vref_src clk_src rst_src
-+ code_src9 code_src8 code_src7 code_src6 code_src5 code_src4 code_src3 code_src2 code_src1 code_src0
-+ sig vth hit params: et=0
-xch vdda vddd vss vref_src clk_src rst_src
-+ code_src9 code_src8 code_src7 code_src6 code_src5 code_src4 code_src3 code_src2 code_src1 code_src0
-+ sig vth hit vss channel_pd et={et}
 .ends channel
