@@ -573,3 +573,197 @@ Model and linearity sweep
   and ff_hot the worst samples gave 0.3487 / 0.1649 / 0.0140 and
   0.2153 / 0.1194 / 0.0340 LSB, against 0.349 / 0.165 / 0.014 and
   0.216 / 0.120 / 0.034.
+
+Supply rejection
+----------------
+
+The psrr bench (benches/psrr.sp) sweeps the small-signal transfer from vdda
+to vth of the whole analog core from 10 kHz to 100 MHz. The code lines are
+DC levels on vddd, so the level shifters and switch drivers are in the path,
+and vth carries the comparator and 2 pF. Its figure is the vth ripple in LSB
+peak to peak for a 20 mV peak sine on vdda, the largest of 100 kHz, 1 MHz and
+10 MHz. Every figure in this section comes from the extracted array with the
+other blocks from their schematics, through
+``signoff sim signoff/chathresh.toml psrr --corner CORNER --at code=184,1023``,
+unless it is called a scratch deck. The scratch decks are copies of a psrr or
+loop run folder in which one element was changed or made ideal (tt, code 1023
+unless named).
+
+We found four paths in the DAC and mended each:
+
+- **Bias loop, 100 kHz to 1 MHz.** bias_ota was a two-stage Miller OTA with
+  NMOS inputs and a PMOS second stage. Above its dominant pole the Miller
+  capacitor holds the PMOS driver diode-connected, so the follower gate
+  followed vdda and the loop could only pull it back by its own gain. The top
+  of R_B moved by 0.025 V/V at 100 kHz and 0.24 V/V at 1 MHz, and I_REF moved
+  with it into vbp and every cell. With the OTA on an ideal clean supply,
+  code 1023 fell from 0.87 to 0.029 LSB at 100 kHz and from 3.31 to 0.21 LSB
+  at 1 MHz (scratch deck). vbp itself does not lag. Bypassed to vdda by an
+  ideal 1 uF it gave about the same relief below 1 MHz and none at 10 MHz,
+  and a series resistor of 40 or 100 kOhm between the master and the array
+  line still left 0.9 or 0.7 LSB at 1 MHz. The OTA now has PMOS inputs with
+  their bodies on their source, an NMOS mirror and an NMOS second stage with
+  a PMOS current-source load, so its output is tied to vss through the Miller
+  capacitor. The currents, the 1 pF capacitor and the current densities are
+  as before.
+- **Compensation of the summing loops, 10 MHz.** CC and RZ of fc_amp
+  returned to vss, so above the loop's bandwidth the gate of CG_S stayed near
+  vss while vdda moved, and s followed vdda by only 0.70 at -57 degrees at
+  10 MHz. RZ now returns to vdda. Alone, this took code 1023 at 10 MHz from
+  5.31 to 3.00 LSB (scratch deck).
+- **V_S reference, 1 to 10 MHz.** The capacitance of the 96 kOhm string to
+  substrate made V_S lag vdda by 37 degrees at 10 MHz. A 5 pF MIM capacitor
+  from V_S to vdda (sum_stage, SUPPLY FILTER) keeps it within 0.98 of vdda.
+  An ideal 1 uF in its place gains only 0.12 LSB more at code 1023.
+- **vbc, 10 MHz.** The cascode gate line followed vdda by 0.91 at 10 MHz, so
+  the cascode sources moved against vdda. A 5 pF MIM capacitor from vbc to
+  vdda (vi_bias, SUPPLY FILTER) took code 1023 at tt from 0.74 to 0.40 LSB
+  and code 184 from 2.11 to 2.05 LSB.
+
+The review's first candidate, the capacitance of s to vss charged from the
+output, depends on the code. With s held still (V_S on an ideal 1 uF to vss),
+the bias ideal and the comparator off vth, s let in about 0.7 pF worth of
+current from vdda at code 1023 (0.46 LSB at 1 MHz and 4.1 LSB at 10 MHz,
+scratch deck), so holding s still is the wrong mend. s must follow vdda,
+which suits code 184, where most switches are off with their gates at vdda.
+At code 1023 the on switches hold their gates at vss, and the current that
+charges them from s is taken from vth (see the comparator path below).
+
+The psrr row, worst of the three frequencies (LSB), before the mends (an
+export of 77466fe with the psrr bench added, build/before) and after
+(build/sim/m2_psrr_tt, m2_psrr_ss_cold and m2_psrr_ff_hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code 184 before
+     - code 184 after
+     - code 1023 before
+     - code 1023 after
+   * - tt
+     - 3.24
+     - 2.05
+     - 5.31
+     - 0.40
+   * - ss_cold
+     - 3.55
+     - 2.22
+     - 5.82
+     - 0.64
+   * - ff_hot
+     - 3.01
+     - 1.91
+     - 5.08
+     - 0.27
+
+Every figure after the mends is set at 10 MHz. At 100 kHz they are 0.027 to
+0.049 LSB, against 0.18 to 0.92 LSB before, and at 1 MHz 0.12 to 0.28 LSB,
+against 0.59 to 3.81 LSB. At ff_hot and code 184 gmin stepping failed and
+source stepping found the operating point, in both trees. No psrr run used
+the transient fallback. doc/psrr.png shows the sweeps after the mends
+(``python3 scripts/plots.py --psrr build/sim/m2_psrr_tt/spec
+build/sim/m2_psrr_ss_cold/spec build/sim/m2_psrr_ff_hot/spec``).
+
+A transient with a 20 mV peak sine on vdda at 10 MHz agrees with the sweep.
+``python3 scripts/psrr_tran.py build/sim/m2_psrr_tt/spec/psrr/tt_code_1023.0
+build/psrr_tran/tt_code_1023`` runs the netlist of that psrr run for 2 us and
+fits the sine over the last 5 periods. It gave 0.4045 LSB against 0.4044 LSB
+from the sweep at code 1023, and 2.0547 against 2.0542 LSB at code 184, tt,
+both after the mends. It ran once, outside CI, in about 1 min 50 s a code.
+
+The row is still missed at code 184 because of a fifth path, in the
+comparator:
+
+- **Comparator input follower, open.** The vth-side follower has its body at
+  vdda, so body effect moves its source by 0.24 of vdda at constant current,
+  and its 400u/1u gate capacitance carries that into vth. With the comparator
+  inputs on an ideal source, code 184 at tt falls from 2.08 to 0.39 LSB (V_S
+  ideal), and with both follower bodies on their sources to 0.26 LSB
+  (scratch decks). The bodies went to vdda because a body on the source
+  lifted a 0 V input too little at ss_cold (see Comparator), so the mend
+  belongs in the comparator. At code 1023 the same injection cancels most of
+  the on-switch path above. With the follower bodies on their sources, code
+  1023 rises from 0.40 to 2.42 LSB (scratch deck with every mend), and with
+  the comparator off vth it is 2.53 LSB. Code 1023 therefore meets the row by
+  that cancellation, and a mend of the comparator must come with one for the
+  on-switch path, for example a V_S that follows vdda by less at full scale.
+
+The other rows after the mends, against the clean-clone run at 5b246e5 (the
+settling and linearity folders are named m1 but hold the final netlists):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (limit)
+     - tt
+     - ss_cold
+     - ff_hot
+     - before (tt / ss_cold / ff_hot)
+   * - stability_bias (45 deg)
+     - 84.5
+     - 84.4
+     - 84.5
+     - 76.2 / 76.7 / 76.0
+   * - stability_sum, codes 0 / 1023 (45 deg)
+     - 98.7 / 67.2
+     - 99.1 / 60.1
+     - 92.7 / 95.1
+     - 97.2 / 83.3, 99.1 / 73.2, 90.2 / 109.3
+   * - stability_dump, codes 0 / 1023 (45 deg)
+     - 60.7 / 99.4
+     - 51.5 / 99.4
+     - 89.3 / 93.7
+     - 77.3 / 98.0, 64.7 / 99.5, 108.2 / 91.2
+   * - settling (200 ns)
+     - 105.5
+     - 107.7
+     -
+     - 107.0 / 111.2 / 109.5
+   * - settling_ss_hot, ss_cold at 125 C (200 ns)
+     -
+     - 135.4
+     -
+     - 137.1
+   * - startup, order 0 / 1 / 2 (20 us)
+     - 4.62 / 0.60 / 4.62
+     -
+     -
+     - 1.50 at tt
+   * - inl / dnl / inl_source, worst of 5 samples (LSB)
+     - 0.236 / 0.120 / 0.022
+     -
+     -
+     - 0.286 / 0.143 / 0.022 at tt
+
+The commands were ``signoff sim signoff/chathresh.toml BENCH --corner CORNER
+-j 1 --out build/sim/m2_BENCH_CORNER`` for the loops and start-up,
+``... settling --corner tt`` and ``--corner ss_cold`` and ``--corner ss_cold
+--at temp=125`` into build/sim/m1_settling_*, and ``... linearity --corner
+tt`` into build/sim/m1_linearity_tt. The INL figures moved because the new
+OTA changes the order of the mismatch draws. Not run after the mends: power,
+scan, fs_temp, model, the comparator benches, startup at ss_cold and ff_hot,
+settling and linearity at ff_hot, linearity at ss_cold, and ``make margins``
+(the saturation margins of the new OTA).
+
+We met these failures on the way:
+
+- **Phase margin lost to the two filter capacitors.** With V_S and vbc tied
+  to vdda by 5 pF, both stop following the loop at 100 MHz, the summing and
+  dump loops cross over higher (140.6 MHz against 135.4 MHz for the dump loop
+  at code 0, ss_cold) and lose margin. At ss_cold and code 0 the dump loop
+  keeps 51.5 degrees with both capacitors, 55.2 without the one on vbc and
+  61.4 without the one on V_S (scratch decks of the loop_dump run), against
+  64.7 before. Every loop keeps 45 degrees at the CI corners, but not the
+  60 degrees that we design for. A resistor between the V_S capacitor and the
+  two fc_amp inputs, which would let the input gates follow the loop again
+  above about 100 MHz, was not tried.
+- **Slower start-up.** Start-up at tt takes 4.62 us, against 1.50 us before
+  and 2.97 us with every mend but the vbc capacitor (startup bench, tt),
+  because the kick now has to pull 5 pF more down from vdda on vbc.
+- **A series resistor on vbp was not enough.** 40 or 100 kOhm between the
+  master and the array gates, with the array's 36 pF, left 0.9 or 0.7 LSB at
+  1 MHz, and I_REF still moved V_S through nref (scratch decks). The bias
+  loop was mended in the OTA instead.
+- **The follower bodies on their sources worsened full scale.** See the
+  comparator path above.

@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from chathresh import wrdata  # noqa: E402
+from chathresh import psrr as supply, wrdata  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "chathresh" / "spec"
 OUT = ROOT / "doc"
@@ -93,8 +93,42 @@ def settling():
     figure.savefig(OUT / "settling_tt.png", dpi=110)
 
 
+def psrr(roots=(RUN,)):
+    """vth ripple against frequency; roots are spec folders that hold psrr/CORNER_code_CODE runs."""
+    def order(run):
+        corner, code = run.name.split("_code_")
+        return (CORNERS.index(corner) if corner in CORNERS else len(CORNERS), float(code))
+
+    runs = sorted({run for root in roots for run in (pathlib.Path(root) / "psrr").glob("*_code_*")}, key=order)
+    if not runs:
+        raise SystemExit(f"plots: no psrr runs under {', '.join(map(str, roots))}")
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    styles = {"184": "--", "1023": "-"}
+    colours = dict(zip(CORNERS, ("C0", "C1", "C2")))
+    for run in runs:
+        corner, code = run.name.split("_code_")
+        code = code.split(".")[0]
+        freq, (magnitude,) = wrdata.read(run / "psrr.dat", 1)
+        axes.loglog(freq, supply.ripple_lsb(magnitude), styles.get(code, ":"), color=colours.get(corner, "k"),
+                    linewidth=1, label=f"{corner}, code {code}")
+    axes.axhline(1.0, color="k", linewidth=0.6)
+    for frequency in supply.FREQUENCIES:
+        axes.axvline(frequency, color="0.6", linewidth=0.5)
+    axes.set_xlabel("frequency on vdda (Hz)")
+    axes.set_ylabel("vth ripple (LSB peak to peak)")
+    axes.set_title("vth ripple for 20 mV peak on vdda (extracted array)", fontsize=9)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(OUT / "psrr.png", dpi=90)
+
+
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["--psrr"]:
+        psrr(sys.argv[2:] or (RUN,))
+        raise SystemExit
     inl()
     threshold_map()
     scan()
     settling()
+    psrr()

@@ -44,6 +44,12 @@ xrl1 rl1 vss vss rppd w=2e-6 l=30.6e-6 m=1 b=0 sw_et={et}
 xrl2 vth rl2 vss rppd w=2e-6 l=30.6e-6 m=1 b=0 sw_et={et}
 xrl3 rl2 vss vss rppd w=2e-6 l=30.6e-6 m=1 b=0 sw_et={et}
 
+* SUPPLY FILTER
+* V_S must follow vdda well past the loop's bandwidth, because s carries more capacitance to
+* vdda than to vss and any lag lets supply current into vth. Without this capacitor the
+* substrate capacitance of the 96 kOhm string made V_S lag vdda by 37 degrees at 10 MHz.
+xcvs vdda ivs cap_cmim w=58u l=58u m=1   ; 5 pF against about 0.12 pF of string to substrate
+
 * wire loads
 xcw1 gs vss cparasitic C=20f
 xcw2 gd vss cparasitic C=20f

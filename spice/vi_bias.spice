@@ -78,4 +78,9 @@ xsu4 vbc su vss vss sg13_hv_nmos w=0.5u l=4u ng=1 m=1     ; kick on vbc
 
 * gate line wire load to the array
 xcw1 gate vss cparasitic C=20f
+
+* SUPPLY FILTER
+* vbc must follow vdda at high frequency, or every cascode source moves against vdda and its
+* capacitance current reaches s. The diode at vbc lets it lag by 10 % at 10 MHz without this.
+xcvbc vdda vbc cap_cmim w=58u l=58u m=1   ; 5 pF against the cascode gates and 0.4 pF of wiring
 .ends

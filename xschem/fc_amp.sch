@@ -128,8 +128,8 @@ C {lab_pin.sym} 400 1230 0 0 {name=l76 sig_type=std_logic lab=ccz}
 T {1.35 pF, with RZ a zero near the pole at s at code 0; loop unity 15 to 100 MHz} 440 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 1200 0 0 {name=RZ w=1u l=27u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1170 0 0 {name=l77 sig_type=std_logic lab=ccz}
-C {lab_pin.sym} 800 1230 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {7 kOhm; on a step its drop moves the gate before CC has charged} 840 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 1230 0 0 {name=l78 sig_type=std_logic lab=vdda}
+T {7 kOhm; on a step its drop moves the gate before CC has charged. Returned to vdda so that the gate of the common-gate device follows vdda above the loop's bandwidth} 840 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 0 {name=l79 sig_type=std_logic lab=out}
 C {lab_pin.sym} 0 1530 0 0 {name=l80 sig_type=std_logic lab=vss}

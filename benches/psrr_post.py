@@ -1,0 +1,28 @@
+#!/usr/bin/env python3
+"""Ripple of vth for 20 mV peak on vdda from the small-signal transfer that psrr.sp wrote."""
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path.cwd()))
+
+from chathresh import psrr, wrdata  # noqa: E402
+
+
+def main():
+    work = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    try:
+        freq, (magnitude,) = wrdata.read(work / "psrr.dat", 1)
+        ripples, worst = psrr.worst_ripple(freq, magnitude)
+    except (wrdata.BenchDataError, psrr.PsrrError) as error:
+        raise SystemExit(f"psrr: {error}")
+    for target, ripple in ripples.items():
+        print(f"ripple_{psrr.label(target)}_lsb = {ripple:.4f}")
+    print(f"rejection_db = {-20 * np.log10(psrr.magnitude_at(freq, magnitude, freq[0])):.2f}")
+    print(f"ripple_lsb = {worst:.4f}")
+
+
+if __name__ == "__main__":
+    main()
