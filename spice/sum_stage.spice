@@ -52,6 +52,12 @@ xpd2 gd pdhb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 xpd3 ibs pdhb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 xpd4 ibd pdhb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 
+* SUPPLY FILTER
+* V_S must follow vdda well past the loop's bandwidth, because s carries more capacitance to
+* vdda than to vss and any lag lets supply current into vth. Without this capacitor the
+* substrate capacitance of the 96 kOhm string made V_S lag vdda by 37 degrees at 10 MHz.
+xcvs vdda ivs cap_cmim w=58u l=58u m=1   ; 5 pF against about 0.12 pF of string to substrate
+
 * wire loads
 xcw1 gs vss cparasitic C=20f
 xcw2 gd vss cparasitic C=20f
