@@ -88,12 +88,13 @@ xvr2 novref vref vss vss sg13_hv_nmos w=2u l=1u ng=1 m=1    ; low once vref pass
 xvr3 fr novref fd vdda sg13_hv_pmos w=4u l=0.5u ng=1 m=1    ; follower cut, 0.1 V drop at 25 uA
 
 * POWER-DOWN
-* pdh and pdhb come from the pd level shifter. Inside bias_ota the tail is off and the output
-* is held high, so the follower is cut in its drain instead: it then conducts as soon as pd
-* falls, and the bias starts as fast as on a supply ramp. su is held at vss so that the kick
-* draws nothing while vbp is pulled up.
+* pdh and pdhb come from the pd level shifter. Inside bias_ota the tail and the output driver
+* are off, and the output is held high here, so the follower is cut in its drain instead: it
+* then conducts as soon as pd falls, and the bias starts as fast as on a supply ramp. su is
+* held at vss so that the kick draws nothing while vbp is pulled up.
 xpd1 vbp pdhb vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 m=1  ; array and every copy off
 xpd2 fd pdh vbp vdda sg13_hv_pmos w=4u l=0.5u ng=1 m=1     ; follower cut, 0.1 V drop at 25 uA
+xpd5 gate pdhb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; follower gate high
 xpd3 nref pdh vss vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1    ; every NMOS sink off
 xpd4 su pdh vss vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1      ; kick held off
 

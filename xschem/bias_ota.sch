@@ -92,7 +92,7 @@ C {lab_pin.sym} 20 570 0 0 {name=l35 sig_type=std_logic lab=o1}
 C {lab_pin.sym} -20 600 0 0 {name=l36 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 20 630 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {power-down: MP5 on, so that the follower conducts as soon as pd falls} 40 540 0 0 0.2 0.2 {}
+T {power-down: MN5 off, so that vi_bias can hold out high} 40 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=MND l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l39 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 380 600 0 0 {name=l40 sig_type=std_logic lab=pd}
