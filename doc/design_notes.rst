@@ -524,7 +524,10 @@ Benches
   array, ``signoff sim signoff/chathresh.toml settling --corner ss_cold``
   reads op_fallback 0 and 110.57 ns (111.24 ns with the fallback) in 71 to
   100 s of wall time against 243 s, and ss_cold at 125 C reads 0 and
-  137.07 ns. ``signoff sim signoff/chathresh.toml scan --corner ff_hot --at
+  137.07 ns. At tt and ff_hot it reads 0 and 106.98 and 109.47 ns, and the
+  start-up bench at tt reads 0 and 1.4968 us (``signoff sim
+  signoff/chathresh.toml startup --corner tt``, supplies together; the two
+  supply orders were not run). ``signoff sim signoff/chathresh.toml scan --corner ff_hot --at
   pe=8 --at temp=-40 --at lsb_high=0 --samples 0`` reads op_fallback 0 and no
   error in 65 s. Runs with the same values written as offsets from vdda
   (a form ruled out below) gave op_fallback 0 and no error in the scan at
