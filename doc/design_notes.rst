@@ -727,9 +727,14 @@ settling and linearity folders are named m1 but hold the final netlists):
      - 137.1
    * - startup, order 0 / 1 / 2 (20 us)
      - 4.62 / 0.60 / 4.62
-     -
-     -
-     - 1.50 at tt
+     - 5.35 / 0.67 / 5.35
+     - 5.74 / 0.81 / 5.74
+     - 1.50 / 1.28 / 1.85 for order 0
+   * - startup_release (100 mV)
+     - 4.06
+     - 3.31
+     - 4.73
+     - 4.06 / 3.31 / 4.73
    * - inl / dnl / inl_source, worst of 5 samples (LSB)
      - 0.236 / 0.120 / 0.022
      -
@@ -742,8 +747,8 @@ The commands were ``signoff sim signoff/chathresh.toml BENCH --corner CORNER
 --at temp=125`` into build/sim/m1_settling_*, and ``... linearity --corner
 tt`` into build/sim/m1_linearity_tt. The INL figures moved because the new
 OTA changes the order of the mismatch draws. Not run after the mends: power,
-scan, fs_temp, model, the comparator benches, startup at ss_cold and ff_hot,
-settling and linearity at ff_hot, linearity at ss_cold, and ``make margins``
+scan, fs_temp, model, the comparator benches, settling and linearity at
+ff_hot, linearity at ss_cold, and ``make margins``
 (the saturation margins of the new OTA).
 
 We met these failures on the way:
@@ -755,12 +760,13 @@ We met these failures on the way:
   keeps 51.5 degrees with both capacitors, 55.2 without the one on vbc and
   61.4 without the one on V_S (scratch decks of the loop_dump run), against
   64.7 before. Every loop keeps 45 degrees at the CI corners, but not the
-  60 degrees that we design for. A resistor between the V_S capacitor and the
-  two fc_amp inputs, which would let the input gates follow the loop again
-  above about 100 MHz, was not tried.
-- **Slower start-up.** Start-up at tt takes 4.62 us, against 1.50 us before
-  and 2.97 us with every mend but the vbc capacitor (startup bench, tt),
-  because the kick now has to pull 5 pF more down from vdda on vbc.
+  60 degrees that we design for. A resistor of 20 or 50 kOhm between the V_S
+  capacitor and each fc_amp input gave 47.9 or 54.2 degrees there (scratch
+  decks), so it is not in the tree.
+- **Slower start-up.** Start-up takes 4.62, 5.35 and 5.74 us at tt, ss_cold
+  and ff_hot, against 1.50, 1.28 and 1.85 us before, and 2.97 us at tt with
+  every mend but the vbc capacitor (startup bench). We expect that the kick
+  now has to pull 5 pF more down from vdda on vbc, which was not run apart.
 - **A series resistor on vbp was not enough.** 40 or 100 kOhm between the
   master and the array gates, with the array's 36 pF, left 0.9 or 0.7 LSB at
   1 MHz, and I_REF still moved V_S through nref (scratch decks). The bias
