@@ -71,6 +71,10 @@ Pins
      - input
      - vddd
      - threshold code
+   * - pd
+     - input
+     - vddd
+     - power-down, active high; needs no clock, keeps the registered code
    * - sig
      - input
      - 0 to 1.611 V
@@ -137,6 +141,39 @@ The code is registered on the rising edge of clk. The decoder's retiming
 register then switches the level shifters and latched switch drivers, and
 vth moves to its new value. rst_n clears every segment, which leaves vth at
 12.5 mV.
+
+Power-up and power-down
+-----------------------
+
+hit is held low by the bias block until the reference current is valid. A
+copy of I_REF charges 1 pF against 1 MOhm, and a NAND of that node and the
+inverted pd drives the comparator's off input. With no reference current the
+node sits at vss at any supply, so hit stays low through a supply ramp, and
+it is released about 0.7 us after the current arrives, once the comparator's
+own bias has started. The start-up kick and the V-to-I follower only act
+while vref is above about 0.7 V, so no threshold is made without a
+reference: vth stays within a few mV of 0 V until vref arrives.
+
+The power-up sequence is therefore free. vdda, vddd and vref may come in any
+order, the decoder must be reset (rst_n low) once vddd is up, and the code
+is loaded on clk as usual. The first count is valid once both of the
+following hold:
+
+- vref has been at 1.2 V for the wake time in the table below (the bias
+  starts and vth settles within 0.5 LSB);
+- a code has been registered after that, and 200 ns have passed since its
+  clock edge (see Conditions of use).
+
+pd (vddd level, no clock needed) stops every analog branch. vbp is pulled
+to vdda, so the array and every copy of the master stop, the NMOS reference
+and its sinks are pulled to vss, the kick and its pull-up are cut, the bias
+OTA's tail and driver are off and the follower is cut in its drain, both
+fc_amp lose their bias and CG_S and CG_D are cut, so vth falls to vss through
+R_L. The comparator is off with hit held low. The decoder gates its register
+clock through the kit's sg13g2_lgcp_1, so the registered code is kept and
+the flip-flops draw no clock power. When pd falls the bias starts as on a
+supply ramp, and vth returns to the kept code within the wake time. A flash
+on sig during power-down, and the wake itself, give no hit.
 
 Results
 -------
