@@ -1,4 +1,3 @@
-"""Kick on vth and firings around an overload flash."""
 import numpy as np
 
 from chathresh import pulses

@@ -343,7 +343,13 @@ Comparator
   same scratch deck vth moves by +1.18 / -0.39 mV. The overload bench gave
   8.184 mV before the change and 1.167 mV after it
   (``signoff sim signoff/chathresh.toml overload --corner ss_cold --at
-  temp=125 --schematic``, whole channel with the schematic array).
+  temp=125 --schematic``, whole channel with the schematic array). With the
+  extracted array it reads 1.237, 1.011 and 1.540 mV at tt, ss_cold and
+  ff_hot and 1.162 mV at ss, 3.0 V, 125 C, and each flash fired exactly once
+  (``signoff sim signoff/chathresh.toml overload --corner
+  tt,ss_cold,ff_hot``). The offset does not move: 4.52, 4.37 and 5.02 mV at
+  tt, ss_cold and ff_hot, mean plus three sigma of 30 samples, as before
+  (``signoff sim signoff/chathresh.toml comparator_offset --corner C``).
 - **Separate follower gates cost fire limit.** The shared gate had helped the
   N = 8 pulse, because MSP's kick on ibias also weakened MSN and lowered fn
   as sig rose. In scratch searches of the fire limit at ss, 3.0 V and 125 C
@@ -357,7 +363,13 @@ Comparator
   behind RGN and RGI at about 19 kOhm the scratch search gives 309.53 mV at
   ss, 3.0 V, 125 C and 312.23, 311.82 and 312.29 mV at tt, ss_cold and
   ff_hot. With MSP behind its resistor instead it gave 308.77 mV, which the
-  bench's 1.5625 mV steps read as 307.8 mV, under the 308 mV row.
+  bench's 1.5625 mV steps read as 307.8 mV, under the 308 mV row. The
+  comparator bench now reads 310.94 mV at tt, ss_cold and ff_hot (312.5 mV
+  before) and 309.38 mV at ss, 3.0 V, 125 C (310.9 mV before), and the worst
+  of 30 samples there reads 306.25 mV (307.8 mV before), against the 305 mV
+  row (``signoff sim signoff/chathresh.toml comparator --corner
+  tt,ss_cold,ff_hot --samples 0`` and ``--corner ss_cold --at temp=125``,
+  schematic). The margin of that row has shrunk to one step of the search.
 - **hit fired at start with MSN behind RGN.** When off fell, gn came down
   from vdda through RGN (a time constant of about 150 ns), so for several
   hundred ns MSN carried less than MSP, fn sat low and the comparator saw sig
@@ -397,12 +409,13 @@ The reason is the charge that a direct PMOS pair kicks onto vth as its
 vth-side device turns on. The first design, a plain PMOS pair, kicked vth by
 8.2 mV, against the 2 mV share of the scan budget. Neutralising capacitors
 brought that to 2.2 to 2.8 mV, and a large pair folded into common-gate
-devices gave 15 to 33 mV in scratch decks. Behind the followers the kick is
+devices gave 15 to 33 mV in scratch decks. Behind the followers the kick was
 1.02 to 1.35 mV at tt, ss_cold and ff_hot in the comparator bench
 (``signoff sim signoff/chathresh.toml comparator --corner C``) and 0.99 to
 1.29 mV in the whole channel
 (``signoff sim signoff/chathresh.toml scan --corner C --at pe=8``), both on
-the schematic. The resistor-loaded first stage never saturates deeply, which
+the schematic. With MFN's gate behind RGI the comparator bench reads 0.40,
+0.34 and 0.48 mV at tt, ss_cold and ff_hot; the scan was not rerun. The resistor-loaded first stage never saturates deeply, which
 the N = 8 pulse needs (review case R6), and its low gain is why two more
 stages follow.
 
@@ -430,13 +443,17 @@ run through ``signoff sim`` on the schematic:
      - 1.75 to 1.95
      - 4.35
    * - as the third, with the NMOS pair 120u/1u at 140 uA and 10.3 kOhm loads,
-       the second stage at 100 uA with a 5u mirror, bias from vi_bias (in the
-       tree)
+       the second stage at 100 uA with a 5u mirror, bias from vi_bias
      - 312.5 / 312.5 / 312.5
      - 1.02 to 1.35
      - 4.52
+   * - as the fourth, with MSN's gate behind RGN, MFN's gate behind RGI and
+       the off input (in the tree)
+     - 310.9 / 310.9 / 310.9
+     - 0.34 to 0.48
+     - 4.52
 
-The fourth design gives 4.37 mV at ss_cold and 5.02 mV at ff_hot
+The fourth and fifth designs give 4.37 mV at ss_cold and 5.02 mV at ff_hot
 (``signoff sim signoff/chathresh.toml comparator_offset --corner C``). The
 follower and pair sizes are tied to speed. Variants with larger
 second-stage devices or longer followers reached 2.7 to 3.1 mV on 16
