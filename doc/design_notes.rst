@@ -415,7 +415,10 @@ devices gave 15 to 33 mV in scratch decks. Behind the followers the kick was
 1.29 mV in the whole channel
 (``signoff sim signoff/chathresh.toml scan --corner C --at pe=8``), both on
 the schematic. With MFN's gate behind RGI the comparator bench reads 0.40,
-0.34 and 0.48 mV at tt, ss_cold and ff_hot; the scan was not rerun. The resistor-loaded first stage never saturates deeply, which
+0.34 and 0.48 mV at tt, ss_cold and ff_hot, but the scan at tt still reads
+1.108 mV (``signoff sim signoff/chathresh.toml scan --corner tt --at pe=8
+--samples 0``, extracted array). Where the rest of the whole channel's kick
+comes from was not traced, and the scan was not rerun at the other corners. The resistor-loaded first stage never saturates deeply, which
 the N = 8 pulse needs (review case R6), and its low gain is why two more
 stages follow.
 
