@@ -370,6 +370,9 @@ Comparator
   row (``signoff sim signoff/chathresh.toml comparator --corner
   tt,ss_cold,ff_hot --samples 0`` and ``--corner ss_cold --at temp=125``,
   schematic). The margin of that row has shrunk to one step of the search.
+  The worst of 30 samples reads 309.38 mV at tt and 307.81 mV at ff_hot
+  (``--corner tt --at temp=27`` and ``--corner ff_hot --at temp=125``); the
+  samples at ss_cold were not run.
 - **hit fired at start with MSN behind RGN.** When off fell, gn came down
   from vdda through RGN (a time constant of about 150 ns), so for several
   hundred ns MSN carried less than MSP, fn sat low and the comparator saw sig
