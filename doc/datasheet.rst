@@ -171,7 +171,9 @@ OTA's tail and driver are off and the follower is cut in its drain, both
 fc_amp lose their bias and CG_S and CG_D are cut, so vth falls to vss through
 R_L. The comparator is off with hit held low. The decoder gates its register
 clock through the kit's sg13g2_lgcp_1, so the registered code is kept and
-the flip-flops draw no clock power. When pd falls the bias starts as on a
+the flip-flops draw no clock power. The code inputs must be held static in
+power-down, because the decoder's thermometer logic follows them: a code
+toggling every clock cycle drew 11.7 uA from vddd at tt. When pd falls the bias starts as on a
 supply ramp, and vth returns to the kept code within the wake time. A flash
 on sig during power-down, and the wake itself, give no hit.
 

@@ -739,6 +739,14 @@ We met these failures on the way:
   on at a current set by chance. xvr1 to xvr3 now cut the follower while vref
   is under about 0.7 V. In the same run vth then stayed under 0.97 mV until
   vref arrived and settled 2.13 us after it, and hit had no rising edge.
+- **vddd current with the code moving in power-down.** The first pd_logic
+  deck toggled the code between 0 and 1023 every clock cycle while pd was
+  high, and vddd drew 11.7 uA at tt (``signoff sim signoff/chathresh.toml
+  pd_logic --corner tt``, synthesised decoder in transistors). The register
+  kept its outputs at reset, so the current is the thermometer logic
+  following its inputs, which no clock gate stops. The row is about the clock
+  with a static code, so the deck now holds the code at 1023, and the
+  datasheet asks for a static code in power-down.
 - **Current left in power-down.** With the comparator's bias lines left to
   float after its sink stopped, vdda drew 1.12 uA at tt, 4 us after pd
   (``signoff sim signoff/chathresh.toml pd --corner tt``, schematic), and

@@ -10,6 +10,11 @@ because a folded-cascode amplifier drives its gate. The summed current leaves th
 dump into a node d that a second copy of the loop holds at V_S too. The cell drains therefore see
 the same voltage at every code and in both switch states.
 
+pd (1.2 V, high asserted) powers the channel down without a clock. The decoder keeps its code
+behind the kit's clock gate, every analog branch stops, vth falls to vss and hit is held low.
+hit is also held low until the reference current is valid, and nothing starts without vref, so
+no count is made during power-up, power-down or the wake from it.
+
 The analog blocks use sg13_hv MOS at 3.0 to 3.6 V over -40 to 125 C, and the decoder uses
 sg13g2_stdcell at 1.2 V.
 
@@ -42,11 +47,13 @@ current, not a pair, and three gain stages follow them before the output:
 | first stage | NMOS pair 120u/1u with 10.3 kOhm rppd loads, gain about 7 | 140 uA tail |
 | second stage | NMOS pair with a PMOS mirror, to single-ended | 100 uA tail |
 | third stage | PMOS common-source with a current-source load | 20 uA sink |
-| output | two inverters | |
+| output | an inverter and a NOR that holds hit low while off is high and for about 0.5 us after | |
 
 A direct PMOS pair kicked vth by 8.2 mV as its vth-side device turned on, against the 2 mV share of
 the scan budget, and neutralising capacitors only brought that to 2.2 to 2.8 mV. Behind the
-followers the kick is 1.02 to 1.35 mV at tt, ss_cold and ff_hot (comparator bench). The followers
+followers, with the vth follower's gate behind 19 kOhm and its current source on its own gate
+net behind 240 kOhm (so that a 60 pe flash on sig does not reach vth), the kick is 0.40, 0.34 and
+0.48 mV at tt, ss_cold and ff_hot (comparator bench, schematic). The followers
 also lift a 0 V input far enough for the NMOS pair's tail to stay saturated. The design notes
 (doc/design_notes.rst) list the designs that were tried, with their figures. The comparator takes
 its 10 uA bias from xncm in vi_bias and draws 566 uA at tt (comparator bench,
