@@ -752,7 +752,7 @@ We met these failures on the way:
   (``signoff sim signoff/chathresh.toml pd --corner tt``, schematic), and
   was still falling: the NMOS diode nb of the comparator decayed slowly and
   held its tails in weak inversion. The comparator now pulls its own bias
-  lines off with off.
+  lines off with off, and vdda then drew 0.056 uA at tt (same bench).
 
 - **The model left out the slow part of the step.** The model bench now
   steps the transistors through chathresh_core, with every t and b driven by
