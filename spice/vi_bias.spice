@@ -38,7 +38,7 @@ xnd nref nref vss vss sg13_hv_nmos w=2u l=4u ng=1 m=1
 xnvs ivs nref vss vss sg13_hv_nmos w=3u l=4u ng=1 m=1     ; V_S reference, 1.5x, 9.375 uA
 xnbs ibs nref vss vss sg13_hv_nmos w=2u l=4u ng=1 m=1     ; fc_amp of s, 6.25 uA
 xnbd ibd nref vss vss sg13_hv_nmos w=2u l=4u ng=1 m=1     ; fc_amp of d, 6.25 uA
-xncm icmp nref vss vss sg13_hv_nmos w=3.2u l=4u ng=1 m=1  ; comparator, 1.6x, 10 uA
+xncm icmp nref vss vss sg13_hv_nmos w=3.6u l=4u ng=1 m=1  ; comparator, 1.8x, 11.25 uA
 xnbc vbc nref vss vss sg13_hv_nmos w=2u l=4u ng=1 m=1     ; vbc branch, 6.25 uA
 
 * CASCODE BIAS
