@@ -467,6 +467,17 @@ samples in scratch decks, but were 0.5 to 1.2 ns slower and lost the fire limit 
 and ff_hot. Halving the offset at the same speed needs about four times the
 follower current, beyond the power share of the comparator.
 
+- **The fire limit of one mismatch sample fell under 305 mV once every block
+  was in.** With the supply-rejection repairs, the power-down devices and the
+  comparator's off input together, sample 28 of comparator_fire_mismatch_hot
+  (ss, 3.0 V, 125 C) fired only up to 304.69 mV in the clean-clone run of
+  ``.ci/run`` at 4864113, one 1.56 mV search step under its row. Halving RGI
+  to about 10 kOhm left it at 304.69 mV. The comparator's bias from xncm went
+  from 1.6 to 1.8 times the NMOS reference (10 to 11.25 uA), and the sample
+  then fired up to 306.25 mV, with the nominal limit at 309.38 mV
+  (``signoff sim signoff/chathresh.toml comparator --corner ss_cold --at
+  temp=125``, schematic). The comparator draws 12.5 % more.
+
 Level shifter, driver and decoder
 ---------------------------------
 
