@@ -653,6 +653,12 @@ Plots
    Scan at N = 8, tt: the N = 8 pulse fires, the N = 7 pulse does not
    (extracted array).
 
+.. figure:: psrr.png
+
+   vth ripple for a 20 mV peak sine on vdda against frequency at codes 184
+   and 1023, tt, ss_cold and ff_hot (psrr bench, small-signal, extracted
+   array); the row's limit is 1 LSB at 100 kHz, 1 MHz and 10 MHz.
+
 .. figure:: cell_array_layout.png
 
    The drawn cell array.

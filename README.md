@@ -41,12 +41,12 @@ The discriminator departs from the specification's continuous-time two-stage PMO
 comparator with inverter output. Its PMOS input devices are source followers at constant
 current, not a pair, and three gain stages follow them before the output:
 
-| stage | devices | current with 10 uA on ibias |
+| stage | devices | current with 11.25 uA on ibias |
 |---|---|---|
-| input followers | PMOS 400u/1u, bodies at vdda, on sig and vth | 140 uA each |
-| first stage | NMOS pair 120u/1u with 10.3 kOhm rppd loads, gain about 7 | 140 uA tail |
-| second stage | NMOS pair with a PMOS mirror, to single-ended | 100 uA tail |
-| third stage | PMOS common-source with a current-source load | 20 uA sink |
+| input followers | PMOS 400u/1u, bodies at vdda, on sig and vth | 157.5 uA each |
+| first stage | NMOS pair 120u/1u with 10.3 kOhm rppd loads, gain about 7 | 157.5 uA tail |
+| second stage | NMOS pair with a PMOS mirror, to single-ended | 112.5 uA tail |
+| third stage | PMOS common-source with a current-source load | 22.5 uA sink |
 | output | an inverter and a NOR that holds hit low while off is high and for about 0.5 us after | |
 
 A direct PMOS pair kicked vth by 8.2 mV as its vth-side device turned on, against the 2 mV share of
@@ -56,17 +56,16 @@ net behind 240 kOhm (so that a 60 pe flash on sig does not reach vth), the kick 
 0.48 mV at tt, ss_cold and ff_hot (comparator bench, schematic). The followers
 also lift a 0 V input far enough for the NMOS pair's tail to stay saturated. The design notes
 (doc/design_notes.rst) list the designs that were tried, with their figures. The comparator takes
-its 10 uA bias from xncm in vi_bias and draws 566 uA at tt (comparator bench,
+its 11.25 uA bias from xncm in vi_bias and draws 638 uA at tt (comparator bench,
 `signoff sim signoff/chathresh.toml comparator --corner tt`, schematic).
 
 ## Results
 
-All figures come from one clean-clone run of `bash .ci/run` at commit 5b246e5, which ran
+All figures come from one clean-clone run of `bash .ci/run` at commit 16688dc, which ran
 `signoff run signoff/chathresh.toml` and `signoff run signoff/cell_array.toml`. Its verdicts were
-SIGNOFF OPEN for chathresh (the one row that failed, comparator_offset, is in signoff/pending) and
-SIGNOFF PASS for cell_array, and it caught all four planted faults. It took 20 min 38 s of wall
-time and 135 CPU minutes on 8 cores. An earlier clean-clone run at 215a083, before the sweep code
-was shared between benches, gave the same figures. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, vddd
+SIGNOFF OPEN for chathresh (the two rows that failed, comparator_offset and psrr, are in
+signoff/pending) and SIGNOFF PASS for cell_array, and it caught all six planted faults. It took
+38 min 37 s of wall time and 261 CPU minutes on 8 cores. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, vddd
 1.08 V) and ff_hot (3.6 V, 125 C, vddd 1.32 V). The datasheet (doc/datasheet.rst) holds the same
 figures with the conditions of use, the model and the comparison of the summing node with a plain
 current-steering DAC.
@@ -80,65 +79,80 @@ the bench holds no part of the array, and "model" that the figure is the Verilog
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| inl (LSB, worst of 5 samples) | at most 1.0 | 0.286 | 0.349 | 0.215 | extracted array | met |
-| dnl (LSB, worst of 5 samples) | at most 0.5 | 0.143 | 0.165 | 0.119 | extracted array | met |
+| inl (LSB, worst of 5 samples) | at most 1.0 | 0.184 | 0.219 | 0.161 | extracted array | met |
+| dnl (LSB, worst of 5 samples) | at most 0.5 | 0.122 | 0.145 | 0.096 | extracted array | met |
 | inl_source (LSB, worst of 5 samples) | at most 0.25 | 0.022 | 0.014 | 0.034 | extracted array | met |
-| inl_stretch (LSB, worst of 5 samples) | at most 0.5 | 0.286 | 0.349 | 0.215 | extracted array | met (stretch) |
-| settling (ns) | at most 200 | 107.0 | 111.2 | 109.5 | extracted array | met |
-| settling_ss_hot, ss_cold at 125 C (ns) | at most 200 | | 137.1 | | extracted array | met |
+| inl_stretch (LSB, worst of 5 samples) | at most 0.5 | 0.184 | 0.219 | 0.161 | extracted array | met (stretch) |
+| settling (ns) | at most 200 | 113.1 | 121.8 | 109.2 | extracted array | met |
+| settling_ss_hot, ss_cold at 125 C (ns) | at most 200 | | 137.8 | | extracted array | met |
+| op_fallback_settling (0 or 1) | 0 | | 0 | | extracted array | met |
 | threshold_scan, N = 1 to 8 (errors) | 0 | 0 | 0 | 0 | extracted array | met |
 | channel_tt, N = 1 to 8 (errors) | 0 | 0 | | | extracted array | met |
 | scan_mismatch, N = 8, 3 samples (errors) | 0 | 0 | 0 | 0 | extracted array | met |
 | scan_code_high, N = 8 with the code 5 LSB high (errors) | 0 | | 0 | | extracted array | met |
 | scan_ff_cold, N = 8 at ff_hot and -40 C (errors) | 0 | | | 0 | extracted array | met |
-| fs_temp (%) | at most 0.5 | 0.0035 | 0.0034 | 0.0038 | extracted array | met |
-| power (mW) | at most 6.0 | 4.98 | | | extracted array, decoder as gates | met |
-| startup (us) | at most 20 | 1.50 | 1.28 | 1.85 | extracted array | met |
-| startup_supply_order, vdda / vddd 5 us first (us) | at most 20 | | 0.62 / 1.29 | 0.61 / 1.85 | extracted array | met |
-| startup_release, kick gate at the end (mV) | at most 100 | 4.06 | 3.31 | 4.73 | extracted array | met |
-| stability_bias (deg) | at least 45 | 76.2 | 76.7 | 76.0 | extracted array | met |
-| stability_sum, codes 0 / 1023 (deg) | at least 45 | 97.2 / 83.3 | 99.1 / 73.2 | 90.2 / 109.3 | extracted array | met |
-| stability_dump, codes 0 / 1023 (deg) | at least 45 | 77.3 / 98.0 | 64.7 / 99.5 | 108.2 / 91.2 | extracted array | met |
-| comparator_fire (mV) | at least 308 | 312.5 | 312.5 | 312.5 | schematic | met |
-| comparator_fire_mismatch (mV, worst of 30 samples) | at least 305 | 309.4 | 309.4 | 309.4 | schematic | met |
-| comparator_fire_hot, ss_cold at 125 C (mV) | at least 308 | | 310.9 | | schematic | met |
-| comparator_fire_mismatch_hot, ss_cold at 125 C (mV, worst of 30 samples) | at least 305 | | 307.8 | | schematic | met |
+| op_fallback_scan, ff_hot at -40 C (0 or 1) | 0 | | | 0 | extracted array | met |
+| fs_temp (%) | at most 0.5 | 0.0024 | 0.0022 | 0.0027 | extracted array | met |
+| power (mW) | at most 6.0 | 5.25 | | | extracted array, decoder as gates | met |
+| startup (us) | at most 20 | 5.37 | 5.81 | 5.64 | extracted array | met |
+| startup_supply_order, vdda / vddd 5 us first (us) | at most 20 | | 2.94 / 6.20 | 0.65 / 5.65 | extracted array | met |
+| startup_release, kick gate at the end (mV) | at most 100 | 4.01 | 3.26 | 4.68 | extracted array | met |
+| powerup_false_hits, vref 10 us late (rising edges) | 0 | | 0 | 0 | extracted array | met |
+| powerup_vref_late, from vref to vth within 0.5 LSB (us) | at most 20 | | 4.49 | 5.58 | extracted array | met |
+| pd_current_vdda, pd_current_vdda_hot (uA) | at most 1 (tt), 10 (ff_hot) | 0.056 | | 0.281 | extracted array | met |
+| pd_current_vddd, clock running (uA) | at most 1 | 0.184 | | | extracted array, decoder as gates | met |
+| wake, pd low to vth within 0.5 LSB (us) | at most 20 | 2.49 | 2.31 | 2.91 | extracted array | met |
+| wake_false_hits, wake_count (rising edges, errors) | 0 | 0, 0 | 0, 0 | 0, 0 | extracted array | met |
+| psrr, codes 184 / 1023, worst of 0.1, 1 and 10 MHz (LSB) | at most 1 | 1.71 / 1.68 | 1.83 / 2.09 | 1.60 / 1.24 | extracted array, small-signal | missed at 10 MHz, listed in signoff/pending |
+| stability_bias (deg) | at least 45 | 84.5 | 84.5 | 84.5 | extracted array | met |
+| stability_sum, codes 0 / 1023 (deg) | at least 45 | 98.6 / 68.4 | 99.0 / 61.4 | 92.6 / 95.5 | extracted array | met |
+| stability_dump, codes 0 / 1023 (deg) | at least 45 | 60.8 / 99.4 | 51.6 / 99.4 | 89.5 / 93.7 | extracted array | met |
+| comparator_fire (mV) | at least 308 | 312.5 | 310.9 | 312.5 | schematic | met |
+| comparator_fire_mismatch (mV, worst of 30 samples) | at least 305 | 307.8 | 307.8 | 307.8 | schematic | met |
+| comparator_fire_hot, ss_cold at 125 C (mV) | at least 308 | | 309.4 | | schematic | met |
+| comparator_fire_mismatch_hot, ss_cold at 125 C (mV, worst of 30 samples) | at least 305 | | 306.3 | | schematic | met |
 | comparator_top, ss_cold at -40 and 125 C (errors) | 0 | | 0, 0 | | schematic | met |
-| comparator_offset (mV, mean + 3 sigma of 30 samples) | at most 3 | 4.52 | 4.37 | 5.02 | schematic | missed, listed in signoff/pending |
+| comparator_offset (mV, mean + 3 sigma of 30 samples) | at most 3 | 4.33 | 4.12 | 4.68 | schematic | missed, listed in signoff/pending |
+| overload_kick, 60 pe flash (mV) | at most 2 | 1.27 | 1.04 | 1.58 | extracted array | met |
+| overload_kick_hot, ss_cold at 125 C (mV) | at most 2 | | 1.20 | | extracted array | met |
+| overload_count, 8 pe flash 200 ns later (errors) | 0 | 0 | 0 | 0 | extracted array | met |
 | drivers (errors) | 0 | 0 | 0 | 0 | schematic | met |
 | model_agreement, model against transistors at 64 codes (LSB) | at most 0.25 | 0.00056 | | | model against extracted array | met |
 | model_inl (LSB) | at most 1.0 | 0.0215 | 0.0138 | 0.0334 | model | met |
 | model_dnl (LSB) | at most 0.5 | 0.0006 | 0.0004 | 0.0009 | model | met |
-| model_gain (%) | within 1 | -0.0042 | -0.0074 | 0.0003 | model | met |
+| model_gain (%) | within 1 | 0.0018 | 0.0033 | -0.0004 | model | met |
+| model_settling, model against transistors, full-scale steps (%) | at most 10 | 0.23 | | | model against extracted array | met |
 | logic_bench, logic_reset (failures, unknown bits) | 0 | 0, 0 | | | RTL in Icarus | met |
-| flow_setup, flow_hold, worst of slow and fast with 5 % derate (ns) | at least 0 | 4.530, 0.151 | | | routed decoder (OpenROAD) | met |
+| flow_setup, flow_hold, worst of slow and fast with 5 % derate (ns) | at least 0 | 4.552, 0.152 | | | routed decoder (OpenROAD) | met |
 | flow_route (violations) | 0 | 0 | | | routed decoder (OpenROAD) | met |
 | cell_array full_scale (%, signoff/cell_array.toml) | within 0.5 | -0.0002 | -0.0002 | -0.0001 | extracted array | met |
 
-Other figures of the same run, all with the extracted array: full scale 1.6109 V and zero scale
-12.50 mV at tt (settling bench, nominal); excursion of s on the full-scale step up 367 mV (tt), 345 mV
-(ss_cold), 399 mV (ff_hot) and 387 mV (ss_cold at 125 C); vdda 1.495 mA and vddd 37.9 uA in the power
-bench. The kick on vth at the N = 8 crossing is 1.11, 0.99 and 1.28 mV in the scan. The model
-bench's fit to the transistors' full-scale step gives a delay of 2.61, 2.32 and 2.59 ns and a time
-constant of 9.30, 10.25 and 8.53 ns with the bench's 2 pF; the model settles to 0.5 LSB in 74, 81
-and 68 ns, where the transistors take 118 ns because of a slow part of the step that the model
-leaves out. In the logs, two runs took their operating point from ngspice's transient fallback, a
-supply ramp over 10 us (`optran`), after gmin and source stepping failed: the scan at ff_hot and
--40 C (scan_ff_cold), which signoff notes, and the settling run at ss_cold
-(settling/ss_cold/steps.log), which signoff does not read because settling is a command bench
-(doc/design_notes.rst).
+Other figures of the same run, all with the extracted array: full scale 1.6110 V and zero scale
+12.50 mV at tt (settling bench, nominal); excursion of s on the full-scale step up 365 mV (tt), 346 mV
+(ss_cold), 392 mV (ff_hot) and 381 mV (ss_cold at 125 C); vdda 1.574 mA and vddd 44.9 uA in the power
+bench. The kick on vth at the N = 8 crossing is 0.41, 0.36 and 0.47 mV in the scan. The model
+settles to 0.5 LSB in 100.2 / 114.0 ns (up / down) at tt, where the transistors take 100.1 /
+113.8 ns, because its step now comes through the level shifters and drivers and it carries a fitted
+slow part for each direction. Every whole-channel run at the CI corners converged from the
+nodesets of benches/lib/op_reset.sp, except two mismatch samples of the scan at N = 8 (ff_hot
+sample 1 and ss_cold sample 3), which printed op_fallback = 1 and counted correctly; signoff notes
+them, and signoff/pending lists them. The vref-less part of the power-up run kept vth under 3.1 mV
+(ss_cold) and 4.2 mV (ff_hot) until vref arrived, and in power-down at ff_hot vddd drew 1.6 uA with
+the decoder as RTL (its buffers and the shifters' inputs only).
 
 The drawn array (`make layout`, signoff/cell_array.toml) passed DRC with no error and matched its
 schematic in LVS. It is 307 um x 139 um, 42,673 um2, and its wiring adds 175 fF to s, 163 fF to d,
-4.7 pF to vbp and 406 fF to vbc. The routed decoder takes a 138.8 um square die. The plots in doc/
+4.7 pF to vbp and 406 fF to vbc. The routed decoder, with its clock gate, takes a 139.2 um square die with
+5,441 um2 of cells at 51 % utilisation. The plots in doc/
 (`make plots`, scripts/plots.py) are drawn from the same run: INL and DNL of the worst sample at
 each corner (doc/inl_dnl.png), the model's map (doc/threshold_map.png), the full-scale steps
-(doc/settling_tt.png), the scan at N = 8 (doc/scan_tt_pe8.png) and the layout
+(doc/settling_tt.png), the scan at N = 8 (doc/scan_tt_pe8.png), the supply ripple (doc/psrr.png) and the layout
 (doc/cell_array_layout.png).
 
 Outside CI, the corners beyond the three of CI were run once (`make crossings`, 10 corners,
 extracted array, no miss, doc/crossings.rst), the saturation margins of every block at 13 corners
-are in doc/margins.rst (`make margins`, schematic, at least 118 mV), the conditions of use are in
+are in doc/margins.rst (`make margins`, schematic, at least 118 mV); both come from the tree before
+power-down, the PMOS-input bias OTA and the supply filters, and were not run again. The conditions of use are in
 doc/conditions.rst (`make conditions`) and the comparison with a plain current-steering DAC is in
 doc/summing_node.rst (`make summing`).
 
@@ -146,7 +160,10 @@ The row limits and their wording are in signoff/chathresh.limits.toml (the speci
 and signoff/chathresh.toml (the project's own rows: comparator_fire, comparator_fire_mismatch,
 comparator_fire_hot, comparator_fire_mismatch_hot, comparator_top, comparator_offset,
 scan_code_high, scan_mismatch, scan_ff_cold, settling_ss_hot, startup_supply_order,
-startup_release, drivers, model_inl, model_dnl and model_gain). Every row that is not met stands in
+startup_release, drivers, model_inl, model_dnl, model_gain, model_settling, op_fallback_settling,
+op_fallback_scan, overload_kick, overload_count, overload_kick_hot, powerup_false_hits,
+powerup_vref_late, pd_current_vdda, pd_current_vdda_hot, pd_current_vddd, wake, wake_false_hits,
+wake_count and psrr). Every row that is not met stands in
 signoff/pending with its reason.
 
 ## Set-up and use
@@ -193,9 +210,9 @@ matplotlib is installed by `make setup`.
 | flow/ | the decoder's run of the stock OpenROAD flow: script, flow configuration, SDC and timing script |
 | veriloga/chathresh.va | Verilog-A model of the DAC for OpenVAF |
 | tb/ | self-checking decoder bench and reset test (Icarus) |
-| benches/ | ngspice decks, command benches and their post scripts; benches/lib holds the SiPM source, the co-simulation wrapper and the channel fixture |
-| chathresh/ | measurements: INL and DNL, the model's parameters and agreement, settling, start-up, pulse counting, phase margin, saturation margins, flow reports, conditions of use |
+| benches/ | ngspice decks, command benches and their post scripts; benches/lib holds the SiPM source, the co-simulation wrapper, the channel fixture and the reset-state nodesets (op_reset.sp) |
+| chathresh/ | measurements: INL and DNL, the model's parameters and agreement, settling, start-up, pulse counting, phase margin, saturation margins, flow reports, conditions of use, power-down and power-up, overload kick, supply rejection, operating-point fallback |
 | tests/ | tests of the measurements; tests/cases holds their own inputs, tests/faults the planted faults (patches that signoff applies to a copy) |
-| scripts/ | crossings, margins and conditions runners, the finger merge of the extracted array, the threshold map, the plots and the layout picture |
+| scripts/ | crossings, margins and conditions runners, the finger merge of the extracted array, the threshold map, the plots and the layout picture, the nodeset writer (op_reset.py) and the supply-ripple transient (psrr_tran.py) |
 | signoff/ | sign-off configurations (chathresh.toml for the channel, cell_array.toml for the drawn array), the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, bench run times, crossings, saturation margins and conditions of use (generated), plots |
