@@ -181,8 +181,8 @@ Results
 -------
 
 Every figure below comes from one clean-clone run of ``bash .ci/run`` at
-commit 5b246e5, which ran ``signoff run signoff/chathresh.toml`` (verdict
-SIGNOFF OPEN: the only row that failed, comparator_offset, stands in
+commit 16688dc, which ran ``signoff run signoff/chathresh.toml`` (verdict
+SIGNOFF OPEN: the rows that failed, comparator_offset and psrr, stand in
 signoff/pending) and ``signoff run signoff/cell_array.toml`` (SIGNOFF PASS).
 The source column says what was simulated. "Extracted array" means the
 netlist extracted from the drawn cell array (devices and wiring capacitance,
@@ -201,214 +201,324 @@ rows give the worst of their fixed-seed samples.
      - ss_cold
      - ff_hot
      - source
-   * - INL (LSB, worst of 5 samples)
-     - at most 1.0 (stretch 0.5)
-     - 0.286
-     - 0.349
-     - 0.215
+   * - inl (LSB, worst of 5 samples)
+     - at most 1.0
+     - 0.184
+     - 0.219
+     - 0.161
      - extracted array
-   * - DNL (LSB, worst of 5 samples)
+   * - dnl (LSB, worst of 5 samples)
      - at most 0.5
-     - 0.143
-     - 0.165
-     - 0.119
+     - 0.122
+     - 0.145
+     - 0.096
      - extracted array
-   * - INL with vth held at 0.1 V, difference (LSB)
+   * - inl_source (LSB, worst of 5 samples)
      - at most 0.25
      - 0.022
      - 0.014
      - 0.034
      - extracted array
-   * - settling of a full-scale step to 0.5 LSB (ns)
-     - at most 200
-     - 107.0
-     - 111.2
-     - 109.5
-     - extracted array
-   * - the same at ss_cold and 125 C (ns)
-     - at most 200
-     -
-     - 137.1
-     -
-     - extracted array
-   * - threshold scan, N = 1 to 8 (errors)
-     - 0
-     - 0
-     - 0
-     - 0
-     - extracted array
-   * - scan at N = 8 under mismatch, 3 samples (errors)
-     - 0
-     - 0
-     - 0
-     - 0
-     - extracted array
-   * - scan at N = 8 with the code 5 LSB high (errors)
-     - 0
-     -
-     - 0
-     -
-     - extracted array
-   * - scan at N = 8 at ff_hot and -40 C (errors)
-     - 0
-     -
-     -
-     - 0
-     - extracted array
-   * - full-scale drift from -40 to 125 C (%)
+   * - inl_stretch (LSB, worst of 5 samples)
      - at most 0.5
-     - 0.0035
-     - 0.0034
-     - 0.0038
+     - 0.184
+     - 0.219
+     - 0.161
+     - extracted array
+   * - settling (ns)
+     - at most 200
+     - 113.1
+     - 121.8
+     - 109.2
+     - extracted array
+   * - settling_ss_hot, ss_cold at 125 C (ns)
+     - at most 200
+     -
+     - 137.8
+     -
+     - extracted array
+   * - op_fallback_settling (0 or 1)
+     - 0
+     -
+     - 0
+     -
+     - extracted array
+   * - threshold_scan, N = 1 to 8 (errors)
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted array
+   * - channel_tt, N = 1 to 8 (errors)
+     - 0
+     - 0
+     -
+     -
+     - extracted array
+   * - scan_mismatch, N = 8, 3 samples (errors)
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted array
+   * - scan_code_high, N = 8 with the code 5 LSB high (errors)
+     - 0
+     -
+     - 0
+     -
+     - extracted array
+   * - scan_ff_cold, N = 8 at ff_hot and -40 C (errors)
+     - 0
+     -
+     -
+     - 0
+     - extracted array
+   * - op_fallback_scan, ff_hot at -40 C (0 or 1)
+     - 0
+     -
+     -
+     - 0
+     - extracted array
+   * - fs_temp (%)
+     - at most 0.5
+     - 0.0024
+     - 0.0022
+     - 0.0027
      - extracted array
    * - power (mW)
      - at most 6.0
-     - 4.98
+     - 5.25
      -
      -
      - extracted array, decoder as gates
-   * - start-up to 0.5 LSB at code 1023 (us)
+   * - startup (us)
      - at most 20
-     - 1.50
-     - 1.28
-     - 1.85
+     - 5.37
+     - 5.81
+     - 5.64
      - extracted array
-   * - start-up with vdda or vddd 5 us first (us)
+   * - startup_supply_order, vdda / vddd 5 us first (us)
      - at most 20
      -
-     - 0.62 / 1.29
-     - 0.61 / 1.85
+     - 2.94 / 6.20
+     - 0.65 / 5.65
      - extracted array
-   * - start-up kick gate at the end (mV)
+   * - startup_release, kick gate at the end (mV)
      - at most 100
-     - 4.06
-     - 3.31
-     - 4.73
+     - 4.01
+     - 3.26
+     - 4.68
      - extracted array
-   * - phase margin of the bias loop (degrees)
+   * - powerup_false_hits, vref 10 us late (rising edges)
+     - 0
+     -
+     - 0
+     - 0
+     - extracted array
+   * - powerup_vref_late, from vref to vth within 0.5 LSB (us)
+     - at most 20
+     -
+     - 4.49
+     - 5.58
+     - extracted array
+   * - pd_current_vdda, pd_current_vdda_hot (uA)
+     - at most 1 (tt), 10 (ff_hot)
+     - 0.056
+     -
+     - 0.281
+     - extracted array
+   * - pd_current_vddd, clock running (uA)
+     - at most 1
+     - 0.184
+     -
+     -
+     - extracted array, decoder as gates
+   * - wake, pd low to vth within 0.5 LSB (us)
+     - at most 20
+     - 2.49
+     - 2.31
+     - 2.91
+     - extracted array
+   * - wake_false_hits, wake_count (rising edges, errors)
+     - 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - extracted array
+   * - psrr, codes 184 / 1023, worst of 0.1, 1 and 10 MHz (LSB)
+     - at most 1
+     - 1.71 / 1.68
+     - 1.83 / 2.09
+     - 1.60 / 1.24
+     - extracted array, small-signal, **missed**
+   * - stability_bias (deg)
      - at least 45
-     - 76.2
-     - 76.7
-     - 76.0
+     - 84.5
+     - 84.5
+     - 84.5
      - extracted array
-   * - phase margin of the summing loop, codes 0 / 1023 (degrees)
+   * - stability_sum, codes 0 / 1023 (deg)
      - at least 45
-     - 97.2 / 83.3
-     - 99.1 / 73.2
-     - 90.2 / 109.3
+     - 98.6 / 68.4
+     - 99.0 / 61.4
+     - 92.6 / 95.5
      - extracted array
-   * - phase margin of the dump loop, codes 0 / 1023 (degrees)
+   * - stability_dump, codes 0 / 1023 (deg)
      - at least 45
-     - 77.3 / 98.0
-     - 64.7 / 99.5
-     - 108.2 / 91.2
+     - 60.8 / 99.4
+     - 51.6 / 99.4
+     - 89.5 / 93.7
      - extracted array
-   * - highest threshold that still fires on the N = 8 pulse (mV)
+   * - comparator_fire (mV)
      - at least 308
      - 312.5
-     - 312.5
+     - 310.9
      - 312.5
      - schematic
-   * - the same under mismatch, 30 samples (mV)
+   * - comparator_fire_mismatch (mV, worst of 30 samples)
      - at least 305
-     - 309.4
-     - 309.4
-     - 309.4
+     - 307.8
+     - 307.8
+     - 307.8
      - schematic
-   * - the same at ss_cold and 125 C, nominal / 30 samples (mV)
-     - at least 308 / 305
+   * - comparator_fire_hot, ss_cold at 125 C (mV)
+     - at least 308
      -
-     - 310.9 / 307.8
+     - 309.4
      -
      - schematic
-   * - decisions at full scale, ss_cold at -40 and 125 C (errors)
+   * - comparator_fire_mismatch_hot, ss_cold at 125 C (mV, worst of 30 samples)
+     - at least 305
+     -
+     - 306.3
+     -
+     - schematic
+   * - comparator_top, ss_cold at -40 and 125 C (errors)
      - 0
      -
-     - 0 / 0
+     - 0, 0
      -
      - schematic
-   * - comparator offset, mean plus 3 sigma of 30 samples (mV)
+   * - comparator_offset (mV, mean + 3 sigma of 30 samples)
      - at most 3
-     - 4.52
-     - 4.37
-     - 5.02
+     - 4.33
+     - 4.12
+     - 4.68
      - schematic, **missed**
-   * - level shifters and switch drivers (errors)
+   * - overload_kick, 60 pe flash (mV)
+     - at most 2
+     - 1.27
+     - 1.04
+     - 1.58
+     - extracted array
+   * - overload_kick_hot, ss_cold at 125 C (mV)
+     - at most 2
+     -
+     - 1.20
+     -
+     - extracted array
+   * - overload_count, 8 pe flash 200 ns later (errors)
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted array
+   * - drivers (errors)
      - 0
      - 0
      - 0
      - 0
      - schematic
-   * - model against transistors at 64 codes (LSB)
+   * - model_agreement, model against transistors at 64 codes (LSB)
      - at most 0.25
      - 0.00056
      -
      -
      - model against extracted array
-   * - INL / DNL of the model's map (LSB)
-     - at most 1.0 / 0.5
-     - 0.0215 / 0.0006
-     - 0.0138 / 0.0004
-     - 0.0334 / 0.0009
+   * - model_inl (LSB)
+     - at most 1.0
+     - 0.0215
+     - 0.0138
+     - 0.0334
      - model
-   * - gain error of the model's map (%)
+   * - model_dnl (LSB)
+     - at most 0.5
+     - 0.0006
+     - 0.0004
+     - 0.0009
+     - model
+   * - model_gain (%)
      - within 1
-     - -0.0042
-     - -0.0074
-     - 0.0003
+     - 0.0018
+     - 0.0033
+     - -0.0004
      - model
-   * - decoder bench and reset test (failures, unknown bits)
+   * - model_settling, model against transistors, full-scale steps (%)
+     - at most 10
+     - 0.23
+     -
+     -
+     - model against extracted array
+   * - logic_bench, logic_reset (failures, unknown bits)
      - 0
-     - 0 / 0
+     - 0, 0
      -
      -
      - RTL in Icarus
-   * - decoder setup / hold slack, slow and fast with 5 % derate (ns)
+   * - flow_setup, flow_hold, worst of slow and fast with 5 % derate (ns)
      - at least 0
-     - 4.530 / 0.151
+     - 4.552, 0.152
      -
      -
-     - routed decoder, OpenROAD
-   * - decoder routing violations
+     - routed decoder (OpenROAD)
+   * - flow_route (violations)
      - 0
      - 0
      -
      -
-     - routed decoder, OpenROAD
-   * - array current at code 1023 against 1031/64 of a 64-unit master (%)
+     - routed decoder (OpenROAD)
+   * - cell_array full_scale (%, signoff/cell_array.toml)
      - within 0.5
      - -0.0002
      - -0.0002
      - -0.0001
-     - extracted array (signoff/cell_array.toml)
+     - extracted array
 
-The rows of the locked limits are the specification's. The comparator
-offset is the one row that is not met. Four comparator designs gave 8.45,
-3.40, 4.35 and 4.52 mV at tt, and their follower and pair sizes are tied to
-the fire limit, so the row stays in signoff/pending with its best figure.
-The offset is inside every mismatch sample of the fire and scan rows: the
-fire limit stayed at 307.8 mV or above in all 120 samples, and the whole
-channel under mismatch (3 samples a corner) fired once on N = 8 and stayed
-silent on N = 7 in every sample. Four
-planted faults were each caught by their row in the same run: a Miller
+The rows of the locked limits are the specification's. Two rows are not
+met, and both stand in signoff/pending with their best figures:
+
+- **comparator_offset.** Six comparator designs gave 8.45, 3.40, 4.35,
+  4.52, 4.52 and 4.33 mV at tt, and their follower and pair sizes are tied
+  to the fire limit. The offset is inside every mismatch sample of the fire
+  and scan rows: the fire limit stayed at 306.3 mV or above in all 120
+  samples, and the whole channel under mismatch (3 samples a corner) fired
+  once on N = 8 and stayed silent on N = 7 in every sample.
+- **psrr at 10 MHz.** vth ripple for 20 mV peak on vdda is 0.03 to 0.10 LSB
+  at 100 kHz and 0.21 to 0.62 LSB at 1 MHz, within the row, but 1.24 to
+  2.09 LSB at 10 MHz (doc/psrr.png). The remaining paths are the body effect
+  of the comparator's vth follower, carried into vth through its gate, and
+  the gates of the on switches charged from s.
+
+Six planted faults were each caught by their row in the same run: a Miller
 capacitor a tenth of its size (stability_bias), the bias resistor R_B closed
-after eleven of its twelve units (model_gain, 9.09 % at tt in a scratch run
-of the patched copy), an off-by-one in the thermometer decode (logic_bench,
-3040 failures in a scratch run) and the keep-alive switch gates swapped in
-the layout (LVS of signoff/cell_array.toml).
+after eleven of its twelve units (model_gain), an off-by-one in the
+thermometer decode (logic_bench), the start-up kick left enabled in
+power-down (pd_current_vdda), the comparator's follower sources on one gate
+again (overload_kick_hot), and the keep-alive switch gates swapped in the
+layout (LVS of signoff/cell_array.toml).
 
 Power and area
 ~~~~~~~~~~~~~~
 
-At tt the channel draws 4.98 mW with the code toggling between 0 and 1023
-every cycle: 1.495 mA from vdda and 37.9 uA from vddd (power bench, decoder
-as its synthesised gate netlist in transistors). The drawn cell array is
-307 um x 139 um (42,673 um2) and passes DRC with no error and LVS. The
-routed decoder takes a 138.8 um square die (19,264 um2) with 5,392 um2 of
-cells (67 flip-flops, 89 logic cells, 9 inverters, 102 buffers from timing
-repair and 30 clock-tree cells) at 51 % utilisation (flow bench of the same run). The
-bias, summing stage, level shifters, drivers and comparator are not drawn
-yet.
+At tt the channel draws 5.25 mW with the code toggling between 0 and 1023
+every cycle: 1.574 mA from vdda and 44.9 uA from vddd (power bench, decoder
+as its synthesised gate netlist in transistors). In power-down it draws
+0.056 uA from vdda (0.281 uA at ff_hot) and 0.184 uA from vddd with the
+clock running and the code static. The drawn cell array is 307 um x 139 um
+(42,673 um2) and passes DRC with no error and LVS. The routed decoder, with
+its clock gate, takes a 139.2 um square die with 5,441 um2 of cells at 51 %
+utilisation (flow bench of the same run). The bias, summing stage, level
+shifters, drivers and comparator are not drawn yet.
 
 Crossings and margins
 ~~~~~~~~~~~~~~~~~~~~~
@@ -418,7 +528,9 @@ ranges that the CI corners do not reach (``make crossings``, extracted array,
 doc/crossings.rst), with no miss. The saturation margin of every block at
 codes 0, 512 and 1023 at thirteen corners is at least 118 mV (``make
 margins``, schematic, doc/margins.rst). Both were run on an earlier tree
-(the files name their commands), and no circuit has changed since.
+(the files name their commands). Since then the bias OTA, fc_amp, the
+comparator, the bias and the summing stage have changed, and neither was
+run again.
 
 Conditions of use
 -----------------
@@ -426,6 +538,9 @@ Conditions of use
 Two limits of use follow from whole-channel runs outside CI (``make
 conditions``, extracted array, every other block from its schematic, one
 nominal run a point; doc/conditions.rst holds every run and its command).
+They were run before the changes for power-down and supply rejection and
+not again. In the sign-off run named under Results the full-scale steps
+settled within 113.1, 121.8 and 109.2 ns at tt, ss_cold and ff_hot.
 
 - **Shortest pulse.** The benches shape the SiPM current with a 5 ns
   first-order pole, which holds the N = 8 pulse 7.5 ns above its 300 mV
@@ -502,9 +617,9 @@ Results (bench model, nominal, extracted array in the transistor runs):
      - 0.0009
      - model
    * - gain error of the model's map (%)
-     - -0.0042
-     - -0.0074
-     - 0.0003
+     - 0.0018
+     - 0.0033
+     - -0.0004
      - model
    * - largest difference from the transistors at 64 codes (LSB)
      - 0.00056
@@ -512,50 +627,56 @@ Results (bench model, nominal, extracted array in the transistor runs):
      - 0.00088
      - model against extracted array
    * - delay (ns)
-     - 2.61
-     - 2.32
-     - 2.59
+     - 0.00
+     - 0.00
+     - 0.42
      - fitted to the extracted array's step
    * - time constant with the bench load (ns)
-     - 9.30
-     - 10.25
-     - 8.53
+     - 12.59
+     - 14.09
+     - 10.83
      - fitted to the extracted array's step
    * - c_out (pF)
-     - 0.325
-     - 0.563
-     - 0.132
+     - 1.146
+     - 1.523
+     - 0.707
      - fitted to the extracted array's step
-   * - settling of a full-scale step to 0.5 LSB, model (ns)
-     - 74.1
-     - 81.0
-     - 68.2
+   * - settling of a full-scale step up / down to 0.5 LSB, model (ns)
+     - 100.2 / 114.0
+     - 111.2 / 122.5
+     - 90.2 / 121.9
      - model
-   * - the same, transistors with the gates from sources (ns)
-     - 118.5
-     - 118.7
-     - 117.8
+   * - the same, transistors through the shifters and drivers (ns)
+     - 100.1 / 113.8
+     - 111.2 / 122.3
+     - 90.2 / 110.0
      - extracted array
 
 The model reproduces the map to well under a thousandth of an LSB at codes
 it was not built from, because the thermometer code switches whole segments
-and each binary segment's weight drifts only with the output voltage. It
-does not reproduce the small slow part of the transistors' step: after the
-step up at tt vth passes its final value and stands up to 1.1 LSB high about
-70 ns after the edge, and after the step down it rings once (6.7 LSB under at
-70 ns, then 1 LSB over at 100 ns; tt run of the model bench). The model takes its delay and time constant from the
-crossing of half the step and the entry into 16 LSB, so it settles to
-0.5 LSB some 40 ns sooner than the transistors. Use the transistor figures
-(Conditions of use) for the time after a code change.
+and each binary segment's weight drifts only with the output voltage. Its
+step is fitted to a transistor step that comes through the kit's buffers,
+the level shifters and the switch drivers, so the fitted delay and c_out now
+include the drivers. Besides the delay and the time constant, the model has
+a slow part for each direction (a band-pass response with its own size,
+period and quality), fitted to the tail of the transistor step. At tt, the
+row's corner, it settles within 0.23 % of the transistors' time. At ff_hot
+the fit of the step down settles on its 32 LSB bound and is 10.8 % slow;
+ss_cold agrees within 0.2 %. Use the transistor figures (Conditions of use)
+for the time after a code change.
 
 Decoder
 -------
 
 rtl/chathresh_dec.sv decodes code[9:4] into the thermometer t[62:0], passes
-code[3:0] to b[3:0], and retimes all 67 bits in one register on clk. A
-self-checking bench (tb/chathresh_dec_tb.sv) runs every code and compares
-with its own model, and a reset test (tb/chathresh_dec_reset_tb.sv) fails on
-any unknown output bit after reset. In the channel benches the RTL runs in
+code[3:0] to b[3:0], and retimes all 67 bits in one register on clk. The
+register's clock passes through the kit's clock gate sg13g2_lgcp_1, which pd
+closes, so the code is kept in power-down. A self-checking bench
+(tb/chathresh_dec_tb.sv) runs every code and compares with its own model,
+holds the code over three edges in power-down and takes the new one on the
+first edge after it, and a reset test (tb/chathresh_dec_reset_tb.sv) fails
+on any unknown output bit after reset, with pd unknown until reset is
+released. In the channel benches the RTL runs in
 ngspice's d_cosim with Icarus and drives the level shifters through the
 kit's buffer cells; the power bench runs its synthesised gate netlist as
 transistors.
@@ -565,7 +686,7 @@ The decoder goes through the kit's stock OpenROAD flow by ``make flow``
 the slow and fast corners repaired together and a 5 % derate.
 
 In the run named under Results the worst setup slack over both corners was
-4.530 ns and the worst hold slack 0.151 ns, each with its corner's Liberty
+4.552 ns and the worst hold slack 0.152 ns, each with its corner's Liberty
 loaded alone in OpenROAD on the routed design and its extracted
 parasitics, and the detailed router left no violation. The flow's own
 ``make lvs`` is not used.
