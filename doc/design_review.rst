@@ -282,9 +282,12 @@ benches hold no part of the array and run on the schematic.
        driver, fc_amp's zero resistor returns to vdda, and V_S and vbc are
        bypassed to vdda by 5 pF each (doc/design_notes.rst, Supply
        rejection). Two paths remain at 10 MHz.
-     - Clean-clone run at 16688dc. psrr (small-signal, whole analog core, one transient point agreeing
-       to 0.1 %): met at 100 kHz and 1 MHz at every corner and both codes,
-       missed at 10 MHz (1.24 to 2.09 LSB worst), listed in signoff/pending.
+     - Clean-clone run at 16688dc. psrr (small-signal, whole analog core):
+       met at 100 kHz and 1 MHz at every corner and both codes, missed at
+       10 MHz (1.24 to 2.09 LSB worst), listed in signoff/pending. A
+       transient at 10 MHz agreed with the sweep to 0.03 % at tt on the tree
+       before the comparator was merged (doc/design_notes.rst); it was not
+       run again.
    * - F3
      - A 60 pe flash at ss, 3.0 V, 125 C pushed the sig follower's current
        source into triode; the shared gate icmp rose by 49 mV and vth moved
