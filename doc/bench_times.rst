@@ -9,7 +9,7 @@ Each ngspice run uses one thread. Two kinds of time are given here:
   otherwise. Where the command ran more than one run, the time is divided by
   the number of runs.
 - The wall time of each run in the clean-clone run of ``.ci/run`` at commit
-  5b246e5, where ``signoff run`` keeps eight runs going at once. It is read
+  16688dc, where ``signoff run`` keeps eight runs going at once. It is read
   from the modification times of the files in each run folder, first to
   last (links left out).
 
@@ -26,39 +26,69 @@ The plan allows 4 minutes a linearity run, 2 minutes a scan point and
      - time-out
    * - power (synthesised decoder, 1250 ns)
      - 1
-     - 771 s
-     - 592 s
+     - 771 s (before power-down)
+     - 821 s
      - 50 min
+   * - scan (whole channel, 800 ns)
+     - 35 (N = 1 to 8 at 3 corners, 9 under mismatch, 2 pinned rows)
+     - 104 s (three runs at N = 8 in 312 s, before power-down)
+     - 91 s / 510 s (the longest two are the mismatch samples that fell back to the transient operating point)
+     - 30 min
+   * - startup (30 us of the whole channel)
+     - 7
+     - 299 s (before power-down)
+     - 212 s / 260 s
+     - 30 min
+   * - pd (16 us of the whole channel) *new*
+     - 3
+     - not measured on its own
+     - 301 s / 323 s
+     - 30 min
+   * - powerup (28 us of the whole channel) *new*
+     - 2
+     - 324 s (ss_cold, an early form of the circuit)
+     - 367 s / 370 s
+     - 30 min
+   * - pd_logic (synthesised decoder, 1250 ns, pd high) *new*
+     - 1
+     - not measured on its own
+     - 254 s
+     - 30 min
    * - linearity (three DC sweeps of 1024 codes)
      - 15 (5 samples at 3 corners)
-     - 44 s (5 samples in 220 s, before 016f9bb was committed)
-     - 40 s / 46 s
+     - 44 s
+     - 53 s / 64 s
      - 30 min
    * - settling (two operating points, 950 ns of the whole channel)
      - 4 (3 corners and ss_cold at 125 C)
-     - 76 s (tt and tt at 125 C in 151 s)
-     - 60 s / 201 s
+     - 76 s
+     - 81 s / 119 s
      - 20 min
-   * - startup (30 us of the whole channel)
-     - 7 (3 corners, two supply orders at ss_cold and ff_hot)
-     - 299 s (tt, both supplies together)
-     - 171 s / 245 s
-     - 30 min
-   * - scan (whole channel, 800 ns)
-     - 35 (N = 1 to 8 at 3 corners, 9 under mismatch, 2 pinned rows)
-     - 104 s (three runs at N = 8 in 312 s)
-     - 56 s / 202 s
+   * - overload (whole channel, 60 pe and 8 pe flashes) *new*
+     - 4
+     - not measured on its own
+     - 73 s / 99 s
      - 15 min
    * - comparator (bias from vi_bias)
      - 124 (4 nominal, 120 under mismatch)
-     - 11.5 s (tt and tt at 125 C in 22.9 s)
-     - 8 s / 20 s
+     - 11.5 s
+     - 13 s / 31 s
      - 5 min
    * - comparator_offset (bias from vi_bias)
      - 90
-     - 5.5 s (tt, nominal)
-     - 4 s / 5 s
+     - 5.5 s
+     - 7 s / 11 s
      - 5 min
+   * - model (DAC sweep, step through the drivers, tail fit, model sweep and step)
+     - 3
+     - not measured on its own
+     - 64 s / 75 s
+     - 12 min
+   * - psrr (small-signal sweep of the analog core) *new*
+     - 6 (2 codes at 3 corners)
+     - not measured on its own
+     - 32 s / 37 s
+     - 10 min
    * - comparator_top
      - 2
      - 5.4 s (ss_cold, -40 C)
@@ -106,37 +136,31 @@ probe on the dump loop).
 
 How the time-outs were chosen: each is at least three times the longest wall
 time of that bench in a whole sign-off run, and no bench has less than
-5 minutes. In the clean-clone run at 5b246e5 the ratio is 5.1 for power
-(50 min against 592 s), 6.0 for settling, 4.5 for scan, 7.3 for start-up,
-12 for model and 9 for flow. Linearity keeps its 30 minutes from the time
-when a run took 300 to 390 s; it now takes under a minute. The longest
-settling run (ss_cold) and the longest scan run (ff_hot at -40 C) were the
-two whose operating point came from ngspice's transient fallback, 20 us of
-the whole channel at 10 ns steps. With the nodesets of
-benches/lib/op_reset.sp the settling run at ss_cold took 71 s of wall time
-(``signoff sim signoff/chathresh.toml settling --corner ss_cold -j 1``). The longest runs are listed first in
-signoff/chathresh.toml, so that they start first.
+5 minutes. In the clean-clone run at 16688dc the ratio is 3.7 for power
+(50 min against 821 s), 5.6 for pd, 4.9 for powerup, 7.1 for pd_logic,
+6.9 for start-up, 10 for settling, 9.1 for overload, 9.6 for model and 16
+for psrr. The scan had 15 minutes in that run, and its two mismatch samples
+that fell back to ngspice's transient operating point took 510 s, a ratio
+of only 1.8. Its time-out was raised to 30 minutes after the run (3.5
+times), and that change has not been through a clean-clone run. The longest
+runs are listed first in signoff/chathresh.toml.
 
 Linearity took 291 s of CPU time a run while it stepped through 147
 operating points with ``op``. It now sweeps all 1024 codes three times with
 ``.dc``, each point starting from the one before, and takes about 44 s
-(doc/design_notes.rst). Power takes 771 s, and 685 s with ``--schematic``,
-against 254 s on the first channel; it gave 4.98 and 4.96 mW. Scan and
-settling stay inside their allowances.
+(doc/design_notes.rst).
 
-The whole of ``.ci/run`` on a clean clone at 5b246e5, with set-up, build,
-layout, tests and both sign-off runs, took 20 min 38 s of wall time and
-135 CPU minutes (134 min 2 s user, 1 min 9 s system). The spec step of
-``signoff run signoff/chathresh.toml`` took 1148 s, and its fault step
-46 s. Of the CPU time, the scan takes about 41 minutes, the comparator
-benches 34, start-up 23, linearity 11 and power 10 (sums of the wall times
-above). The power run of 592 s, which starts first, sets the shortest
-possible length of the spec step. The clean-clone run at 215a083, before the
-sweep code was shared between the benches, gave the same figures in
-23 min 21 s and 154 CPU minutes (the cause of the difference was not
-looked for), and the run at
-c1f04cf, with linearity by operating points, took 31 min 48 s and 222 CPU
-minutes.
+The whole of ``.ci/run`` on a clean clone at 16688dc, with set-up, build,
+layout, tests and both sign-off runs, took 38 min 37 s of wall time and
+261 CPU minutes (259 min 17 s user, 1 min 31 s system), against 20 min
+38 s and 135 CPU minutes at 5b246e5. The spec step of ``signoff run
+signoff/chathresh.toml`` took 1898 s, and its fault step 342 s. Of the CPU
+time, the scan takes about 77 minutes, the comparator benches 56, start-up
+28, pd 16, linearity 14, power 14, powerup 12 and overload 6 (sums of the
+wall times above). The new power-down, power-up and overload rows come
+after the locked rows and start late, so the spec step ends with them. CI
+is therefore above the 30 minutes aimed at; shorter power-down and
+power-up decks have not been tried.
 
 Runs outside CI:
 
