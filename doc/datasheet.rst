@@ -177,6 +177,42 @@ toggling every clock cycle drew 11.7 uA from vddd at tt. When pd falls the bias 
 supply ramp, and vth returns to the kept code within the wake time. A flash
 on sig during power-down, and the wake itself, give no hit.
 
+.. list-table::
+   :header-rows: 1
+
+   * - figure (clean-clone run at 16688dc, extracted array)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - vdda current with pd high (uA)
+     - 0.056
+     - 0.035
+     - 0.281
+   * - vddd current with pd high, clock running, code static (uA)
+     - 0.184
+     -
+     -
+   * - wake, pd low to vth within 0.5 LSB at code 184 (us)
+     - 2.49
+     - 2.31
+     - 2.91
+   * - power-up with vref 10 us late: vref to vth within 0.5 LSB (us)
+     -
+     - 4.49
+     - 5.58
+   * - the same: largest vth before vref arrives (mV)
+     -
+     - 3.1
+     - 4.2
+   * - rising edges of hit during power-up, power-down and wake
+     -
+     - 0
+     - 0
+
+The ss_cold figure of the vdda current is the pd bench's, whose row holds
+only tt and ff_hot. The vddd current was taken with the decoder as its
+synthesised gate netlist in transistors; the other rows run its RTL.
+
 Results
 -------
 
