@@ -205,7 +205,7 @@ on sig during power-down, and the wake itself, give no hit.
      - 3.1
      - 4.2
    * - rising edges of hit during power-up, power-down and wake
-     -
+     - 0 (no power-up run)
      - 0
      - 0
 

@@ -720,9 +720,10 @@ Power-down and power-up
 pd reaches the analog blocks through its own level shifter (xls_pd in
 chathresh_core) as pdh and pdhb. In power-down vbp is pulled to vdda, the
 NMOS reference nref and every sink on it are pulled to vss, su is held at vss
-and its pull-up is cut, the follower is cut in its drain, the bias OTA's tail
-is off and its first-stage output is held low, both amplifiers' bias diodes
-and the CG gates are pulled to vdda, and the comparator gets off. The decoder
+and its pull-up is cut, the follower is cut in its drain and its gate is held
+high, the bias OTA's tail is off and its first-stage output is held low, both
+amplifiers' bias diodes and the CG gates are pulled to vdda, and the
+comparator gets off. The decoder
 stops its register clock through sg13g2_lgcp_1 and keeps the code. off comes
 from a NAND of pdhb and ok, where ok is an 8-unit copy of I_REF into 1 MOhm
 of rhigh and 1 pF. It stays high at any supply while there is no reference
@@ -737,8 +738,10 @@ We met these failures on the way:
   took microseconds to slew o1 down to where its output stage conducts. vth
   stayed near 8 mV at code 184 (``signoff sim signoff/chathresh.toml pd
   --corner tt``, schematic, with vdda drawing 50 uA instead of about 1.5 mA).
-  o1 is now held low in power-down, so the OTA's output is high, and the
-  follower is cut in its drain by xpd2 instead. It conducts as soon as pd
+  o1 is now held low in power-down, the OTA's output (the follower gate) is
+  held high, and the follower is cut in its drain by xpd2 instead. (The bias
+  OTA was redesigned with PMOS inputs for supply rejection afterwards; the
+  same scheme serves it, with xpd5 holding its output high.) It conducts as soon as pd
   falls, as on a supply ramp, and vth then settled at code 184 within 2.94 us
   at tt, 2.61 us at ss_cold and 3.30 us at ff_hot (same bench).
 - **The bias ran without vref.** With the kick gated by vref (xsu5) the first
