@@ -142,7 +142,8 @@ time of that bench in a whole sign-off run, and no bench has less than
 for psrr. The scan had 15 minutes in that run, and its two mismatch samples
 that fell back to ngspice's transient operating point took 510 s, a ratio
 of only 1.8. Its time-out was raised to 30 minutes after the run (3.5
-times), and that change has not been through a clean-clone run. The longest
+times), and the clean-clone run of ``.ci/run`` at a915a34, with that change
+and the documents, passed in 39 min 15 s with the same verdicts. The longest
 runs are listed first in signoff/chathresh.toml.
 
 Linearity took 291 s of CPU time a run while it stepped through 147
