@@ -47,10 +47,10 @@ xrl3 rl2 vss vss rppd w=2e-6 l=30.6e-6 m=1 b=0 sw_et={et}
 * POWER-DOWN
 * Both amplifiers lose their sinks in vi_bias, so their bias diodes are pulled up here, and
 * CG_S and CG_D are cut so that vth falls to vss through R_L.
-xpd1 gs pdhb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1
-xpd2 gd pdhb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1
-xpd3 ibs pdhb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1
-xpd4 ibd pdhb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+xpd1 gs pdhb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1  ; off in use, holds only gates
+xpd2 gd pdhb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1  ; off in use, holds only gates
+xpd3 ibs pdhb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1  ; off in use, holds only gates
+xpd4 ibd pdhb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1  ; off in use, holds only gates
 
 * SUPPLY FILTER
 * V_S must follow vdda well past the loop's bandwidth, because s carries more capacitance to

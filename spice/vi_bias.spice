@@ -102,14 +102,14 @@ xpd4 su pdh vss vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1      ; kick held off
 * An 8-unit copy of I_REF (3.125 uA) into 1 MOhm of rhigh. ok crosses the NAND's threshold
 * near half the nominal current, about 0.7 us after the current arrives through 1 pF, and
 * with no current it sits at vss at any supply. off is high in power-down at once.
-xva1 cva vbp vdda vdda sg13_hv_pmos w=12u l=8u ng=8 m=1
-xva2 ok vbc cva vdda sg13_hv_pmos w=8u l=1u ng=2 m=1
-xva3 ok vss vss rhigh w=0.5e-6 l=338e-6 m=1 b=0
-xva4 ok vss cap_cmim w=26u l=26u m=1
-xva5 off ok vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1
-xva6 off pdhb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1
-xva7 off ok va vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1
-xva8 va pdhb vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1
+xva1 cva vbp vdda vdda sg13_hv_pmos w=12u l=8u ng=8 m=1   ; 8 array units, 3.125 uA
+xva2 ok vbc cva vdda sg13_hv_pmos w=8u l=1u ng=2 m=1      ; cascode at the array's density
+xva3 ok vss vss rhigh w=0.5e-6 l=338e-6 m=1 b=0           ; 1 MOhm, 3.1 V at full current
+xva4 ok vss cap_cmim w=26u l=26u m=1                      ; 1 pF, release about 0.7 us late
+xva5 off ok vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1   ; NAND, drives only gates
+xva6 off pdhb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; NAND, drives only gates
+xva7 off ok va vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1      ; series pair at twice the width
+xva8 va pdhb vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1    ; series pair at twice the width
 
 * gate line wire load to the array
 xcw1 gate vss cparasitic C=20f
