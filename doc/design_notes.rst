@@ -761,6 +761,13 @@ We met these failures on the way:
   following its inputs, which no clock gate stops. The row is about the clock
   with a static code, so the deck now holds the code at 1023, and the
   datasheet asks for a static code in power-down.
+- **The planted kick fault gave an error instead of a failed row.** In the
+  clean-clone run at 4864113 the patched copy drew 54.6 uA in power-down,
+  but vth then never settled after the wake, and the pd post script stopped
+  before it printed any figure, so signoff saw no value for pd_current_vdda.
+  The script now prints the currents and hit counts first and leaves only
+  wake_us out when the wake does not settle (tests/test_pd_post.py); in the
+  run at 16688dc the fault failed pd_current_vdda.
 - **Current left in power-down.** With the comparator's bias lines left to
   float after its sink stopped, vdda drew 1.12 uA at tt, 4 us after pd
   (``signoff sim signoff/chathresh.toml pd --corner tt``, schematic), and
