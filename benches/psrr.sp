@@ -102,11 +102,12 @@ vexpect expect 0 {(code + 8)*1.5625m}
 
 .control
 optran 1 1 1 10n 20u 10u
-save vth expect
+save vth expect xcore.xcmp.fn xcore.xcmp.fp
 op
 let expected = v(expect)
 let vth_dc = v(vth)
 echo "vth_v = $&vth_dc"
+set vth_level = $&vth_dc
 if abs(vth_dc - expected) > 0.05*expected
   echo "error: vth at the operating point is $&vth_dc V, a switch driver may be metastable"
   quit 1
@@ -114,5 +115,19 @@ end
 ac dec 20 10k 100meg
 let magnitude = abs(v(vth))
 wrdata psrr.dat magnitude
+
+* TRIP POINT
+* The comparator decides on fn - fp, so its threshold at sig moves by that difference over
+* the gain from sig to fp. Both are taken with sig held at vth, where a decision is made.
+alter vsig dc = $vth_level
+op
+ac dec 20 10k 100meg
+let pair = abs(v(xcore.xcmp.fn) - v(xcore.xcmp.fp))
+wrdata pair.dat pair
+alter vdda ac = 0
+alter vsig ac = 1
+ac dec 20 10k 100meg
+let follower = abs(v(xcore.xcmp.fp))
+wrdata follower.dat follower
 .endc
 .end

@@ -35,6 +35,20 @@ def worst_ripple(freq, magnitude, frequencies=FREQUENCIES):
     return ripples, max(ripples.values())
 
 
+def worst_trip(freq, pair, follower, frequencies=FREQUENCIES):
+    """Ripple of the trip point referred to sig at each named frequency, and the largest.
+
+    pair is |fn - fp| per volt on vdda and follower |fp| per volt on sig, on the same sweep.
+    """
+    if np.shape(pair) != np.shape(follower):
+        raise PsrrError("pair and follower records differ in length")
+    ripples = {}
+    for target in frequencies:
+        gain = magnitude_at(freq, follower, target)
+        ripples[target] = ripple_lsb(magnitude_at(freq, pair, target) / gain)
+    return ripples, max(ripples.values())
+
+
 def label(frequency):
     """100khz, 1mhz, 10mhz: a frequency as it appears in a figure's name."""
     for unit, scale in (("mhz", 1e6), ("khz", 1e3)):

@@ -67,13 +67,50 @@ def run_post(tmp_path):
     return subprocess.run([sys.executable, "benches/psrr_post.py"], cwd=root, env=env, capture_output=True, text=True)
 
 
+def write_trip(path, pair, follower):
+    write_sweep(path / "pair.dat", FREQ, np.full(FREQ.shape, pair))
+    write_sweep(path / "follower.dat", FREQ, np.full(FREQ.shape, follower))
+
+
 def test_post_prints_the_worst(tmp_path):
     write_sweep(tmp_path / "psrr.dat", FREQ, 2 * np.pi * FREQ * 4e3 * 1e-13)
+    write_trip(tmp_path, 0.02, 0.5)
     result = run_post(tmp_path)
     assert result.returncode == 0
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["ripple_lsb"]) == pytest.approx(0.6434, rel=1e-3)
     assert float(figures["ripple_100khz_lsb"]) == pytest.approx(0.006434, rel=1e-2)
+    assert float(figures["trip_lsb"]) == pytest.approx(1.024, rel=1e-3)
+    assert float(figures["trip_10mhz_lsb"]) == pytest.approx(1.024, rel=1e-3)
+
+
+def test_trip_is_referred_to_sig():
+    pair = np.full(FREQ.shape, 0.02)
+    _, unity = psrr.worst_trip(FREQ, pair, np.ones_like(FREQ))
+    _, half = psrr.worst_trip(FREQ, pair, np.full(FREQ.shape, 0.5))
+    assert unity == pytest.approx(0.512, rel=1e-3)
+    assert half == pytest.approx(2 * unity, rel=1e-6)
+
+
+@pytest.mark.parametrize("low_end_worse", [True, False])
+def test_worst_trip_on_either_side(low_end_worse):
+    pair = np.where(FREQ < 3e5, 0.01, 0.002) if low_end_worse else np.where(FREQ < 3e5, 0.002, 0.01)
+    ripples, worst = psrr.worst_trip(FREQ, pair, np.ones_like(FREQ))
+    assert worst == pytest.approx(0.256, rel=1e-3)
+    assert worst == max(ripples.values())
+    assert (ripples[100e3] > ripples[10e6]) == low_end_worse
+
+
+def test_trip_records_of_different_length_are_refused():
+    with pytest.raises(psrr.PsrrError):
+        psrr.worst_trip(FREQ, np.full(FREQ.shape, 0.01), np.ones(FREQ.size - 1))
+
+
+def test_post_fails_without_the_trip_sweeps(tmp_path):
+    write_sweep(tmp_path / "psrr.dat", FREQ, 2 * np.pi * FREQ * 4e3 * 1e-13)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "trip_lsb" not in result.stdout
 
 
 def test_post_fails_without_data(tmp_path):
