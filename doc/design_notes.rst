@@ -603,11 +603,11 @@ Benches
   written here and in the README.
 - **Whole-channel operating point from the reset state.** With the nodesets
   of benches/lib/op_reset.sp the whole channel converges by Newton from the
-  reset state (code 0), and the transient fallback is no longer met. The file
-  holds 792 nodes of the channel: bias lines, summing stage, comparator,
-  shifter and driver latches and the inner nodes of the extracted array.
-  scripts/op_reset.py writes it from the initial transient solutions of the
-  settling run at ss_cold (3.0 V) and the scan at ff, 3.6 V, -40 C, both
+  reset state (code 0), and the transient fallback is no longer met. The
+  first file held 792 nodes of the channel: bias lines, summing stage,
+  comparator, shifter and driver latches and the inner nodes of the extracted
+  array. scripts/op_reset.py wrote it from the initial transient solutions of
+  the settling run at ss_cold (3.0 V) and the scan at ff, 3.6 V, -40 C, both
   taken from the fallback: a node that followed vdda between the two points
   keeps its offset from vdda, any other node its mean, and one block of
   plain values is written for each of 3.0, 3.3 and 3.6 V. On scratch copies
@@ -633,6 +633,60 @@ Benches
   ngspice log (chathresh/oplog.py), and keeps
   ``optran`` as the last resort. Rows op_fallback_settling (ss_cold) and
   op_fallback_scan (ff_hot at -40 C) hold it at 0 where it was met.
+- **Nodesets written again for the current channel.** The first file
+  predated the PMOS-input bias OTA, the fc_amp zero returned to vdda, the pd
+  pin with its bias-valid detector and the comparator's off input. 305 nodes
+  of the channel had no nodeset (pd, pdh, pdhb, off, the detector, the
+  comparator's hold delay), the bias OTA's inner nodes x1 and o1 stood 2.1 V
+  above their solution and the fc_amp ccz nodes 3.6 V below it. Nominal runs
+  still converged by gmin stepping, but in ``signoff sim
+  signoff/chathresh.toml scan --corner ff_hot --at pe=8 --samples 3 --out
+  build/sim/opfall_ff`` (and ``--corner ss_cold``, build/sim/opfall_ss)
+  ff_hot sample 1 and ss_cold sample 3 failed dynamic and true gmin stepping
+  and source stepping, and took 525 s and 516 s against 103 to 125 s for the
+  other runs. Their points from the ramp equal those that Newton finds with
+  the new file, to 1.4 mV and 26 uV, except the floating pd_top nodes of the
+  switch drivers at -40 C. scripts/op_reset.py now writes 832 nodes from the
+  nominal scans at N = 8 at ss_cold (3.0 V, -40 C) and ff_hot (3.6 V,
+  125 C), and leaves pd to the stimulus like rst_n. On scratch copies (an
+  ``op`` alone) the end points matter:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - run
+       - ss_cold and ff, 3.6 V, -40 C
+       - ss_cold and ff_hot
+     * - tt
+       - Newton, 6.9 s
+       - Newton, 7.1 s
+     * - ff_hot
+       - true gmin stepping, 52.8 s
+       - Newton, 7.5 s
+     * - ff, 3.6 V, -40 C
+       - Newton, 6.6 s
+       - Newton, 6.7 s
+     * - ff_hot sample 1
+       - Newton, 7.6 s
+       - Newton, 7.2 s
+     * - ss_cold sample 3
+       - Newton, 6.9 s
+       - dynamic gmin stepping, 35.8 s
+
+  ff_hot is a CI corner of every scan point, so the hot end point was kept.
+  The file without its comparator nodes let ff_hot sample 1 fall back again
+  and took 67 s of gmin stepping at ss_cold sample 3, so the file must be
+  written again whenever the comparator changes. Row op_fallback_scan_mismatch
+  reads the runs of scan_mismatch and shows a stale file. In ``signoff sim
+  signoff/chathresh.toml scan --corner tt,ss_cold,ff_hot --at pe=8 --samples 3
+  -j 2 --out build/sim/opfall_mm`` every run read op_fallback 0 and no error,
+  with Newton at tt, at ff_hot and at ff, 3.6 V, -40 C (59 to 92 s of wall
+  time a run) and dynamic gmin stepping at ss_cold and at tt, -40 C (92 to
+  124 s). signoff ran the three samples of each corner once for both
+  mismatch rows (18 runs in all). ``signoff sim signoff/chathresh.toml settling --corner ss_cold
+  --samples 0 --out build/sim/opfall_settling`` read op_fallback 0 at 3.0 V
+  and -40 C (dynamic gmin stepping) and at 125 C (Newton), with 121.79 and
+  137.76 ns.
 - **Too few nodesets.** Nodesets on the 469 shifter and driver nodes alone,
   or on 16 bias and summing nodes (vbp, vbc, s, d, gs, gd, vth and the bias
   currents), still fell back at ss_cold (scratch copy of the settling run,

@@ -309,7 +309,10 @@ benches hold no part of the array and run on the schematic.
        those benches prints op_fallback read from its log.
      - Clean-clone run at 16688dc. op_fallback_settling (ss_cold) and op_fallback_scan (ff_hot at
        -40 C): 0 and 0. Two mismatch samples of the scan still fell back
-       (op_fallback = 1, counted correctly), listed in signoff/pending.
+       (op_fallback = 1, counted correctly). With op_reset.sp written
+       again from the current channel all nine samples read 0
+       (build/sim/opfall_mm, doc/design_notes.rst), held by
+       op_fallback_scan_mismatch.
    * - F5
      - The model bench drove the switch gates from ideal ramps, and the
        model settled in 74 ns against 118 ns on transistors at tt.

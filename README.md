@@ -135,10 +135,13 @@ settles to 0.5 LSB in 100.2 / 114.0 ns (up / down) at tt, where the transistors 
 113.8 ns, because its step now comes through the level shifters and drivers and it carries a fitted
 slow part for each direction. Every whole-channel run at the CI corners converged from the
 nodesets of benches/lib/op_reset.sp, except two mismatch samples of the scan at N = 8 (ff_hot
-sample 1 and ss_cold sample 3), which printed op_fallback = 1 and counted correctly; signoff notes
-them, and signoff/pending lists them. The vref-less part of the power-up run kept vth under 3.1 mV
-(ss_cold) and 4.2 mV (ff_hot) until vref arrived, and in power-down at ff_hot vddd drew 1.6 uA with
-the decoder as RTL (its buffers and the shifters' inputs only).
+sample 1 and ss_cold sample 3), which printed op_fallback = 1 and counted correctly. The file was
+older than the circuit. Written again from the current channel, it let all nine samples converge
+without the fallback (`signoff sim signoff/chathresh.toml scan --corner tt,ss_cold,ff_hot --at pe=8
+--samples 3 --out build/sim/opfall_mm`), and row op_fallback_scan_mismatch now holds them. The
+vref-less part of the power-up run kept vth under 3.1 mV (ss_cold) and 4.2 mV (ff_hot) until vref
+arrived, and in power-down at ff_hot vddd drew 1.6 uA with the decoder as RTL (its buffers and the
+shifters' inputs only).
 
 The drawn array (`make layout`, signoff/cell_array.toml) passed DRC with no error and matched its
 schematic in LVS. It is 307 um x 139 um, 42,673 um2, and its wiring adds 175 fF to s, 163 fF to d,
@@ -161,9 +164,9 @@ and signoff/chathresh.toml (the project's own rows: comparator_fire, comparator_
 comparator_fire_hot, comparator_fire_mismatch_hot, comparator_top, comparator_offset,
 scan_code_high, scan_mismatch, scan_ff_cold, settling_ss_hot, startup_supply_order,
 startup_release, drivers, model_inl, model_dnl, model_gain, model_settling, op_fallback_settling,
-op_fallback_scan, overload_kick, overload_count, overload_kick_hot, powerup_false_hits,
-powerup_vref_late, pd_current_vdda, pd_current_vdda_hot, pd_current_vddd, wake, wake_false_hits,
-wake_count and psrr). Every row that is not met stands in
+op_fallback_scan, op_fallback_scan_mismatch, overload_kick, overload_count, overload_kick_hot,
+powerup_false_hits, powerup_vref_late, pd_current_vdda, pd_current_vdda_hot, pd_current_vddd, wake,
+wake_false_hits, wake_count and psrr). Every row that is not met stands in
 signoff/pending with its reason.
 
 ## Set-up and use
