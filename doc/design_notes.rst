@@ -984,6 +984,77 @@ comparator:
   that cancellation, and a mend of the comparator must come with one for the
   on-switch path, for example a V_S that follows vdda by less at full scale.
 
+The threshold that counts is the comparator's trip point at sig, not vth.
+The comparator decides on fn - fp, so the psrr bench now also holds sig at
+the operating-point vth, sweeps |fn - fp| for 1 V on vdda and the gain from
+sig to fp for 1 V on sig, and prints their ratio as ``trip_lsb`` (row
+psrr_trip). On the current comparator the trip point ripples far more than
+vth (``signoff sim signoff/chathresh.toml psrr --corner tt,ss_cold,ff_hot
+--at code=184,1023`` into build/sim/p5_psrr, extracted array):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code 184, 1 / 10 MHz
+     - code 1023, 1 / 10 MHz
+   * - tt
+     - 1.75 / 11.8
+     - 1.99 / 11.8
+   * - ss_cold
+     - 1.92 / 12.7
+     - 2.33 / 12.9
+   * - ff_hot
+     - 1.58 / 11.3
+     - 1.60 / 11.0
+
+At 100 kHz it is 0.18 to 0.34 LSB. The cause is RGI, the 19 kOhm that the
+overload mend put in front of the vth follower's gate gi. The follower's
+source fn moves with vdda by body effect, and at 10 MHz gi follows it through
+the 1.3 pF of gate rather than holding to vth through RGI. A scratch deck at
+tt, code 1023, showed gi at 0.53 V and fn at 0.61 V per volt on vdda, against
+0.25 V for fp. The sig-side follower has no such resistor, so the two sides
+no longer cancel.
+
+We tried three comparator designs against both rows, each together with two
+DAC mends, 20 kOhm of rppd between the master's gate node and the array's vbp
+(the master's node moved from vdda by 2.6 mV per volt at 10 MHz, and the
+array's 40 pF of gate then holds the line) and a 3.4 pF lower arm on V_S,
+which lets s follow vdda by about 0.6 above 1 MHz so that the on-switch path
+and the cells' capacitance to vdda cancel at full scale:
+
+- **Follower wells filtered to vdda** (250 kOhm of rhigh and 2 pF each, a
+  well of its own for each follower). psrr read 0.30 and 0.72 LSB at tt and
+  0.30 to 0.74 LSB at the other corners, and the trip point 0.21 to 0.68 LSB
+  (scratch decks, gain taken as 0.76). But fp couples into its own well
+  through the source junction and the channel, so a fast pulse sees a higher
+  follower gain than vth does. comparator_fire read 329.7 mV against a pulse
+  peak of 320 mV, so a pulse fires at about 0.95 of vth. We set it aside.
+- **Follower bodies on their sources**, with 150 fF of estimated well to
+  substrate on fp and fn. The gain is flat at about 1.0 and nothing moves by
+  body effect. psrr read 0.32 to 0.70 LSB at every corner and psrr_trip 0.45 and 0.50 LSB at
+  tt. comparator_fire rose to 315.6, 314.1 and 315.6 mV (310.9 mV at ss,
+  3.0 V, 125 C), comparator_offset fell to 3.37 mV at tt and comparator_top
+  and the scan at N = 1 at ss_cold passed, with tail1 at 0.10 V for a 12.5 mV
+  input at ss_cold. But overload_kick read 5.38, 4.71 and 6.28 mV, because fp
+  now swings 2.33 V in the flash (1.76 V before), and gi follows fn more
+  closely (+119 mV against +51 mV).
+- **The same with 1 pF on gi.** psrr read 0.27 to 0.67 LSB and psrr_trip
+  0.28 to 0.54 LSB at every corner, and the overload kick 1.37 mV at ff_hot.
+  But comparator_fire fell to 309.4, 309.4 and 307.8 mV and to 304.7 mV at
+  ss, 3.0 V, 125 C, against 308 mV. Even 25 fF on gi costs 3 mV of fire
+  limit there, and so did a larger RGI (295.3 mV with 80 kOhm) or 1 pF on fn
+  (298.4 mV). A comparator bias of 2.6 times reached only 307.8 mV, and a
+  clamp from fp to vss gated by fn made the kick larger (7.2 mV).
+
+The runs were ``signoff sim`` of comparator, psrr, overload,
+comparator_offset, comparator_top and scan (``--at pe=1``) into
+build/sim/p1_* to p4_*, and scratch copies of their run folders. None of the
+three is in the tree, so psrr and psrr_trip stay in signoff/pending. The
+comparator is redesigned next for the fine DAC, and the bodies on their
+sources give the flat gain that it needs, so the overload kick of that design
+is the part to solve there.
+
 The other rows after the mends, against the clean-clone run at 5b246e5 (the
 settling and linearity folders are named m1 but hold the final netlists):
 

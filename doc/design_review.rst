@@ -281,8 +281,13 @@ benches hold no part of the array and run on the schematic.
      - Four paths mended: the bias OTA now has PMOS inputs and an NMOS
        driver, fc_amp's zero resistor returns to vdda, and V_S and vbc are
        bypassed to vdda by 5 pF each (doc/design_notes.rst, Supply
-       rejection). Two paths remain at 10 MHz.
-     - Clean-clone run at 16688dc. psrr (small-signal, whole analog core):
+       rejection). The comparator's vth follower remains, and its gate behind
+       19 kOhm (the F3 mend) makes the trip point at sig ripple far more than
+       vth. Three comparator designs that met both rows missed the fire or
+       overload rows and are not in the tree.
+     - psrr_trip (trip point referred to sig, ``signoff sim`` into
+       build/sim/p5_psrr): 11.0 to 12.9 LSB at 10 MHz and 1.6 to 2.3 LSB at
+       1 MHz, pending. Clean-clone run at 16688dc. psrr (small-signal, whole analog core):
        met at 100 kHz and 1 MHz at every corner and both codes, missed at
        10 MHz (1.24 to 2.09 LSB worst), listed in signoff/pending. A
        transient at 10 MHz agreed with the sweep to 0.03 % at tt on the tree
