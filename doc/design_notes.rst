@@ -965,7 +965,10 @@ A transient with a 20 mV peak sine on vdda at 10 MHz agrees with the sweep.
 build/psrr_tran/tt_code_1023`` runs the netlist of that psrr run for 2 us and
 fits the sine over the last 5 periods. It gave 0.4045 LSB against 0.4044 LSB
 from the sweep at code 1023, and 2.0547 against 2.0542 LSB at code 184, tt,
-both after the mends. It ran once, outside CI, in about 1 min 50 s a code.
+both after the mends. It ran outside CI, in about 1 min 50 s a code.
+On the current tree the same script, run on
+build/sim/p5_psrr/spec/psrr/tt_code_1023.0, gave 1.6820 LSB against 1.6838
+LSB from the sweep, in 2 min 49 s.
 
 The row is still missed at code 184 because of a fifth path, in the
 comparator:

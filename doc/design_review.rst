@@ -290,9 +290,8 @@ benches hold no part of the array and run on the schematic.
        1 MHz, pending. Clean-clone run at 16688dc. psrr (small-signal, whole analog core):
        met at 100 kHz and 1 MHz at every corner and both codes, missed at
        10 MHz (1.24 to 2.09 LSB worst), listed in signoff/pending. A
-       transient at 10 MHz agreed with the sweep to 0.03 % at tt on the tree
-       before the comparator was merged (doc/design_notes.rst); it was not
-       run again.
+       transient at 10 MHz agreed with the sweep at tt, code 1023, to 0.1 %
+       on the current tree (1.6820 against 1.6838 LSB, doc/design_notes.rst).
    * - F3
      - A 60 pe flash at ss, 3.0 V, 125 C pushed the sig follower's current
        source into triode; the shared gate icmp rose by 49 mV and vth moved
