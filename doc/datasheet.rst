@@ -387,6 +387,12 @@ rows give the worst of their fixed-seed samples.
      - 1.83 / 2.09
      - 1.60 / 1.24
      - extracted array, small-signal, **missed**
+   * - psrr_trip, trip point referred to sig, codes 184 / 1023 (LSB)
+     - at most 1
+     - 11.84 / 11.76
+     - 12.74 / 12.93
+     - 11.28 / 11.01
+     - extracted array, small-signal, **missed**
    * - stability_bias (deg)
      - at least 45
      - 84.5
@@ -531,9 +537,14 @@ met, and both stand in signoff/pending with their best figures:
   once on N = 8 and stayed silent on N = 7 in every sample.
 - **psrr at 10 MHz.** vth ripple for 20 mV peak on vdda is 0.03 to 0.10 LSB
   at 100 kHz and 0.21 to 0.62 LSB at 1 MHz, within the row, but 1.24 to
-  2.09 LSB at 10 MHz (doc/psrr.png). The remaining paths are the body effect
-  of the comparator's vth follower, carried into vth through its gate, and
-  the gates of the on switches charged from s.
+  2.09 LSB at 10 MHz (doc/psrr.png). The remaining path is the body effect
+  of the comparator's vth follower, carried into vth through its gate.
+- **Trip point under supply ripple.** The comparator's trip point, referred
+  to sig, ripples by 1.6 to 2.3 LSB at 1 MHz and 11.0 to 12.9 LSB at 10 MHz
+  for 20 mV peak on vdda (0.18 to 0.34 LSB at 100 kHz). The vth follower's
+  gate sits behind 19 kOhm against overload kicks and follows its source,
+  which moves with vdda by body effect. A supply that carries ripple above
+  100 kHz must be filtered ahead of vdda until the comparator is redesigned.
 
 Six planted faults were each caught by their row in the same run: a Miller
 capacitor a tenth of its size (stability_bias), the bias resistor R_B closed

@@ -104,6 +104,7 @@ the bench holds no part of the array, and "model" that the figure is the Verilog
 | wake, pd low to vth within 0.5 LSB (us) | at most 20 | 2.49 | 2.31 | 2.91 | extracted array | met |
 | wake_false_hits, wake_count (rising edges, errors) | 0 | 0, 0 | 0, 0 | 0, 0 | extracted array | met |
 | psrr, codes 184 / 1023, worst of 0.1, 1 and 10 MHz (LSB) | at most 1 | 1.71 / 1.68 | 1.83 / 2.09 | 1.60 / 1.24 | extracted array, small-signal | missed at 10 MHz, listed in signoff/pending |
+| psrr_trip, trip point referred to sig, codes 184 / 1023, worst of 0.1, 1 and 10 MHz (LSB) | at most 1 | 11.84 / 11.76 | 12.74 / 12.93 | 11.28 / 11.01 | extracted array, small-signal | missed at 1 and 10 MHz, listed in signoff/pending |
 | stability_bias (deg) | at least 45 | 84.5 | 84.5 | 84.5 | extracted array | met |
 | stability_sum, codes 0 / 1023 (deg) | at least 45 | 98.6 / 68.4 | 99.0 / 61.4 | 92.6 / 95.5 | extracted array | met |
 | stability_dump, codes 0 / 1023 (deg) | at least 45 | 60.8 / 99.4 | 51.6 / 99.4 | 89.5 / 93.7 | extracted array | met |
@@ -166,7 +167,7 @@ scan_code_high, scan_mismatch, scan_ff_cold, settling_ss_hot, startup_supply_ord
 startup_release, drivers, model_inl, model_dnl, model_gain, model_settling, op_fallback_settling,
 op_fallback_scan, op_fallback_scan_mismatch, overload_kick, overload_count, overload_kick_hot,
 powerup_false_hits, powerup_vref_late, pd_current_vdda, pd_current_vdda_hot, pd_current_vddd, wake,
-wake_false_hits, wake_count and psrr). Every row that is not met stands in
+wake_false_hits, wake_count, psrr and psrr_trip). Every row that is not met stands in
 signoff/pending with its reason.
 
 ## Set-up and use
