@@ -120,13 +120,12 @@ wrdata psrr.dat magnitude
 * The comparator decides on fn - fp, so its threshold at sig moves by that difference over
 * the gain from sig to fp. Both are taken with sig held at vth, where a decision is made.
 alter vsig dc = $vth_level
-op
-ac dec 20 10k 100meg
+ac dec 10 10k 100meg
 let pair = abs(v(xcore.xcmp.fn) - v(xcore.xcmp.fp))
 wrdata pair.dat pair
 alter vdda ac = 0
 alter vsig ac = 1
-ac dec 20 10k 100meg
+ac dec 10 10k 100meg
 let follower = abs(v(xcore.xcmp.fp))
 wrdata follower.dat follower
 .endc

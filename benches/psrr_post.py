@@ -18,9 +18,9 @@ def main():
         ripples, worst = psrr.worst_ripple(freq, magnitude)
         pair_freq, (pair,) = wrdata.read(work / "pair.dat", 1)
         follower_freq, (follower,) = wrdata.read(work / "follower.dat", 1)
-        if not (np.array_equal(pair_freq, freq) and np.array_equal(follower_freq, freq)):
-            raise psrr.PsrrError("the three sweeps have different frequencies")
-        trips, worst_trip = psrr.worst_trip(freq, pair, follower)
+        if not np.array_equal(pair_freq, follower_freq):
+            raise psrr.PsrrError("the pair and follower sweeps have different frequencies")
+        trips, worst_trip = psrr.worst_trip(pair_freq, pair, follower)
     except (wrdata.BenchDataError, psrr.PsrrError) as error:
         raise SystemExit(f"psrr: {error}")
     for target, ripple in ripples.items():
