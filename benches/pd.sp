@@ -1,11 +1,11 @@
 chathresh power-down and wake-up
 * The channel starts in power-down, wakes at 0.5 us with code 0, takes code 184 at 3 us and
-* powers down again from 5 us to 10 us, with an N = 8 flash at 8 us that must not count. The
-* supply currents are averaged from 9 us to 9.9 us, and a second N = 8 flash at 15 us must count.
+* powers down again from 4 us to 9 us, with an N = 8 flash at 7 us that must not count. The
+* supply currents are averaged from 8 us to 8.9 us, and a second N = 8 flash at 14 us must count.
 
 .param code = 184
-.param tdown = 5u
-.param tup = 10u
+.param tdown = 4u
+.param tup = 9u
 .param bit9 = {floor(code/512) - 2*floor(code/1024)}
 .param bit8 = {floor(code/256) - 2*floor(code/512)}
 .param bit7 = {floor(code/128) - 2*floor(code/256)}
@@ -47,13 +47,15 @@ vcode0 code_src0 0 pwl(0 0 3u 0 3.001u {vddl*bit0})
 xch vdda vddd 0 vref_src clk_src rst_src
 + code_src9 code_src8 code_src7 code_src6 code_src5 code_src4 code_src3 code_src2 code_src1 code_src0
 + sig vth hit pd_src channel
-xsipm sig 0 sipm_source npe=8 tfire=8u npe2=8 tfire2=15u
+xsipm sig 0 sipm_source npe=8 tfire=7u npe2=8 tfire2=14u
 chit hit 0 20f
 
 .options method=gear reltol=1e-4 rshunt=1e12 gminfactor=3
+* The record ends 0.5 us after the second flash, whose tail is under 0.5 mV after
+* 300 ns, so a second firing on that tail would still be seen.
 .control
-tran 1n 16u 0 5n
-let down = (time gt 9u) and (time lt 9.9u)
+tran 1n 14.5u 0 5n
+let down = (time gt 8u) and (time lt 8.9u)
 wrdata pd.dat v(vth) v(hit) v(xch.pd) i(vdda) i(vddd) down v(sig) v(vdda)
 .endc
 .end

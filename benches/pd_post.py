@@ -13,8 +13,8 @@ from chathresh import powerdown, settling, startup, wrdata  # noqa: E402
 LSB = 1.6 / 1024
 CODE = 184
 TARGET = (CODE + 8) * 1.2 / (64 * 48e3) * 4e3
-WAKE = 10e-6
-FLASH = 15e-6
+WAKE = 9e-6
+FLASH = 14e-6
 
 
 def wake_time(time, vth, pd):
