@@ -1,13 +1,15 @@
 chathresh start-up
 * Both supplies and vref ramp from 0 V in 10 us (order 0 together, 1 vdda first,
 * 2 vddd first, 5 us apart). Reset is released and three clock edges load code
-* 1023 once both supplies are up, and the record runs 20 us past that point.
+* 1023 once both supplies are up, and the record runs 12 us past that point.
 
 .param order = 0
 .param ta = {order == 2 ? 5u : 0}
 .param td = {order == 1 ? 5u : 0}
 .param tup = {max(ta, td) + 10u}
-.param stop = {tup + 20u}
+* The record holds a start-up of up to about 11 us and the 1 us settled tail
+* that the post script needs. A slower start-up ends unsettled and fails its row.
+.param stop = {tup + 12u}
 
 .include spice/dac.spice
 .include spice/chathresh_core.spice
