@@ -57,9 +57,11 @@ chit hit 0 20f
 * The nodesets of op_reset.sp let Newton converge from the reset state. Where it
 * still fails, the operating point comes from a 20 us transient with the supplies
 * ramped over 10 us, and the post script prints op_fallback = 1.
+* Between the flashes nothing moves but the clock, and steps of up to 2 ns serve
+* there. Around each flash the error control keeps them far shorter.
 .control
 optran 1 1 1 10n 20u 10u
-tran 0.1n 800n 0 1n
+tran 0.1n 800n 0 2n
 let first = (time gt 395n) and (time lt 500n)
 let second = (time gt 695n) and (time lt 800n)
 let quiet = (time gt 300n) and not (first or second)
