@@ -160,8 +160,128 @@ time, the scan takes about 77 minutes, the comparator benches 56, start-up
 28, pd 16, linearity 14, power 14, powerup 12 and overload 6 (sums of the
 wall times above). The new power-down, power-up and overload rows come
 after the locked rows and start late, so the spec step ends with them. CI
-is therefore above the 30 minutes aimed at; shorter power-down and
-power-up decks have not been tried.
+is therefore above the 30 minutes aimed at. The whole-channel decks have
+since been shortened (next section), which does not bring it there alone.
+
+Shorter whole-channel decks
+---------------------------
+
+The long whole-channel decks were cut where nothing was measured, and every
+corner of every row still runs:
+
+- pd: pd rises 1 us after code 184 is loaded instead of 2 us, since vth is
+  within 0.5 LSB of the code 0.1 to 0.6 us after the load at every CI corner.
+  The flash in power-down, the current window and the second wake keep their
+  places 3, 4 and 5 us after pd rose, and the record ends 0.5 us after the
+  second flash instead of 1 us. The run is 14.5 us long instead of 16 us.
+- powerup: vref reaches 1.2 V 4 us after the supply ramp instead of 10 us.
+  Without vref, vth moved by less than 10 uV and off stayed at vdda from
+  0.5 us after the ramp onwards at ss_cold and ff_hot, so the last 6 us of
+  waiting showed nothing. The run is 22 us long instead of 28 us.
+- startup: the record ends 12 us after both supplies are up instead of
+  20 us (22 us and 27 us long instead of 30 us and 35 us). The slowest
+  start-up at the CI corners is 6.2 us (ss_cold, vddd first), and the record
+  holds start-ups of up to about 11 us with the 1 us settled tail that the
+  post script needs. A slower start-up ends unsettled and fails its row.
+- scan: the step may grow to 2 ns instead of 1 ns. Away from the flashes
+  every step sat at the 1 ns limit, while the truncation-error control keeps
+  the steps in the flash windows near 0.15 ns. At tt and N = 8, vth and hit
+  agreed within 1.2 uV and 33 uV, and hit rose at 408.83 ns in both runs.
+
+The runs below used ``/usr/bin/time signoff sim signoff/chathresh.toml BENCH
+--corner CORNER -j 1 --samples 0``, with ``--at order=0`` or ``order=2`` for
+start-up and ``--at pe=8`` or ``pe=1`` for the scan (nine runs each: the
+plain point, lsb_high = 5 and -40 C at all three corners). The earlier decks
+ran from a copy of 6143ee1 and the shorter ones at 1fc3f2f. The CPU time of
+one run moves by up to 30 % with the load of the shared machine, so the pairs
+marked "side by side" ran at the same time and give the fairest ratio. The
+number of time points does not depend on the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, corner
+     - time points
+     - CPU time of one run
+     - wall time of one run
+   * - pd, tt
+     - 8189 / 7627
+     - 349 s / 341 s
+     - 354 s / 353 s
+   * - pd, ss_cold
+     - 8323 / 7762
+     - 351 s / 331 s
+     - 375 s / 343 s
+   * - pd, ff_hot
+     - 7804 / 7244
+     - 314 s / 304 s
+     - 335 s / 307 s
+   * - powerup, ss_cold
+     - 11100 / 8846
+     - 418 s / 369 s; side by side 346 s / 297 s
+     - 422 s / 384 s; side by side 346 s / 296 s
+   * - powerup, ff_hot
+     - 10909 / 8660
+     - 381 s / 294 s
+     - 402 s / 296 s
+   * - startup, tt, order 0
+     - 6715 / 5115
+     - 241 s / 230 s; side by side 208 s / 178 s
+     - 245 s / 230 s; side by side 208 s / 177 s
+   * - startup, ss_cold, order 2
+     - 7598 / 5998
+     - 267 s / 192 s
+     - 270 s / 192 s
+   * - scan, N = 8 set
+     - 1455 / 1123 (tt)
+     - 119 s / 107 s
+     - 122 s / 109 s
+   * - scan, N = 1 set
+     - not read
+     - 104 s / 96 s
+     - 107 s / 96 s
+
+A quiet time point costs far less than one on an edge, so the CPU time falls
+by less than the number of points. In single ngspice runs of the scan at tt
+and N = 8 with ``rusage``, the transient took 49.3 s with 1 ns steps and
+41.1 s with 2 ns (1455 and 1123 accepted points), and the operating point
+took about 46 to 58 s of each run. The operating point is now the larger
+part of a scan run.
+
+Every figure the benches print stayed met and moved little:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, corner
+     - figures, earlier deck / shorter deck
+   * - pd, tt
+     - idd_a_ua 0.0564 / 0.0565, idd_d_ua 0.0079 / 0.0079, wake_us 2.4924 /
+       2.4921, final_v 0.29974 / 0.29974, false_hits 0 / 0, errors 0 / 0
+   * - pd, ss_cold
+     - idd_a_ua 0.0350 / 0.0347, idd_d_ua 0.0007 / 0.0007, wake_us 2.3110 /
+       2.3108, final_v 0.29961 / 0.29961, false_hits 0 / 0, errors 0 / 0
+   * - pd, ff_hot
+     - idd_a_ua 0.2812 / 0.2817, idd_d_ua 1.5971 / 1.5971, wake_us 2.9121 /
+       2.9119, final_v 0.29988 / 0.29988, false_hits 0 / 0, errors 0 / 0
+   * - powerup, ss_cold
+     - false_hits 0 / 0, vref_late_us 4.4904 / 4.4908, vth_no_ref_mv 3.137 /
+       3.137, final_v 0.30009 / 0.30009
+   * - powerup, ff_hot
+     - false_hits 0 / 0, vref_late_us 5.5776 / 5.6261, vth_no_ref_mv 4.217 /
+       4.217, final_v 0.30003 / 0.30004
+   * - startup, tt, order 0
+     - startup_us 5.3713 / 5.3708, su_mv 4.006 / 4.006, fs_error_pct -0.0034
+       / -0.0033, op_fallback 0 / 0
+   * - startup, ss_cold, order 2
+     - startup_us 6.1991 / 6.1956, su_mv 3.258 / 3.258, fs_error_pct 0 /
+       0.0002, op_fallback 0 / 0
+   * - scan, N = 8 set
+     - errors 0 in all 18 runs, every printed figure unchanged (kick_mv 0.413,
+       0.361, 0.473 at tt, ss_cold, ff_hot)
+   * - scan, N = 1 set
+     - errors 0 in all 18 runs, above_ns moved by up to 0.009 ns, every other
+       figure unchanged
 
 Runs outside CI:
 
