@@ -206,8 +206,8 @@ number of time points does not depend on the load.
      - wall time of one run
    * - pd, tt
      - 8189 / 7627
-     - 349 s / 341 s
-     - 354 s / 353 s
+     - 349 s / 341 s; side by side 304 s / 283 s
+     - 354 s / 353 s; side by side 304 s / 283 s
    * - pd, ss_cold
      - 8323 / 7762
      - 351 s / 331 s
