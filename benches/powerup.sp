@@ -1,12 +1,10 @@
 chathresh power-up with a late reference
 * Both supplies ramp from 0 V in 10 us with the clock running and sig quiet, code 184 is
-* loaded once they are up, and vref only arrives 4 us after the ramp. No hit may rise, and
+* loaded once they are up, and vref only arrives 10 us after the ramp. No hit may rise, and
 * vth must reach its code once vref is there.
 
-* Without vref the channel is quiet within about 1 us of the end of the ramp, so vref
-* starts to rise 3 us after the ramp.
 .param tramp = 10u
-.param tvref = {tramp + 4u}
+.param tvref = {2*tramp}
 .param stop = {tvref + 8u}
 .param code = 184
 .param bit9 = {floor(code/512) - 2*floor(code/1024)}
