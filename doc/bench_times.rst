@@ -174,10 +174,11 @@ corner of every row still runs:
   The flash in power-down, the current window and the second wake keep their
   places 3, 4 and 5 us after pd rose, and the record ends 0.5 us after the
   second flash instead of 1 us. The run is 14.5 us long instead of 16 us.
-- powerup: vref reaches 1.2 V 4 us after the supply ramp instead of 10 us.
-  Without vref, vth moved by less than 10 uV and off stayed at vdda from
-  0.5 us after the ramp onwards at ss_cold and ff_hot, so the last 6 us of
-  waiting showed nothing. The run is 22 us long instead of 28 us.
+- powerup: a 22 us deck with vref 4 us after the supply ramp was tried and
+  measured below (without vref, vth moved by less than 10 uV and off stayed
+  at vdda from 0.5 us after the ramp onwards at ss_cold and ff_hot). The
+  deck keeps vref 10 us late, the case that review F1 asks for, and stays
+  28 us long.
 - startup: the record ends 12 us after both supplies are up instead of
   20 us (22 us and 27 us long instead of 30 us and 35 us). The slowest
   start-up at the CI corners is 6.2 us (ss_cold, vddd first), and the record
@@ -216,11 +217,11 @@ number of time points does not depend on the load.
      - 7804 / 7244
      - 314 s / 304 s
      - 335 s / 307 s
-   * - powerup, ss_cold
+   * - powerup, ss_cold (22 us deck not kept)
      - 11100 / 8846
      - 418 s / 369 s; side by side 346 s / 297 s
      - 422 s / 384 s; side by side 346 s / 296 s
-   * - powerup, ff_hot
+   * - powerup, ff_hot (22 us deck not kept)
      - 10909 / 8660
      - 381 s / 294 s
      - 402 s / 296 s
