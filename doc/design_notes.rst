@@ -1019,6 +1019,12 @@ tt, code 1023, showed gi at 0.53 V and fn at 0.61 V per volt on vdda, against
 0.25 V for fp. The sig-side follower has no such resistor, so the two sides
 no longer cancel.
 
+The first trip runs stopped in ngspice with "&vth_dc: no such variable",
+because a vector made in the operating-point plot is gone once the ac plot
+is current. The bench keeps the level in a control variable instead. The
+trip sweeps take ten points a decade and no operating point of their own,
+which brought a pair of runs from 95 s to 74 s at tt.
+
 We tried three comparator designs against both rows, each together with two
 DAC mends, 20 kOhm of rppd between the master's gate node and the array's vbp
 (the master's node moved from vdda by 2.6 mV per volt at 10 MHz, and the
