@@ -823,9 +823,11 @@ Plots
 
 .. figure:: psrr.png
 
-   vth ripple for a 20 mV peak sine on vdda against frequency at codes 184
-   and 1023, tt, ss_cold and ff_hot (psrr bench, small-signal, extracted
-   array); the row's limit is 1 LSB at 100 kHz, 1 MHz and 10 MHz.
+   Ripple of vth (left) and of the comparator's trip point referred to sig
+   (right) for a 20 mV peak sine on vdda against frequency at codes 184 and
+   1023, tt, ss_cold and ff_hot (psrr bench, small-signal, extracted array).
+   The limit of rows psrr and psrr_trip is 1 LSB at 100 kHz, 1 MHz and
+   10 MHz.
 
 .. figure:: cell_array_layout.png
 

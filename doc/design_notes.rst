@@ -956,9 +956,8 @@ Every figure after the mends is set at 10 MHz. At 100 kHz they are 0.027 to
 0.049 LSB, against 0.18 to 0.92 LSB before, and at 1 MHz 0.12 to 0.28 LSB,
 against 0.59 to 3.81 LSB. At ff_hot and code 184 gmin stepping failed and
 source stepping found the operating point, in both trees. No psrr run used
-the transient fallback. doc/psrr.png shows the sweeps after the mends
-(``python3 scripts/plots.py --psrr build/sim/m2_psrr_tt/spec
-build/sim/m2_psrr_ss_cold/spec build/sim/m2_psrr_ff_hot/spec``).
+the transient fallback. doc/psrr.png shows the sweeps of the current tree,
+vth and the trip point, from the same sign-off run as the README.
 
 A transient with a 20 mV peak sine on vdda at 10 MHz agrees with the sweep.
 ``python3 scripts/psrr_tran.py build/sim/m2_psrr_tt/spec/psrr/tt_code_1023.0

@@ -94,7 +94,7 @@ def settling():
 
 
 def psrr(roots=(RUN,)):
-    """vth ripple against frequency; roots are spec folders that hold psrr/CORNER_code_CODE runs."""
+    """vth and trip-point ripple against frequency; roots are spec folders that hold psrr/CORNER_code_CODE runs."""
     def order(run):
         corner, code = run.name.split("_code_")
         return (CORNERS.index(corner) if corner in CORNERS else len(CORNERS), float(code))
@@ -102,23 +102,27 @@ def psrr(roots=(RUN,)):
     runs = sorted({run for root in roots for run in (pathlib.Path(root) / "psrr").glob("*_code_*")}, key=order)
     if not runs:
         raise SystemExit(f"plots: no psrr runs under {', '.join(map(str, roots))}")
-    figure, axes = plt.subplots(figsize=(6, 3.6))
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6), sharey=True)
     styles = {"184": "--", "1023": "-"}
     colours = dict(zip(CORNERS, ("C0", "C1", "C2")))
     for run in runs:
         corner, code = run.name.split("_code_")
         code = code.split(".")[0]
+        style = dict(linestyle=styles.get(code, ":"), color=colours.get(corner, "k"), linewidth=1)
         freq, (magnitude,) = wrdata.read(run / "psrr.dat", 1)
-        axes.loglog(freq, supply.ripple_lsb(magnitude), styles.get(code, ":"), color=colours.get(corner, "k"),
-                    linewidth=1, label=f"{corner}, code {code}")
-    axes.axhline(1.0, color="k", linewidth=0.6)
-    for frequency in supply.FREQUENCIES:
-        axes.axvline(frequency, color="0.6", linewidth=0.5)
-    axes.set_xlabel("frequency on vdda (Hz)")
-    axes.set_ylabel("vth ripple (LSB peak to peak)")
-    axes.set_title("vth ripple for 20 mV peak on vdda (extracted array)", fontsize=9)
-    axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=7, ncol=2)
+        left.loglog(freq, supply.ripple_lsb(magnitude), label=f"{corner}, code {code}", **style)
+        trip_freq, (pair,) = wrdata.read(run / "pair.dat", 1)
+        _, (follower,) = wrdata.read(run / "follower.dat", 1)
+        right.loglog(trip_freq, supply.ripple_lsb(pair / follower), **style)
+    for axes, title in ((left, "vth"), (right, "trip point referred to sig")):
+        axes.axhline(1.0, color="k", linewidth=0.6)
+        for frequency in supply.FREQUENCIES:
+            axes.axvline(frequency, color="0.6", linewidth=0.5)
+        axes.set_xlabel("frequency on vdda (Hz)")
+        axes.set_title(f"{title}, 20 mV peak on vdda (extracted array)", fontsize=9)
+        axes.grid(alpha=0.3, which="both")
+    left.set_ylabel("ripple (LSB peak to peak)")
+    left.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(OUT / "psrr.png", dpi=90)
 
