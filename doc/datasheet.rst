@@ -180,14 +180,14 @@ on sig during power-down, and the wake itself, give no hit.
 .. list-table::
    :header-rows: 1
 
-   * - figure (clean-clone run at 16688dc, extracted array)
+   * - figure (clean-clone run at fe64e55, extracted array)
      - tt
      - ss_cold
      - ff_hot
    * - vdda current with pd high (uA)
-     - 0.056
+     - 0.057
      - 0.035
-     - 0.281
+     - 0.282
    * - vddd current with pd high, clock running, code static (uA)
      - 0.184
      -
@@ -217,8 +217,8 @@ Results
 -------
 
 Every figure below comes from one clean-clone run of ``bash .ci/run`` at
-commit 16688dc, which ran ``signoff run signoff/chathresh.toml`` (verdict
-SIGNOFF OPEN: the rows that failed, comparator_offset and psrr, stand in
+commit fe64e55, which ran ``signoff run signoff/chathresh.toml`` (verdict
+SIGNOFF OPEN: the rows that failed, comparator_offset, psrr and psrr_trip, stand in
 signoff/pending) and ``signoff run signoff/cell_array.toml`` (SIGNOFF PASS).
 The source column says what was simulated. "Extracted array" means the
 netlist extracted from the drawn cell array (devices and wiring capacitance,
@@ -359,9 +359,9 @@ rows give the worst of their fixed-seed samples.
      - extracted array
    * - pd_current_vdda, pd_current_vdda_hot (uA)
      - at most 1 (tt), 10 (ff_hot)
-     - 0.056
+     - 0.057
      -
-     - 0.281
+     - 0.282
      - extracted array
    * - pd_current_vddd, clock running (uA)
      - at most 1
@@ -560,7 +560,7 @@ Power and area
 At tt the channel draws 5.25 mW with the code toggling between 0 and 1023
 every cycle: 1.574 mA from vdda and 44.9 uA from vddd (power bench, decoder
 as its synthesised gate netlist in transistors). In power-down it draws
-0.056 uA from vdda (0.281 uA at ff_hot) and 0.184 uA from vddd with the
+0.057 uA from vdda (0.282 uA at ff_hot) and 0.184 uA from vddd with the
 clock running and the code static. The drawn cell array is 307 um x 139 um
 (42,673 um2) and passes DRC with no error and LVS. The routed decoder, with
 its clock gate, takes a 139.2 um square die with 5,441 um2 of cells at 51 %

@@ -61,11 +61,11 @@ its 11.25 uA bias from xncm in vi_bias and draws 638 uA at tt (comparator bench,
 
 ## Results
 
-All figures come from one clean-clone run of `bash .ci/run` at commit 16688dc, which ran
+All figures come from one clean-clone run of `bash .ci/run` at commit fe64e55, which ran
 `signoff run signoff/chathresh.toml` and `signoff run signoff/cell_array.toml`. Its verdicts were
-SIGNOFF OPEN for chathresh (the two rows that failed, comparator_offset and psrr, are in
+SIGNOFF OPEN for chathresh (the three rows that failed, comparator_offset, psrr and psrr_trip, are in
 signoff/pending) and SIGNOFF PASS for cell_array, and it caught all six planted faults. It took
-38 min 37 s of wall time and 261 CPU minutes on 8 cores. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, vddd
+35 min 27 s of wall time and 233 CPU minutes on 8 cores. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, vddd
 1.08 V) and ff_hot (3.6 V, 125 C, vddd 1.32 V). The datasheet (doc/datasheet.rst) holds the same
 figures with the conditions of use, the model and the comparison of the summing node with a plain
 current-steering DAC.
@@ -92,6 +92,7 @@ the bench holds no part of the array, and "model" that the figure is the Verilog
 | scan_code_high, N = 8 with the code 5 LSB high (errors) | 0 | | 0 | | extracted array | met |
 | scan_ff_cold, N = 8 at ff_hot and -40 C (errors) | 0 | | | 0 | extracted array | met |
 | op_fallback_scan, ff_hot at -40 C (0 or 1) | 0 | | | 0 | extracted array | met |
+| op_fallback_scan_mismatch, N = 8, 3 samples (0 or 1) | 0 | 0 | 0 | 0 | extracted array | met |
 | fs_temp (%) | at most 0.5 | 0.0024 | 0.0022 | 0.0027 | extracted array | met |
 | power (mW) | at most 6.0 | 5.25 | | | extracted array, decoder as gates | met |
 | startup (us) | at most 20 | 5.37 | 5.81 | 5.64 | extracted array | met |
@@ -99,7 +100,7 @@ the bench holds no part of the array, and "model" that the figure is the Verilog
 | startup_release, kick gate at the end (mV) | at most 100 | 4.01 | 3.26 | 4.68 | extracted array | met |
 | powerup_false_hits, vref 10 us late (rising edges) | 0 | | 0 | 0 | extracted array | met |
 | powerup_vref_late, from vref to vth within 0.5 LSB (us) | at most 20 | | 4.49 | 5.58 | extracted array | met |
-| pd_current_vdda, pd_current_vdda_hot (uA) | at most 1 (tt), 10 (ff_hot) | 0.056 | | 0.281 | extracted array | met |
+| pd_current_vdda, pd_current_vdda_hot (uA) | at most 1 (tt), 10 (ff_hot) | 0.057 | | 0.282 | extracted array | met |
 | pd_current_vddd, clock running (uA) | at most 1 | 0.184 | | | extracted array, decoder as gates | met |
 | wake, pd low to vth within 0.5 LSB (us) | at most 20 | 2.49 | 2.31 | 2.91 | extracted array | met |
 | wake_false_hits, wake_count (rising edges, errors) | 0 | 0, 0 | 0, 0 | 0, 0 | extracted array | met |
@@ -134,12 +135,9 @@ Other figures of the same run, all with the extracted array: full scale 1.6110 V
 bench. The kick on vth at the N = 8 crossing is 0.41, 0.36 and 0.47 mV in the scan. The model
 settles to 0.5 LSB in 100.2 / 114.0 ns (up / down) at tt, where the transistors take 100.1 /
 113.8 ns, because its step now comes through the level shifters and drivers and it carries a fitted
-slow part for each direction. Every whole-channel run at the CI corners converged from the
-nodesets of benches/lib/op_reset.sp, except two mismatch samples of the scan at N = 8 (ff_hot
-sample 1 and ss_cold sample 3), which printed op_fallback = 1 and counted correctly. The file was
-older than the circuit. Written again from the current channel, it let all nine samples converge
-without the fallback (`signoff sim signoff/chathresh.toml scan --corner tt,ss_cold,ff_hot --at pe=8
---samples 3 --out build/sim/opfall_mm`), and row op_fallback_scan_mismatch now holds them. The
+slow part for each direction. Every whole-channel run at the CI corners, the nine mismatch
+samples of the scan at N = 8 among them, converged from the nodesets of benches/lib/op_reset.sp
+without ngspice's transient fallback (op_fallback 0).The
 vref-less part of the power-up run kept vth under 3.1 mV (ss_cold) and 4.2 mV (ff_hot) until vref
 arrived, and in power-down at ff_hot vddd drew 1.6 uA with the decoder as RTL (its buffers and the
 shifters' inputs only).
