@@ -28,7 +28,7 @@ The plan allows 4 minutes a linearity run, 2 minutes a scan point and
      - 1
      - 771 s (before power-down)
      - 896 s
-     - 50 min
+     - 60 min
    * - scan (whole channel, 800 ns)
      - 35 (N = 1 to 8 at 3 corners, 9 under mismatch, 2 pinned rows)
      - 104 s (three runs at N = 8 in 312 s, before power-down)
@@ -136,8 +136,8 @@ probe on the dump loop).
 
 How the time-outs were chosen: each is at least three times the longest wall
 time of that bench in a whole sign-off run, and no bench has less than
-5 minutes. In the clean-clone run at fe64e55 the ratio is 3.3 for power
-(50 min against 896 s), 5.0 for pd, 4.2 for powerup, 6.3 for pd_logic,
+5 minutes. In the clean-clone run at fe64e55 the ratio is 4.0 for power
+(60 min against 896 s), 5.0 for pd, 4.2 for powerup, 6.3 for pd_logic,
 7.0 for start-up, 14 for settling, 7.5 for overload, 8.1 for model, 5.9 for
 psrr and 17 for the scan. The longest runs are listed first in
 signoff/chathresh.toml.
@@ -159,6 +159,14 @@ minutes because every run now converges from the reset-state nodesets and
 the step may grow to 2 ns. The new rows come after the locked rows and
 start late, so the spec step ends with them, and CI stays above the
 30 minutes aimed at.
+
+A second clean-clone run, at ea25d60 (documents and plots only after
+fe64e55), gave the same figures and verdicts but took 42 min 15 s and
+282 CPU minutes. Every bench ran 20 to 35 % longer than at fe64e55 (power
+1096 s against 896 s, the scan 2624 s against 2435 s in sum), so the machine
+was slower that hour and nothing in the tree changed. Power then had only
+2.7 times its wall time under its 50 minutes, so its time-out went to
+60 minutes.
 
 Shorter whole-channel decks
 ---------------------------
