@@ -25,7 +25,7 @@ cvth vth 0 2p
 * SIGNAL
 xsipm sig 0 sipm_source npe=8 tfire={tfire}
 
-xdut vddc vss sig vth icmp hit vss comparator
+xdut vddc vss sig vth icmp hit vss vddc vss vss vss vss vddc vddc vddc comparator
 chit hit 0 20f
 
 .options method=gear

@@ -20,7 +20,7 @@ rdac vset inn 4k
 cvth inn 0 2p
 vdiff inp vset 0
 
-xdut vdda vss inp inn icmp hit vss comparator
+xdut vdda vss inp inn icmp hit vss vdda vss vss vss vss vdda vdda vdda comparator
 chit hit 0 20f
 
 .save v(hit) v(vdda)

@@ -27,7 +27,7 @@ vsrc src 0 pwl(0 0 100n 0 101n {vtop + step} 200n {vtop + step} 201n {vtop - ste
 + 300n {vtop - step} 301n {vtop + step} 400n {vtop + step} 401n 0 500n 0)
 rsrc src sig 50
 
-xdut vdda vss sig vth icmp hit vss comparator
+xdut vdda vss sig vth icmp hit vss vdda vss vss vss vss vdda vdda vdda comparator
 chit hit 0 20f
 
 .options method=gear

@@ -23,7 +23,7 @@ xdac vdda 0 vref vth icmp
 + dac et=1
 
 * LOAD ON VTH
-xcmp vdda 0 sig vth icmp hit 0 comparator
+xcmp vdda 0 sig vth icmp hit 0 vdda 0 0 0 0 vdda vdda vdda comparator
 vsig sig 0 0
 cvth vth 0 2p
 chit hit 0 20f

@@ -28,7 +28,7 @@ vprobe gd drive_d dc 0 ac 1
 iprobe 0 drive_d dc 0 ac 0
 
 * LOAD ON VTH
-xcmp vdda 0 sig vth icmp hit 0 comparator
+xcmp vdda 0 sig vth icmp hit 0 vdda 0 0 0 0 vdda vdda vdda comparator
 vsig sig 0 0
 cvth vth 0 2p
 chit hit 0 20f

@@ -25,7 +25,7 @@ xarray vdda 0 vbp vbc s d
 + cell_array
 xsum vdda 0 s d vth ivs ibs ibd gs gs gd gd 0 vdda sum_stage
 * LOAD ON VTH
-xcmp vdda 0 sig vth icmp hit 0 comparator
+xcmp vdda 0 sig vth icmp hit 0 vdda 0 0 0 0 vdda vdda vdda comparator
 vsig sig 0 0
 cvth vth 0 2p
 chit hit 0 20f

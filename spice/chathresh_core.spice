@@ -152,5 +152,5 @@ xls_b0 vdda vddd vss b[0] hi_b0 hib_b0 lvlshift
 xsw_b0 vdda vss hi_b0 hib_b0 ps_b[0] pd_b[0] swdrv
 
 * DISCRIMINATOR
-xcmp vdda vss sig vth icmp hit off comparator
+xcmp vdda vss sig vth icmp hit off vdda vss vss vss vss vdda vdda vdda comparator
 .ends chathresh_core

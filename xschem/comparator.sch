@@ -11,6 +11,14 @@ C {devices/ipin.sym} -400 -480 0 0 {name=p4 lab=inn}
 C {devices/iopin.sym} -400 -440 0 0 {name=p5 lab=ibias}
 C {devices/opin.sym} -400 -400 0 0 {name=p6 lab=hit}
 C {devices/ipin.sym} -400 -360 0 0 {name=p7 lab=off}
+C {devices/ipin.sym} -400 -320 0 0 {name=p8 lab=fine3}
+C {devices/ipin.sym} -400 -280 0 0 {name=p9 lab=fine2}
+C {devices/ipin.sym} -400 -240 0 0 {name=p10 lab=fine1}
+C {devices/ipin.sym} -400 -200 0 0 {name=p11 lab=fine0}
+C {devices/ipin.sym} -400 -160 0 0 {name=p12 lab=fine3b}
+C {devices/ipin.sym} -400 -120 0 0 {name=p13 lab=fine2b}
+C {devices/ipin.sym} -400 -80 0 0 {name=p14 lab=fine1b}
+C {devices/ipin.sym} -400 -40 0 0 {name=p15 lab=fine0b}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MB l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdda}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
