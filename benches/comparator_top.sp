@@ -13,7 +13,7 @@ vss vss 0 0
 * The sinks that feed the summing stage draw from the supply.
 vrefs vrefs 0 1.2
 rref vrefs vref 1k
-xbias vdda vss vref vbp vbc icmp vdda vdda vdda gate gate 0 vdda off vi_bias
+xbias vdda vss vref vbp vbc icmp vdda vdda vdda gate gate 0 vdda off icmp1 icmp2 icmp3 vi_bias
 
 * THRESHOLD AT CODE 1023 THROUGH THE DAC OUTPUT RESISTANCE
 vset vset 0 {vtop}

@@ -19,7 +19,7 @@ xdac vdda 0 vref vth icmp
 + pd_t[45] pd_t[44] pd_t[43] pd_t[42] pd_t[41] pd_t[40] pd_t[39] pd_t[38] pd_t[37] pd_t[36] pd_t[35] pd_t[34] pd_t[33] pd_t[32] pd_t[31] pd_t[30]
 + pd_t[29] pd_t[28] pd_t[27] pd_t[26] pd_t[25] pd_t[24] pd_t[23] pd_t[22] pd_t[21] pd_t[20] pd_t[19] pd_t[18] pd_t[17] pd_t[16] pd_t[15] pd_t[14]
 + pd_t[13] pd_t[12] pd_t[11] pd_t[10] pd_t[9] pd_t[8] pd_t[7] pd_t[6] pd_t[5] pd_t[4] pd_t[3] pd_t[2] pd_t[1] pd_t[0] ps_b[3] ps_b[2]
-+ ps_b[1] ps_b[0] pd_b[3] pd_b[2] pd_b[1] pd_b[0] 0 vdda off
++ ps_b[1] ps_b[0] pd_b[3] pd_b[2] pd_b[1] pd_b[0] 0 vdda off icmp1 icmp2 icmp3
 + dac et=1
 
 * LOAD ON VTH

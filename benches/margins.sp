@@ -11,7 +11,7 @@ vrefs vrefs 0 1.2
 rref vrefs vref 1k
 
 * DAC PATH
-xbias vdda 0 vref vbp vbc icmp ivs ibs ibd gate gate 0 vdda off vi_bias
+xbias vdda 0 vref vbp vbc icmp ivs ibs ibd gate gate 0 vdda off icmp1 icmp2 icmp3 vi_bias
 xarray vdda 0 vbp vbc s d
 + ps_t[62] ps_t[61] ps_t[60] ps_t[59] ps_t[58] ps_t[57] ps_t[56] ps_t[55] ps_t[54] ps_t[53] ps_t[52] ps_t[51] ps_t[50] ps_t[49] ps_t[48] ps_t[47]
 + ps_t[46] ps_t[45] ps_t[44] ps_t[43] ps_t[42] ps_t[41] ps_t[40] ps_t[39] ps_t[38] ps_t[37] ps_t[36] ps_t[35] ps_t[34] ps_t[33] ps_t[32] ps_t[31]

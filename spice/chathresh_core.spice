@@ -10,7 +10,7 @@ xdac vdda vss vref vth icmp
 + ps_t[31] ps_t[30] ps_t[29] ps_t[28] ps_t[27] ps_t[26] ps_t[25] ps_t[24] ps_t[23] ps_t[22] ps_t[21] ps_t[20] ps_t[19] ps_t[18] ps_t[17] ps_t[16] ps_t[15] ps_t[14] ps_t[13] ps_t[12] ps_t[11] ps_t[10] ps_t[9] ps_t[8] ps_t[7] ps_t[6] ps_t[5] ps_t[4] ps_t[3] ps_t[2] ps_t[1] ps_t[0]
 + pd_t[62] pd_t[61] pd_t[60] pd_t[59] pd_t[58] pd_t[57] pd_t[56] pd_t[55] pd_t[54] pd_t[53] pd_t[52] pd_t[51] pd_t[50] pd_t[49] pd_t[48] pd_t[47] pd_t[46] pd_t[45] pd_t[44] pd_t[43] pd_t[42] pd_t[41] pd_t[40] pd_t[39] pd_t[38] pd_t[37] pd_t[36] pd_t[35] pd_t[34] pd_t[33] pd_t[32]
 + pd_t[31] pd_t[30] pd_t[29] pd_t[28] pd_t[27] pd_t[26] pd_t[25] pd_t[24] pd_t[23] pd_t[22] pd_t[21] pd_t[20] pd_t[19] pd_t[18] pd_t[17] pd_t[16] pd_t[15] pd_t[14] pd_t[13] pd_t[12] pd_t[11] pd_t[10] pd_t[9] pd_t[8] pd_t[7] pd_t[6] pd_t[5] pd_t[4] pd_t[3] pd_t[2] pd_t[1] pd_t[0]
-+ ps_b[3] ps_b[2] ps_b[1] ps_b[0] pd_b[3] pd_b[2] pd_b[1] pd_b[0] pdh pdhb off dac et={et}
++ ps_b[3] ps_b[2] ps_b[1] ps_b[0] pd_b[3] pd_b[2] pd_b[1] pd_b[0] pdh pdhb off icmp1 icmp2 icmp3 dac et={et}
 
 * POWER-DOWN SHIFTER
 xls_pd vdda vddd vss pd pdh pdhb lvlshift

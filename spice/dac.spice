@@ -12,9 +12,9 @@
 + pd_t[14] pd_t[13] pd_t[12] pd_t[11] pd_t[10] pd_t[9] pd_t[8] pd_t[7] pd_t[6] pd_t[5] pd_t[4] pd_t[3] pd_t[2] pd_t[1] pd_t[0]
 + ps_b[3] ps_b[2] ps_b[1] ps_b[0]
 + pd_b[3] pd_b[2] pd_b[1] pd_b[0]
-+ pdh pdhb off
++ pdh pdhb off icmp1 icmp2 icmp3
 + params: et=0
-xbias vdda vss vref vbp vbc icmp ivs ibs ibd gate gate pdh pdhb off vi_bias et={et}
+xbias vdda vss vref vbp vbc icmp ivs ibs ibd gate gate pdh pdhb off icmp1 icmp2 icmp3 vi_bias et={et}
 xarray vdda vss vbp vbc s d
 + ps_t[62] ps_t[61] ps_t[60] ps_t[59] ps_t[58] ps_t[57] ps_t[56] ps_t[55] ps_t[54] ps_t[53] ps_t[52] ps_t[51] ps_t[50] ps_t[49] ps_t[48] ps_t[47]
 + ps_t[46] ps_t[45] ps_t[44] ps_t[43] ps_t[42] ps_t[41] ps_t[40] ps_t[39] ps_t[38] ps_t[37] ps_t[36] ps_t[35] ps_t[34] ps_t[33] ps_t[32] ps_t[31]

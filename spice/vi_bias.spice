@@ -1,4 +1,4 @@
-.subckt vi_bias vdda vss vref vbp vbc icmp ivs ibs ibd drive gate pdh pdhb off params: et=0
+.subckt vi_bias vdda vss vref vbp vbc icmp ivs ibs ibd drive gate pdh pdhb off icmp1 icmp2 icmp3 params: et=0
 
 * V-TO-I LOOP
 * drive and gate are one net, joined in the parent; loop_bias breaks it there
@@ -39,6 +39,11 @@ xnvs ivs nref vss vss sg13_hv_nmos w=3u l=4u ng=1 m=1     ; V_S reference, 1.5x,
 xnbs ibs nref vss vss sg13_hv_nmos w=2u l=4u ng=1 m=1     ; fc_amp of s, 6.25 uA
 xnbd ibd nref vss vss sg13_hv_nmos w=2u l=4u ng=1 m=1     ; fc_amp of d, 6.25 uA
 xncm icmp nref vss vss sg13_hv_nmos w=3.6u l=4u ng=1 m=1  ; comparator, 1.8x, 11.25 uA
+* Three more comparators can hang on vth, each biased from its own copy. An
+* open copy draws nothing, because its drain then sits at vss.
+xncm1 icmp1 nref vss vss sg13_hv_nmos w=3.6u l=4u ng=1 m=1
+xncm2 icmp2 nref vss vss sg13_hv_nmos w=3.6u l=4u ng=1 m=1
+xncm3 icmp3 nref vss vss sg13_hv_nmos w=3.6u l=4u ng=1 m=1
 xnbc vbc nref vss vss sg13_hv_nmos w=2u l=4u ng=1 m=1     ; vbc branch, 6.25 uA
 
 * CASCODE BIAS
