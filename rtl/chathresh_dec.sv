@@ -1,4 +1,4 @@
-// Binary-to-thermometer decoder of the threshold code with a retiming register.
+// Binary-to-thermometer decoder of the threshold code, with the fine code, behind a retiming register.
 `timescale 1ns / 1ps
 
 module chathresh_dec (
@@ -6,8 +6,10 @@ module chathresh_dec (
     input  logic        rst_n,
     input  logic        pd,    // power-down, high asserted
     input  logic [9:0]  code,
+    input  logic [3:0]  fine,  // comparator trim, offset binary
     output logic [62:0] t,     // unary MSB segments
-    output logic [3:0]  b      // binary LSB segments
+    output logic [3:0]  b,     // binary LSB segments
+    output logic [3:0]  f      // comparator trim to the level shifters
 );
 
     // DECODE
@@ -28,13 +30,17 @@ module chathresh_dec (
     sg13g2_lgcp_1 clock_gate (.GCLK(gated_clk), .CLK(clk), .GATE(~pd));
 
     // RETIMING REGISTER
+    // Reset puts the trim at mid-scale (fine 8), which leaves the threshold
+    // where the coarse code sets it.
     always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
             t <= '0;
             b <= '0;
+            f <= 4'b1000;
         end else begin
             t <= thermometer;
             b <= code[3:0];
+            f <= fine;
         end
     end
 
