@@ -100,8 +100,9 @@ build/cosim/chathresh_dec.vvp: $(RTL) build/rtl/sg13g2_lgcp_1.v
 	@mkdir -p $(@D)
 	printf '%s\n' '`timescale 1ns / 1ps' \
 	    'module chathresh_dec_cosim (input clk, input rst_n, input pd, input [9:0] code,' \
-	    '    output [62:32] t_high, output [31:0] t_low, output [3:0] b);' \
-	    '  chathresh_dec decoder (.clk, .rst_n, .pd, .code, .t({t_high, t_low}), .b);' \
+	    '    input [3:0] fine, output [62:32] t_high, output [31:0] t_low, output [3:0] b,' \
+	    '    output [3:0] f);' \
+	    '  chathresh_dec decoder (.clk, .rst_n, .pd, .code, .fine, .t({t_high, t_low}), .b, .f);' \
 	    'endmodule' > $(@D)/chathresh_dec_cosim.v
 	$(IVERILOG) -g2012 -Wall -s chathresh_dec_cosim -o $@ $(RTL) $(CLOCK_GATE) $(@D)/chathresh_dec_cosim.v
 
@@ -129,8 +130,9 @@ build/synth/chathresh_dec.spice: $(RTL)
 	    print "module " $$2 "(" ports "); inout " ports "; endmodule" }' \
 	    $(STDCELL)/spice/sg13g2_stdcell.spice > $(@D)/cells.v
 	printf '%s\n' 'module chathresh_dec_gates (inout vddd, inout vss, input clk, input rst_n,' \
-	    '    input pd, input [9:0] code, output [62:0] t, output [3:0] b);' \
-	    '  chathresh_dec_core core (.VDD(vddd), .VSS(vss), .clk, .rst_n, .pd, .code, .t, .b);' \
+	    '    input pd, input [9:0] code, input [3:0] fine, output [62:0] t, output [3:0] b,' \
+	    '    output [3:0] f);' \
+	    '  chathresh_dec_core core (.VDD(vddd), .VSS(vss), .clk, .rst_n, .pd, .code, .fine, .t, .b, .f);' \
 	    'endmodule' > $(@D)/wrapper.v
 	$(YOSYS) -q -l $(@D)/spice.log -p '$(SPICE_SCRIPT)'
 	@! grep -q '_NC' $@ || { echo "$@: unconnected cell pins"; rm -f $@; exit 1; }
