@@ -59,6 +59,7 @@ def core_instance():
             "pd": "0"}
     nets.update({f"t[{i}]": f"t{i}" for i in range(63)})
     nets.update({f"b[{n}]": f"b{n}" for n in range(4)})
+    nets.update({f"f[{n}]": f"f{n}" for n in range(4)})
     ports = core_ports()
     unknown = [port for port in ports if port not in nets]
     if unknown or not set(nets) - {"pd"} <= set(ports):
@@ -79,6 +80,8 @@ def step_deck(vdd, vddl):
     lines += [f".include {ROOT / 'spice' / name}" for name in ("dac.spice", "chathresh_core.spice")]
     lines += [f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vddl}", "vrefsrc vrefin 0 1.2", "rref vrefin vref 1k",
               core_instance(), "vsig sig_src 0 0", "rsig sig_src sig 50", "cvth vth 0 2p", "chit hit 0 20f"]
+    # fine 8 on the comparator's trim, held as the register holds it
+    lines += [f"vf{n} f{n} 0 {vddl if n == 3 else 0}" for n in range(4)]
     # The register bits reach the shifters through the kit buffers, as in the decoder's co-simulation.
     for net in LOGIC_NETS:
         lines.append(f"vr_{net} r_{net} 0 {logic_steps(vddl)}")

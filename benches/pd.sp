@@ -43,10 +43,13 @@ vcode2 code_src2 0 pwl(0 0 3u 0 3.001u {vddl*bit2})
 vcode1 code_src1 0 pwl(0 0 3u 0 3.001u {vddl*bit1})
 vcode0 code_src0 0 pwl(0 0 3u 0 3.001u {vddl*bit0})
 
+* FINE CODE 8
+vfine3 fine_src3 0 {vddl}
+
 * CHANNEL AND FLASHES
 xch vdda vddd 0 vref_src clk_src rst_src
 + code_src9 code_src8 code_src7 code_src6 code_src5 code_src4 code_src3 code_src2 code_src1 code_src0
-+ sig vth hit pd_src channel
++ sig vth hit pd_src fine_src3 0 0 0 channel
 xsipm sig 0 sipm_source npe=8 tfire=7u npe2=8 tfire2=14u
 chit hit 0 20f
 

@@ -65,7 +65,8 @@ def step_deck(schedule, stop):
         "vrst rst_src 0 pwl(0 0 80n 0 81n {vddl})",
         "vsig sig_src 0 0",
         "rsig sig_src sig 50",
-        f"xch vdda vddd 0 vref_src clk_src rst_src {code_src} sig vth hit 0 channel et=1",
+        "vfine3 fine_src3 0 {vddl}",
+        f"xch vdda vddd 0 vref_src clk_src rst_src {code_src} sig vth hit 0 fine_src3 0 0 0 channel et=1",
         "chit hit 0 20f",
     ]
     lines += bench.code_sources(schedule)

@@ -28,10 +28,13 @@ vclk clk_src 0 pwl(0 0 {tup + 500n} 0 {tup + 501n} {vddl} {tup + 550n} {vddl} {t
 + {tup + 700n} 0 {tup + 701n} {vddl} {tup + 750n} {vddl} {tup + 751n} 0)
 vcode code_src 0 pwl({td} 0 {td + 10u} {vddl})
 
+* FINE CODE 8, WITH THE LOGIC SUPPLY
+vfine3 fine_src3 0 pwl({td} 0 {td + 10u} {vddl})
+
 * CHANNEL
 xch vdda vddd 0 vref_src clk_src rst_src
 + code_src code_src code_src code_src code_src code_src code_src code_src code_src code_src
-+ sig vth hit 0 channel
++ sig vth hit 0 fine_src3 0 0 0 channel
 vsig sig_src 0 0
 rsig sig_src sig 50
 chit hit 0 20f

@@ -9,7 +9,8 @@ import sys
 OUT = pathlib.Path("benches/lib/op_reset.sp")
 # sources, bench inputs and the decoder's own nodes, which the stimulus sets
 SKIP = ("vdda", "vddd", "vref_src", "clk_src", "rst_src", "sig_src", "sig", "hit")
-SKIP_PREFIX = ("code_src", "xch.code", "xch.clk", "xch.rst_n", "xch.pd", "xch.vref", "xch.xdec.")
+SKIP_PREFIX = ("code_src", "fine_src", "xch.code", "xch.fine", "xch.clk", "xch.rst_n", "xch.pd", "xch.vref",
+               "xch.xdec.")
 # supplies at which a block of values is written, and the bands that pick them
 SUPPLIES = ((3.0, ".if (vdd < 3.15)"), (3.3, ".elseif (vdd < 3.45)"), (3.6, ".else"))
 HEADER = """\

@@ -2,7 +2,7 @@
 .subckt chathresh_core vdda vddd vss vref sig vth hit
 + t[62] t[61] t[60] t[59] t[58] t[57] t[56] t[55] t[54] t[53] t[52] t[51] t[50] t[49] t[48] t[47] t[46] t[45] t[44] t[43] t[42] t[41] t[40] t[39] t[38] t[37] t[36] t[35] t[34] t[33] t[32]
 + t[31] t[30] t[29] t[28] t[27] t[26] t[25] t[24] t[23] t[22] t[21] t[20] t[19] t[18] t[17] t[16] t[15] t[14] t[13] t[12] t[11] t[10] t[9] t[8] t[7] t[6] t[5] t[4] t[3] t[2] t[1] t[0]
-+ b[3] b[2] b[1] b[0] pd params: et=0
++ b[3] b[2] b[1] b[0] f[3] f[2] f[1] f[0] pd params: et=0
 
 * DAC PATH
 xdac vdda vss vref vth icmp
@@ -151,6 +151,13 @@ xsw_b1 vdda vss hi_b1 hib_b1 ps_b[1] pd_b[1] swdrv
 xls_b0 vdda vddd vss b[0] hi_b0 hib_b0 lvlshift
 xsw_b0 vdda vss hi_b0 hib_b0 ps_b[0] pd_b[0] swdrv
 
+* FINE-CODE SHIFTERS
+* The fine bits change only with the register, so they need no switch drivers.
+xls_f3 vdda vddd vss f[3] hi_f3 hib_f3 lvlshift
+xls_f2 vdda vddd vss f[2] hi_f2 hib_f2 lvlshift
+xls_f1 vdda vddd vss f[1] hi_f1 hib_f1 lvlshift
+xls_f0 vdda vddd vss f[0] hi_f0 hib_f0 lvlshift
+
 * DISCRIMINATOR
-xcmp vdda vss sig vth icmp hit off vdda vss vss vss vss vdda vdda vdda comparator
+xcmp vdda vss sig vth icmp hit off hi_f3 hi_f2 hi_f1 hi_f0 hib_f3 hib_f2 hib_f1 hib_f0 comparator
 .ends chathresh_core

@@ -1,24 +1,25 @@
-.subckt decoder_cosim vddd vss clk rst_n pd code_9 code_8 code_7 code_6 code_5 code_4 code_3
-+ code_2 code_1 code_0 t[62] t[61] t[60] t[59] t[58] t[57] t[56] t[55] t[54] t[53] t[52] t[51]
-+ t[50] t[49] t[48] t[47] t[46] t[45] t[44] t[43] t[42] t[41] t[40] t[39] t[38] t[37] t[36] t[35]
-+ t[34] t[33] t[32] t[31] t[30] t[29] t[28] t[27] t[26] t[25] t[24] t[23] t[22] t[21] t[20] t[19]
-+ t[18] t[17] t[16] t[15] t[14] t[13] t[12] t[11] t[10] t[9] t[8] t[7] t[6] t[5] t[4] t[3] t[2]
-+ t[1] t[0] b[3] b[2] b[1] b[0]
+.subckt decoder_cosim vddd vss clk rst_n pd code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2
++ code_1 code_0 fine_3 fine_2 fine_1 fine_0 t[62] t[61] t[60] t[59] t[58] t[57] t[56] t[55] t[54]
++ t[53] t[52] t[51] t[50] t[49] t[48] t[47] t[46] t[45] t[44] t[43] t[42] t[41] t[40] t[39] t[38]
++ t[37] t[36] t[35] t[34] t[33] t[32] t[31] t[30] t[29] t[28] t[27] t[26] t[25] t[24] t[23] t[22]
++ t[21] t[20] t[19] t[18] t[17] t[16] t[15] t[14] t[13] t[12] t[11] t[10] t[9] t[8] t[7] t[6] t[5]
++ t[4] t[3] t[2] t[1] t[0] b[3] b[2] b[1] b[0] f[3] f[2] f[1] f[0]
 
 * INPUT BRIDGES
-ain [clk rst_n pd code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0] [dclk
-+ drst_n dpd dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0] logic_in
+ain [clk rst_n pd code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 fine_3
++ fine_2 fine_1 fine_0] [dclk drst_n dpd dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2
++ dcode1 dcode0 dfine3 dfine2 dfine1 dfine0] logic_in
 .model logic_in adc_bridge in_low={0.45*vddl} in_high={0.55*vddl}
 + rise_delay=10p fall_delay=10p
 
 * DECODER RTL IN ICARUS
 * signoff replaces $ROOT by the project root and runs a copy of the image
 * that make cosim builds. Outside signoff, edit the path to the image.
-adec [dclk drst_n dpd dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0] [dt62
-+ dt61 dt60 dt59 dt58 dt57 dt56 dt55 dt54 dt53 dt52 dt51 dt50 dt49 dt48 dt47 dt46 dt45 dt44 dt43
-+ dt42 dt41 dt40 dt39 dt38 dt37 dt36 dt35 dt34 dt33 dt32 dt31 dt30 dt29 dt28 dt27 dt26 dt25 dt24
-+ dt23 dt22 dt21 dt20 dt19 dt18 dt17 dt16 dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4
-+ dt3 dt2 dt1 dt0 db3 db2 db1 db0] decoder
+adec [dclk drst_n dpd dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dfine3
++ dfine2 dfine1 dfine0] [dt62 dt61 dt60 dt59 dt58 dt57 dt56 dt55 dt54 dt53 dt52 dt51 dt50 dt49 dt48
++ dt47 dt46 dt45 dt44 dt43 dt42 dt41 dt40 dt39 dt38 dt37 dt36 dt35 dt34 dt33 dt32 dt31 dt30 dt29
++ dt28 dt27 dt26 dt25 dt24 dt23 dt22 dt21 dt20 dt19 dt18 dt17 dt16 dt15 dt14 dt13 dt12 dt11 dt10
++ dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0 db3 db2 db1 db0 df3 df2 df1 df0] decoder
 .model decoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/chathresh_dec.vvp"]
 + delay=200p
 
@@ -26,10 +27,11 @@ adec [dclk drst_n dpd dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dc
 aout [dt62 dt61 dt60 dt59 dt58 dt57 dt56 dt55 dt54 dt53 dt52 dt51 dt50 dt49 dt48 dt47 dt46 dt45
 + dt44 dt43 dt42 dt41 dt40 dt39 dt38 dt37 dt36 dt35 dt34 dt33 dt32 dt31 dt30 dt29 dt28 dt27 dt26
 + dt25 dt24 dt23 dt22 dt21 dt20 dt19 dt18 dt17 dt16 dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6
-+ dt5 dt4 dt3 dt2 dt1 dt0 db3 db2 db1 db0] [at62 at61 at60 at59 at58 at57 at56 at55 at54 at53
-+ at52 at51 at50 at49 at48 at47 at46 at45 at44 at43 at42 at41 at40 at39 at38 at37 at36 at35 at34
-+ at33 at32 at31 at30 at29 at28 at27 at26 at25 at24 at23 at22 at21 at20 at19 at18 at17 at16 at15
-+ at14 at13 at12 at11 at10 at9 at8 at7 at6 at5 at4 at3 at2 at1 at0 ab3 ab2 ab1 ab0] logic_out
++ dt5 dt4 dt3 dt2 dt1 dt0 db3 db2 db1 db0 df3 df2 df1 df0] [at62 at61 at60 at59 at58 at57 at56 at55
++ at54 at53 at52 at51 at50 at49 at48 at47 at46 at45 at44 at43 at42 at41 at40 at39 at38 at37 at36
++ at35 at34 at33 at32 at31 at30 at29 at28 at27 at26 at25 at24 at23 at22 at21 at20 at19 at18 at17
++ at16 at15 at14 at13 at12 at11 at10 at9 at8 at7 at6 at5 at4 at3 at2 at1 at0 ab3 ab2 ab1 ab0 af3
++ af2 af1 af0] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vddl} t_rise=100p t_fall=100p
 
 * OUTPUT BUFFERS
@@ -100,4 +102,8 @@ xbuf_b3 b[3] ab3 vddd vss sg13g2_buf_1
 xbuf_b2 b[2] ab2 vddd vss sg13g2_buf_1
 xbuf_b1 b[1] ab1 vddd vss sg13g2_buf_1
 xbuf_b0 b[0] ab0 vddd vss sg13g2_buf_1
+xbuf_f3 f[3] af3 vddd vss sg13g2_buf_1
+xbuf_f2 f[2] af2 vddd vss sg13g2_buf_1
+xbuf_f1 f[1] af1 vddd vss sg13g2_buf_1
+xbuf_f0 f[0] af0 vddd vss sg13g2_buf_1
 .ends decoder_cosim
