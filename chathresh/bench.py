@@ -46,7 +46,7 @@ def signoff_includes():
 
 
 def dac_fixture(root, vdd, swept=False):
-    """The DAC with vref behind 1 kOhm, vth loaded by the comparator and 2 pF, gates from DC sources.
+    """The DAC with vref behind 1 kOhm, vth loaded by the comparator at fine 8 and 2 pF, gates from DC sources.
 
     With swept, the gates follow the voltage on net code, so that one DC sweep of
     vcode walks through the codes.
@@ -58,7 +58,7 @@ def dac_fixture(root, vdd, swept=False):
         "vrefsrc vrefin 0 1.2",
         "rref vrefin vref 1k",
         "xdac vdda 0 vref vth icmp " + " ".join(ports) + " 0 vdda off dac et=1",
-        "xcmp vdda 0 sig vth icmp hit 0 comparator",
+        "xcmp vdda 0 sig vth icmp hit 0 vdda 0 0 0 0 vdda vdda vdda comparator",
         "vsig sig 0 0",
         "chit hit 0 20f",
         "cvth vth 0 2p",

@@ -1,5 +1,8 @@
+import re
+
 import numpy as np
 import pytest
+from conftest import ROOT
 
 from chathresh import bench, rst
 
@@ -26,6 +29,17 @@ def test_gate_ports_follow_dac_order():
     ports = bench.gate_ports()
     assert len(ports) == 134
     assert ports[0] == "ps_t62" and ports[63] == "pd_t62" and ports[126] == "ps_b3" and ports[-1] == "pd_b0"
+
+
+def test_dac_fixture_drives_every_comparator_pin_at_fine_8(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    instance = next(line for line in bench.dac_fixture(ROOT, 3.3) if line.startswith("xcmp "))
+    nodes = instance.split()[1:-1]
+    schematic = (ROOT / "xschem" / "comparator.sch").read_text()
+    pins = re.findall(r"devices/(?:ipin|opin|iopin)\.sym\}.*lab=(\w+)", schematic)
+    assert len(pins) == 15 and len(nodes) == len(pins)
+    assert nodes[7:] == ["vdda", "0", "0", "0", "0", "vdda", "vdda", "vdda"]
 
 
 def sweep_gates(vdd, codes):
