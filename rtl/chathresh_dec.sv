@@ -1,4 +1,4 @@
-// Binary-to-thermometer decoder of the threshold code, with the fine code, behind a retiming register.
+// Threshold decoder, binary to thermometer, whose retiming register also holds the fine code.
 `timescale 1ns / 1ps
 
 module chathresh_dec (
