@@ -46,7 +46,7 @@ def signoff_includes():
 
 
 def dac_fixture(root, vdd, swept=False):
-    """The DAC with vref behind 1 kOhm, vth loaded by the comparator and 2 pF, gates from DC sources.
+    """The DAC with vref behind 1 kOhm, vth loaded by the comparator at fine 8 and 2 pF, gates from DC sources.
 
     With swept, the gates follow the voltage on net code, so that one DC sweep of
     vcode walks through the codes.
