@@ -60,6 +60,7 @@ def core_instance():
     nets.update({f"t[{i}]": f"t{i}" for i in range(63)})
     nets.update({f"b[{n}]": f"b{n}" for n in range(4)})
     nets.update({f"f[{n}]": f"f{n}" for n in range(4)})
+    nets.update({name: name for name in ("icmp1", "icmp2", "icmp3", "off")})
     ports = core_ports()
     unknown = [port for port in ports if port not in nets]
     if unknown or not set(nets) - {"pd"} <= set(ports):

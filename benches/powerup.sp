@@ -48,7 +48,7 @@ vfine3 fine_src3 0 pwl(0 0 {tramp} {vddl})
 * CHANNEL
 xch vdda vddd 0 vref_src clk_src rst_src
 + code_src9 code_src8 code_src7 code_src6 code_src5 code_src4 code_src3 code_src2 code_src1 code_src0
-+ sig vth hit 0 fine_src3 0 0 0 channel
++ sig vth hit 0 fine_src3 0 0 0 icmp1 icmp2 icmp3 off channel
 vsig sig_src 0 0
 rsig sig_src sig 50
 chit hit 0 20f
@@ -59,6 +59,6 @@ chit hit 0 20f
 .tran 5n {stop} 0 5n
 .control
 run
-wrdata powerup.dat v(vth) v(vdda) v(xch.vref) v(hit) v(xch.xcore.off)
+wrdata powerup.dat v(vth) v(vdda) v(xch.vref) v(hit) v(off)
 .endc
 .end

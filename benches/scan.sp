@@ -52,7 +52,7 @@ vfine3 fine_src3 0 {vddl}
 * CHANNEL AND PULSES
 xch vdda vddd 0 vref_src clk_src rst_src
 + code_src9 code_src8 code_src7 code_src6 code_src5 code_src4 code_src3 code_src2 code_src1 code_src0
-+ sig vth hit 0 fine_src3 0 0 0 channel
++ sig vth hit 0 fine_src3 0 0 0 icmp1 icmp2 icmp3 off channel
 xsipm sig 0 sipm_source npe={pe} tfire=400n npe2={pe - 1} tfire2=700n pole_ns={pole_ns} fegain={fegain}
 chit hit 0 20f
 

@@ -10,7 +10,7 @@ import numpy as np
 ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from chathresh import bench, oplog, settling, wrdata  # noqa: E402
+from chathresh import bench, channels, oplog, settling, wrdata  # noqa: E402
 
 LSB = 1.6 / 1024
 PERIOD = 100e-9
@@ -50,13 +50,13 @@ def final_deck(vdd, codes):
     return "\n".join(lines)
 
 
-def step_deck(schedule, stop):
+def step_deck(schedule, stop, extra):
     stdcells = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     code_src = " ".join(f"code_src{i}" for i in range(9, -1, -1))
     lines = ["chathresh settling steps"] + bench.signoff_includes() + [f".include {stdcells}"]
     lines += [f".include {ROOT / parent}" for parent in PARENTS]
     lines.append(".include decoder_cosim.sp")
-    lines.append(f".include {ROOT / 'benches' / 'lib' / 'op_reset.sp'}")
+    lines.append(".include op_reset_four.sp" if extra else f".include {ROOT / 'benches' / 'lib' / 'op_reset.sp'}")
     lines += [
         "vdda vdda 0 {vdd}",
         "vddd vddd 0 {vddl}",
@@ -66,10 +66,13 @@ def step_deck(schedule, stop):
         "vsig sig_src 0 0",
         "rsig sig_src sig 50",
         "vfine3 fine_src3 0 {vddl}",
-        f"xch vdda vddd 0 vref_src clk_src rst_src {code_src} sig vth hit 0 fine_src3 0 0 0 channel et=1",
+        f"xch vdda vddd 0 vref_src clk_src rst_src {code_src} sig vth hit 0 fine_src3 0 0 0 icmp1 icmp2 icmp3 off channel et=1",
         "chit hit 0 20f",
     ]
     lines += bench.code_sources(schedule)
+    if extra:
+        lines += [f"vsig{channel} sig{channel} 0 0" for channel in channels.EXTRA]
+        lines += channels.extra_channels([8] * len(channels.EXTRA))
     lines += [
         ".options method=gear reltol=1e-4 rshunt=1e12 gminfactor=3",
         # The nodesets of op_reset.sp let Newton converge from the reset state. The
@@ -98,6 +101,11 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddl = float(os.environ["SIGNOFF_VDDL"])
     low, high = code_parameter("CODE_LOW", 0), code_parameter("CODE_HIGH", 1023)
+    count = os.environ.get("SIGNOFF_CHANNELS", "1")
+    try:
+        extra = {1.0: False, 4.0: True}[float(count)]
+    except (ValueError, KeyError):
+        raise SystemExit(f"settling: channels = {count!r}, wanted 1 or 4") from None
     if not low < high:
         raise SystemExit(f"settling: code_low {low} must lie below code_high {high}")
     lead = 0.0 if low == 0 else LEAD
@@ -105,7 +113,13 @@ def main():
     schedule += [(UP_EDGE + lead - 30e-9, high), (DOWN_EDGE + lead - 30e-9, low)]
 
     (work / "finals.sp").write_text(final_deck(vdd, (high, low)))
-    (work / "steps.sp").write_text(step_deck(schedule, STOP + lead))
+    (work / "steps.sp").write_text(step_deck(schedule, STOP + lead, extra))
+    if extra:
+        try:
+            nodesets = channels.extra_nodesets((ROOT / "benches" / "lib" / "op_reset.sp").read_text())
+        except channels.ChannelsError as error:
+            raise SystemExit(f"settling: {error}")
+        (work / "op_reset_four.sp").write_text(nodesets)
     # signoff fills in $ROOT only in its own decks
     cosim = (ROOT / "benches" / "lib" / "decoder_cosim.sp").read_text().replace("$ROOT", str(ROOT))
     (work / "decoder_cosim.sp").write_text(cosim)

@@ -34,7 +34,7 @@ vfine3 fine_src3 0 pwl({td} 0 {td + 10u} {vddl})
 * CHANNEL
 xch vdda vddd 0 vref_src clk_src rst_src
 + code_src code_src code_src code_src code_src code_src code_src code_src code_src code_src
-+ sig vth hit 0 fine_src3 0 0 0 channel
++ sig vth hit 0 fine_src3 0 0 0 icmp1 icmp2 icmp3 off channel
 vsig sig_src 0 0
 rsig sig_src sig 50
 chit hit 0 20f

@@ -2,7 +2,7 @@
 .subckt chathresh_core vdda vddd vss vref sig vth hit
 + t[62] t[61] t[60] t[59] t[58] t[57] t[56] t[55] t[54] t[53] t[52] t[51] t[50] t[49] t[48] t[47] t[46] t[45] t[44] t[43] t[42] t[41] t[40] t[39] t[38] t[37] t[36] t[35] t[34] t[33] t[32]
 + t[31] t[30] t[29] t[28] t[27] t[26] t[25] t[24] t[23] t[22] t[21] t[20] t[19] t[18] t[17] t[16] t[15] t[14] t[13] t[12] t[11] t[10] t[9] t[8] t[7] t[6] t[5] t[4] t[3] t[2] t[1] t[0]
-+ b[3] b[2] b[1] b[0] f[3] f[2] f[1] f[0] pd params: et=0
++ b[3] b[2] b[1] b[0] f[3] f[2] f[1] f[0] pd icmp1 icmp2 icmp3 off params: et=0
 
 * DAC PATH
 xdac vdda vss vref vth icmp
