@@ -71,10 +71,15 @@ Pins
      - input
      - vddd
      - threshold code
+   * - fine[3:0]
+     - input
+     - vddd
+     - the comparator's fine code, offset binary, registered with the code;
+       rst_n sets 8
    * - pd
      - input
      - vddd
-     - power-down, active high; needs no clock, keeps the registered code
+     - power-down, active high; needs no clock, keeps the registered codes
    * - sig
      - input
      - 0 to 1.611 V
@@ -88,6 +93,16 @@ Pins
      - output
      - vdda
      - comparator output, high while sig is above vth
+   * - icmp1 to icmp3
+     - output
+     - vdda
+     - bias sinks of 11.25 uA for up to three more comparators on vth; an
+       open pin draws nothing
+   * - off
+     - output
+     - vdda
+     - high while the bias is not valid or pd is high; the off input of
+       those comparators
 
 Operating conditions
 --------------------
@@ -716,7 +731,9 @@ Decoder
 -------
 
 rtl/chathresh_dec.sv decodes code[9:4] into the thermometer t[62:0], passes
-code[3:0] to b[3:0], and retimes all 67 bits in one register on clk. The
+code[3:0] to b[3:0] and fine[3:0] to f[3:0], and retimes all 71 bits in one
+register on clk. rst_n sets f to 8, the fine code that leaves the trip point
+on vth. The
 register's clock passes through the kit's clock gate sg13g2_lgcp_1, which pd
 closes, so the code is kept in power-down. A self-checking bench
 (tb/chathresh_dec_tb.sv) runs every code and compares with its own model,

@@ -1147,3 +1147,32 @@ We met these failures on the way:
   loop was mended in the OTA instead.
 - **The follower bodies on their sources worsened full scale.** See the
   comparator path above.
+
+Threshold equalisation
+----------------------
+
+Four channels can share one vth. The bias block has three more 11.25 uA
+sinks on nref (icmp1 to icmp3), and the core brings them out with off, so
+that each further comparator is biased and held off as the channel's own.
+The four-channel bench (benches/four.py) hangs three comparators with their
+own fine codes and level shifters on the channel's vth, and the settling bench
+does the same with ``--at channels=4``.
+
+- **The DAC fixture lagged behind the comparator's pins.** When the comparator
+  got its eight fine pins, chathresh/bench.py kept the old instance, and
+  linearity, settling and model stopped with "Too few parameters for
+  subcircuit type comparator". The fixture now ties the pins to fine 8, and a
+  test compares its node count with the schematic's pins.
+- **Planted decoder fault out of date.** thermometer_off_by_one.patch still
+  expected the retiming comment right after the thermometer loop, where the
+  clock gate now stands. GNU patch applied it only with fuzz and
+  ``git apply --check`` refused it. The hunk now carries the present context.
+- **Exported nets lose their inner names.** Once off and the spare sinks became
+  ports of the core, v(xch.xcore.off) no longer existed, so the power-up bench
+  probes v(off), and the nodesets of benches/lib/op_reset.sp were written again.
+- **Three more comparators slow the step.** With four comparators on vth the
+  full-scale step took 167.1, 186.5 and 149.8 ns at tt, ss_cold and ff_hot,
+  against 113.1, 121.8 and 109.2 ns with one (``signoff sim
+  signoff/chathresh.toml settling --samples 0 --at channels=4``, schematic
+  array, landed comparator). Each comparator loads vth with its follower gate
+  behind 19 kOhm.

@@ -208,7 +208,7 @@ matplotlib is installed by `make setup`.
 | xschem/ | leaf schematics: bias_ota, cell_array, lvlshift, swdrv, fc_amp, comparator |
 | spice/ | hand-written parents: vi_bias, sum_stage, dac, chathresh_core |
 | layout/cell_array.tcl | Magic script that draws the current-cell array (`make layout`, GDS and extracted netlist in build/layout) |
-| rtl/chathresh_dec.sv | binary-to-thermometer decoder with its 67-bit retiming register |
+| rtl/chathresh_dec.sv | binary-to-thermometer decoder with its 71-bit retiming register (code and fine code) |
 | flow/ | the decoder's run of the stock OpenROAD flow: script, flow configuration, SDC and timing script |
 | veriloga/chathresh.va | Verilog-A model of the DAC for OpenVAF |
 | tb/ | self-checking decoder bench and reset test (Icarus) |
