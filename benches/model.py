@@ -96,7 +96,9 @@ def model_deck(vddl, card, analysis):
     lines = ["chathresh model: Verilog-A", card.rstrip(), f"vddd vddd 0 {vddl}", f"vrefsrc vrefin 0 {VREF}",
              "rref vrefin vref 1k", f"cvth vth 0 {C_BENCH:g}"]
     lines.append("nmodel vddd 0 vref vth " + " ".join(f"t{i}" for i in range(62, -1, -1)) + " "
-                 + " ".join(f"b{n}" for n in range(3, -1, -1)) + " chathresh_dac")
+                 + " ".join(f"b{n}" for n in range(3, -1, -1)) + " f3 f2 f1 f0 trip chathresh_dac")
+    # fine code 8, which leaves the trip point on vth
+    lines += [f"vf3 f3 0 {vddl}", "vf2 f2 0 0", "vf1 f1 0 0", "vf0 f0 0 0"]
     # A 1 LSB step is within the default relative tolerance at full scale, and
     # the model's linear equations then stop one iteration early.
     lines.append(".options reltol=1e-6 vntol=1e-9")

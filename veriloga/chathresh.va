@@ -1,7 +1,7 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// Threshold DAC of chathresh: vth = I_U R_L (code + 8 + errors), delayed and settled.
+// Threshold DAC of chathresh: vth = I_U R_L (code + 8 + errors), delayed and settled, and the trip point of the comparator's fine code.
 
 `define ON(pin) (0.5 * (1.0 + tanh((V(pin, vss) - 0.5 * V(vddd, vss)) / vlogic)))
 
@@ -13,18 +13,22 @@ module chathresh(vddd, vss, vref, vth,
     t26, t25, t24, t23, t22, t21, t20, t19, t18,
     t17, t16, t15, t14, t13, t12, t11, t10, t9,
     t8, t7, t6, t5, t4, t3, t2, t1, t0,
-    b3, b2, b1, b0);
+    b3, b2, b1, b0,
+    f3, f2, f1, f0, trip);
 
     inout vddd, vss, vref, vth;
     input t62, t61, t60, t59, t58, t57, t56, t55, t54, t53, t52, t51, t50, t49, t48, t47, t46, t45, t44, t43, t42,
         t41, t40, t39, t38, t37, t36, t35, t34, t33, t32, t31, t30, t29, t28, t27, t26, t25, t24, t23, t22, t21,
         t20, t19, t18, t17, t16, t15, t14, t13, t12, t11, t10, t9, t8, t7, t6, t5, t4, t3, t2, t1, t0;
     input b3, b2, b1, b0;
-    electrical vddd, vss, vref, vth;
+    input f3, f2, f1, f0;
+    output trip;
+    electrical vddd, vss, vref, vth, trip;
     electrical t62, t61, t60, t59, t58, t57, t56, t55, t54, t53, t52, t51, t50, t49, t48, t47, t46, t45, t44, t43, t42,
         t41, t40, t39, t38, t37, t36, t35, t34, t33, t32, t31, t30, t29, t28, t27, t26, t25, t24, t23, t22, t21,
         t20, t19, t18, t17, t16, t15, t14, t13, t12, t11, t10, t9, t8, t7, t6, t5, t4, t3, t2, t1, t0;
     electrical b3, b2, b1, b0;
+    electrical f3, f2, f1, f0;
     electrical delay1, delay2, delay3, delayed, recent, ring_low, ring;
 
     // TRANSFER
@@ -63,7 +67,12 @@ module chathresh(vddd, vss, vref, vth,
     parameter real t_direction = 50e-9 from (0:inf);   // memory of the last step's direction
     parameter real vdirection = 1e-3 from (0:inf);
 
-    real lsb, segments, share, codes, target, rising, tail, period, quality;
+    // FINE CODE
+    // s<k> is the step in LSB from fine code k - 1 to k, as measured at sig
+    parameter real s1 = 1.0, s2 = 1.0, s3 = 1.0, s4 = 1.0, s5 = 1.0, s6 = 1.0, s7 = 1.0, s8 = 1.0;
+    parameter real s9 = 1.0, s10 = 1.0, s11 = 1.0, s12 = 1.0, s13 = 1.0, s14 = 1.0, s15 = 1.0;
+
+    real lsb, segments, share, codes, target, rising, tail, period, quality, fine, shift;
 
     analog begin
         lsb = V(vref, vss) * r_l / (units_ref * r_b);
@@ -123,6 +132,18 @@ module chathresh(vddd, vss, vref, vth,
         I(ring_low, vss) <+ V(ring_low, vss) + V(ring, vss) / quality + period * ddt(V(ring, vss)) - V(delayed, vss);
 
         I(vth, vss) <+ (V(vth, vss) - V(delayed, vss) - tail * V(ring, vss)) / r_l + c_out * ddt(V(vth, vss));
+
+        // trip point at sig: vth moved by the steps above fine code 8 or below it
+        fine = 8.0 * `ON(f3) + 4.0 * `ON(f2) + 2.0 * `ON(f1) + `ON(f0);
+        shift = s1 * (min(max(fine, 0.0), 1.0) - 1.0) + s2 * (min(max(fine - 1.0, 0.0), 1.0) - 1.0)
+            + s3 * (min(max(fine - 2.0, 0.0), 1.0) - 1.0) + s4 * (min(max(fine - 3.0, 0.0), 1.0) - 1.0)
+            + s5 * (min(max(fine - 4.0, 0.0), 1.0) - 1.0) + s6 * (min(max(fine - 5.0, 0.0), 1.0) - 1.0)
+            + s7 * (min(max(fine - 6.0, 0.0), 1.0) - 1.0) + s8 * (min(max(fine - 7.0, 0.0), 1.0) - 1.0)
+            + s9 * min(max(fine - 8.0, 0.0), 1.0) + s10 * min(max(fine - 9.0, 0.0), 1.0)
+            + s11 * min(max(fine - 10.0, 0.0), 1.0) + s12 * min(max(fine - 11.0, 0.0), 1.0)
+            + s13 * min(max(fine - 12.0, 0.0), 1.0) + s14 * min(max(fine - 13.0, 0.0), 1.0)
+            + s15 * min(max(fine - 14.0, 0.0), 1.0);
+        V(trip, vss) <+ V(vth, vss) + lsb * shift;
     end
 
 endmodule
