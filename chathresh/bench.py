@@ -58,7 +58,7 @@ def dac_fixture(root, vdd, swept=False):
         "vrefsrc vrefin 0 1.2",
         "rref vrefin vref 1k",
         "xdac vdda 0 vref vth icmp " + " ".join(ports) + " 0 vdda off dac et=1",
-        "xcmp vdda 0 sig vth icmp hit 0 comparator",
+        "xcmp vdda 0 sig vth icmp hit 0 vdda 0 0 0 0 vdda vdda vdda comparator",
         "vsig sig 0 0",
         "chit hit 0 20f",
         "cvth vth 0 2p",
