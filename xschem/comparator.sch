@@ -61,22 +61,22 @@ C {devices/lab_pin.sym} -20 250 0 0 {name=l26 lab=gi}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l28 lab=vdda}
 T {matches MFP} -60 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 250 0 0 {name=MT1 l=2u w=280u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 220 0 1 {name=l29 lab=tail1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 250 0 0 {name=MT1 l=2u w=60u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 220 0 1 {name=l29 lab=s1}
 C {devices/lab_pin.sym} 380 250 0 0 {name=l30 lab=nb}
 C {devices/lab_pin.sym} 420 280 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 420 250 0 1 {name=l32 lab=vss}
-T {14 units, 140 uA first-stage tail} 340 310 0 0 0.2 0.2 {}
+T {3 units of the first-stage tail at s1; with MT1B and the 16 trim units the tail stays 14 units} 340 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 250 0 0 {name=M1 l=1u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 220 0 1 {name=l33 lab=d1}
 C {devices/lab_pin.sym} 780 250 0 0 {name=l34 lab=fp}
-C {devices/lab_pin.sym} 820 280 0 1 {name=l35 lab=tail1}
+C {devices/lab_pin.sym} 820 280 0 1 {name=l35 lab=s1}
 C {devices/lab_pin.sym} 820 250 0 1 {name=l36 lab=vss}
 T {120 um2 pair, 1 um long to keep its gate load on the followers and the kick on vth small} 740 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 250 0 0 {name=M2 l=1u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 220 0 1 {name=l37 lab=d2}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l38 lab=fn}
-C {devices/lab_pin.sym} 1220 280 0 1 {name=l39 lab=tail1}
+C {devices/lab_pin.sym} 1220 280 0 1 {name=l39 lab=s2}
 C {devices/lab_pin.sym} 1220 250 0 1 {name=l40 lab=vss}
 T {matches M1} 1140 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 250 0 0 {name=MT2 l=2u w=200u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -178,7 +178,7 @@ C {devices/lab_pin.sym} 1600 970 0 1 {name=l99 lab=d2}
 C {devices/lab_pin.sym} 1600 1030 0 1 {name=l100 lab=vss}
 T {wire load} 1540 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2000 1000 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 2000 970 0 1 {name=l101 lab=tail1}
+C {devices/lab_pin.sym} 2000 970 0 1 {name=l101 lab=s1}
 C {devices/lab_pin.sym} 2000 1030 0 1 {name=l102 lab=vss}
 T {wire load} 1940 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1250 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
@@ -311,3 +311,119 @@ C {devices/lab_pin.sym} -20 2250 0 0 {name=l180 lab=dlyb}
 C {devices/lab_pin.sym} 20 2280 0 1 {name=l181 lab=vss}
 C {devices/lab_pin.sym} 20 2250 0 1 {name=l182 lab=vss}
 T {hold buffer} -60 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2250 0 0 {name=MT1B l=2u w=60u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2220 0 1 {name=l201 lab=s2}
+C {devices/lab_pin.sym} 380 2250 0 0 {name=l202 lab=nb}
+C {devices/lab_pin.sym} 420 2280 0 1 {name=l203 lab=vss}
+C {devices/lab_pin.sym} 420 2250 0 1 {name=l204 lab=vss}
+T {matches MT1 at s2} 340 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 2250 0 0 {name=RT w=2u l=30.6u model=rppd body=vss spiceprefix=X b=0 m=25}
+C {devices/lab_pin.sym} 800 2220 0 1 {name=l205 lab=s1}
+C {devices/lab_pin.sym} 800 2280 0 1 {name=l206 lab=s2}
+T {trim resistor, 25 R_B units in parallel (160 Ohm) so the step follows the coarse LSB; sets the step, 1.56 mV at sig with follower gain 0.72 to 0.76; 19 units for gain 1.0} 740 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2250 0 0 {name=MTF l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2220 0 1 {name=l207 lab=vdda}
+C {devices/lab_pin.sym} 1180 2250 0 0 {name=l208 lab=ibias}
+C {devices/lab_pin.sym} 1220 2280 0 1 {name=l209 lab=nt}
+C {devices/lab_pin.sym} 1220 2250 0 1 {name=l210 lab=vdda}
+T {half of MB, 5.6 uA into the trim diode} 1140 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2250 0 0 {name=MTD l=4u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2220 0 1 {name=l211 lab=nt}
+C {devices/lab_pin.sym} 1580 2250 0 0 {name=l212 lab=nt}
+C {devices/lab_pin.sym} 1620 2280 0 1 {name=l213 lab=vss}
+C {devices/lab_pin.sym} 1620 2250 0 1 {name=l214 lab=vss}
+T {trim unit diode, 4 um long so the units hold their current over the 1.2 V swing of s1 and s2} 1540 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2250 0 0 {name=MTO l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2220 0 1 {name=l215 lab=nt}
+C {devices/lab_pin.sym} 1980 2250 0 0 {name=l216 lab=off}
+C {devices/lab_pin.sym} 2020 2280 0 1 {name=l217 lab=vss}
+C {devices/lab_pin.sym} 2020 2250 0 1 {name=l218 lab=vss}
+T {turns the trim units off} 1940 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2500 0 0 {name=MTS0 l=4u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2470 0 1 {name=l219 lab=t0}
+C {devices/lab_pin.sym} -20 2500 0 0 {name=l220 lab=nt}
+C {devices/lab_pin.sym} 20 2530 0 1 {name=l221 lab=vss}
+C {devices/lab_pin.sym} 20 2500 0 1 {name=l222 lab=vss}
+T {bit 0, 1 unit of 5.6 uA} -60 2560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2500 0 0 {name=MTA0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2470 0 1 {name=l223 lab=s2}
+C {devices/lab_pin.sym} 380 2500 0 0 {name=l224 lab=fine0}
+C {devices/lab_pin.sym} 420 2530 0 1 {name=l225 lab=t0}
+C {devices/lab_pin.sym} 420 2500 0 1 {name=l226 lab=vss}
+T {bit 0 set: to the vth side, raises the trip point} 340 2560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2500 0 0 {name=MTB0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 2470 0 1 {name=l227 lab=s1}
+C {devices/lab_pin.sym} 780 2500 0 0 {name=l228 lab=fine0b}
+C {devices/lab_pin.sym} 820 2530 0 1 {name=l229 lab=t0}
+C {devices/lab_pin.sym} 820 2500 0 1 {name=l230 lab=vss}
+T {bit 0 clear: to the sig side} 740 2560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2500 0 0 {name=MTS1 l=4u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2470 0 1 {name=l231 lab=t1}
+C {devices/lab_pin.sym} 1180 2500 0 0 {name=l232 lab=nt}
+C {devices/lab_pin.sym} 1220 2530 0 1 {name=l233 lab=vss}
+C {devices/lab_pin.sym} 1220 2500 0 1 {name=l234 lab=vss}
+T {bit 1, 2 units of 5.6 uA} 1140 2560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2500 0 0 {name=MTA1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2470 0 1 {name=l235 lab=s2}
+C {devices/lab_pin.sym} 1580 2500 0 0 {name=l236 lab=fine1}
+C {devices/lab_pin.sym} 1620 2530 0 1 {name=l237 lab=t1}
+C {devices/lab_pin.sym} 1620 2500 0 1 {name=l238 lab=vss}
+T {bit 1 set: to the vth side, raises the trip point} 1540 2560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2500 0 0 {name=MTB1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2470 0 1 {name=l239 lab=s1}
+C {devices/lab_pin.sym} 1980 2500 0 0 {name=l240 lab=fine1b}
+C {devices/lab_pin.sym} 2020 2530 0 1 {name=l241 lab=t1}
+C {devices/lab_pin.sym} 2020 2500 0 1 {name=l242 lab=vss}
+T {bit 1 clear: to the sig side} 1940 2560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2750 0 0 {name=MTS2 l=4u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2720 0 1 {name=l243 lab=t2}
+C {devices/lab_pin.sym} -20 2750 0 0 {name=l244 lab=nt}
+C {devices/lab_pin.sym} 20 2780 0 1 {name=l245 lab=vss}
+C {devices/lab_pin.sym} 20 2750 0 1 {name=l246 lab=vss}
+T {bit 2, 4 units of 5.6 uA} -60 2810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2750 0 0 {name=MTA2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2720 0 1 {name=l247 lab=s2}
+C {devices/lab_pin.sym} 380 2750 0 0 {name=l248 lab=fine2}
+C {devices/lab_pin.sym} 420 2780 0 1 {name=l249 lab=t2}
+C {devices/lab_pin.sym} 420 2750 0 1 {name=l250 lab=vss}
+T {bit 2 set: to the vth side, raises the trip point} 340 2810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2750 0 0 {name=MTB2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 2720 0 1 {name=l251 lab=s1}
+C {devices/lab_pin.sym} 780 2750 0 0 {name=l252 lab=fine2b}
+C {devices/lab_pin.sym} 820 2780 0 1 {name=l253 lab=t2}
+C {devices/lab_pin.sym} 820 2750 0 1 {name=l254 lab=vss}
+T {bit 2 clear: to the sig side} 740 2810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2750 0 0 {name=MTS3 l=4u w=160u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2720 0 1 {name=l255 lab=t3}
+C {devices/lab_pin.sym} 1180 2750 0 0 {name=l256 lab=nt}
+C {devices/lab_pin.sym} 1220 2780 0 1 {name=l257 lab=vss}
+C {devices/lab_pin.sym} 1220 2750 0 1 {name=l258 lab=vss}
+T {bit 3, 8 units of 5.6 uA} 1140 2810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2750 0 0 {name=MTA3 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2720 0 1 {name=l259 lab=s2}
+C {devices/lab_pin.sym} 1580 2750 0 0 {name=l260 lab=fine3}
+C {devices/lab_pin.sym} 1620 2780 0 1 {name=l261 lab=t3}
+C {devices/lab_pin.sym} 1620 2750 0 1 {name=l262 lab=vss}
+T {bit 3 set: to the vth side, raises the trip point} 1540 2810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2750 0 0 {name=MTB3 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2720 0 1 {name=l263 lab=s1}
+C {devices/lab_pin.sym} 1980 2750 0 0 {name=l264 lab=fine3b}
+C {devices/lab_pin.sym} 2020 2780 0 1 {name=l265 lab=t3}
+C {devices/lab_pin.sym} 2020 2750 0 1 {name=l266 lab=vss}
+T {bit 3 clear: to the sig side} 1940 2810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3000 0 0 {name=MTS4 l=4u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2970 0 1 {name=l267 lab=t4}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l268 lab=nt}
+C {devices/lab_pin.sym} 20 3030 0 1 {name=l269 lab=vss}
+C {devices/lab_pin.sym} 20 3000 0 1 {name=l270 lab=vss}
+T {fixed unit on the sig side, so that fine 8 puts 8 units on each side} -60 3060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 3000 0 0 {name=MTB4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2970 0 1 {name=l271 lab=s1}
+C {devices/lab_pin.sym} 380 3000 0 0 {name=l272 lab=vdda}
+C {devices/lab_pin.sym} 420 3030 0 1 {name=l273 lab=t4}
+C {devices/lab_pin.sym} 420 3000 0 1 {name=l274 lab=vss}
+T {matches MTB0} 340 3060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 3000 0 0 {name=CW11 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 800 2970 0 1 {name=l275 lab=s2}
+C {devices/lab_pin.sym} 800 3030 0 1 {name=l276 lab=vss}
+T {wire load} 740 3060 0 0 0.2 0.2 {}
