@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+"""Trim bench: trip point at sig at every fine code, at codes 184, 5 and 1023."""
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from chathresh import bench, wrdata  # noqa: E402
+from chathresh import trim  # noqa: E402
+
+CODES = (trim.SEARCH_CODE,) + trim.END_CODES
+COARSE_FINES = (1, trim.MID, trim.FINE_CODES - 1)
+COARSE_SPAN = 30e-3
+COARSE_STEP = 0.25e-3
+WINDOWS = (2.5e-3, 10e-3)  # the second catches a trip that the first missed
+
+
+def deck(vdd, sweeps):
+    """sweeps: [Sweep], each written to its name.dat.
+
+    sig sits at vth + dv + centre + (fine - 8) slope, so that one nested DC sweep
+    walks dv through a window around each fine code's expected trip point.
+    """
+    lines = ["chathresh trim", *bench.signoff_includes(), f".include {ROOT / 'spice' / 'vi_bias.spice'}"]
+    lines += [
+        "vdda vdda 0 {vdd}",
+        "vss vss 0 0",
+        # bias chain as in the channel
+        "vrefs vrefs 0 1.2",
+        "rref vrefs vref 1k",
+        "xbias vdda vss vref vbp vbc icmp vdda vdda vdda gate gate 0 vdda off vi_bias",
+        # vth through the DAC's output resistance
+        "vset vset 0 0.3",
+        "rdac vset inn 4k",
+        "cvth inn 0 2p",
+        "vdv dv 0 0",
+        "vcentre centre 0 0",
+        f"vslope slope 0 {trim.STEP_V}",
+        "vfine fine 0 8",
+        f"bsig inp 0 v = v(vset) + v(dv) + v(centre) + (v(fine) - {trim.MID}) * v(slope)",
+    ]
+    for k in range(4):
+        # the small offsets keep floor() off its steps at integer codes
+        bit = f"(floor(v(fine)/{2 ** k} + 1e-3) - 2*floor(v(fine)/{2 ** (k + 1)} + 1e-3))"
+        lines += [f"bf{k} f{k} 0 v = {vdd}*{bit}", f"bf{k}b f{k}b 0 v = {vdd}*(1 - {bit})"]
+    lines += ["xdut vdda vss inp inn icmp hit vss f3 f2 f1 f0 f3b f2b f1b f0b comparator", "chit hit 0 20f"]
+    lines += [".options method=gear", ".save v(hit)", ".control"]
+    for sweep in sweeps:
+        lines += [f"alter vset dc = {trim.threshold(sweep.code):.9g}", f"alter vcentre dc = {sweep.centre:.9g}",
+                  f"alter vslope dc = {sweep.slope:.9g}"]
+        inner = f"dc vdv {sweep.start:.9g} {sweep.stop:.9g} {sweep.step:.9g}"
+        if len(sweep.fines) == 1:
+            lines += [f"alter vfine dc = {sweep.fines[0]}", inner]
+        else:
+            lines.append(f"{inner} vfine {sweep.fines[0]} {sweep.fines[-1]} {sweep.fines[1] - sweep.fines[0]}")
+        lines += [f"wrdata {sweep.name}.dat v(hit)", "destroy $curplot"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+class Sweep:
+    def __init__(self, name, code, fines, centre, slope, start, stop, step):
+        self.name, self.code, self.fines = name, code, list(fines)
+        self.centre, self.slope = centre, slope
+        self.start, self.stop, self.step = start, stop, step
+
+    def rising(self):
+        return self.step > 0
+
+    def offset(self, fine):
+        """sig - vth at dv = 0 for one fine code."""
+        return self.centre + (fine - trim.MID) * self.slope
+
+
+def simulate(work, vdd, sweeps, label):
+    """Run the sweeps; return {(sweep name, fine): (sig - vth, hit)}."""
+    (work / f"{label}.sp").write_text(deck(vdd, sweeps))
+    bench.run_ngspice(work, f"{label}.sp")
+    result = {}
+    for sweep in sweeps:
+        scale, (hit,) = wrdata.read(work / f"{sweep.name}.dat", 1)
+        points = int(round(abs(sweep.stop - sweep.start) / abs(sweep.step))) + 1
+        if scale.size != points * len(sweep.fines):
+            raise wrdata.BenchDataError(f"{sweep.name}.dat: {scale.size} points, expected {points * len(sweep.fines)}")
+        try:
+            blocks = trim.split(scale, hit, len(sweep.fines))
+        except trim.TrimError as error:
+            raise wrdata.BenchDataError(f"{sweep.name}.dat: {error}") from None
+        for fine, (inner, values) in zip(sweep.fines, blocks):
+            result[(sweep.name, fine)] = (inner + sweep.offset(fine), values)
+    return result
+
+
+def main():
+    work = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    half = vdd / 2
+
+    # COARSE TRIP POINTS AT FINE 1, 8 AND 15
+    coarse = [Sweep(f"coarse_{code}", code, COARSE_FINES, 0.0, trim.STEP_V, -COARSE_SPAN, COARSE_SPAN, COARSE_STEP)
+              for code in CODES]
+    try:
+        data = simulate(work, vdd, coarse, "trim_coarse")
+    except (bench.SimulationError, wrdata.BenchDataError) as error:
+        raise SystemExit(f"trim: {error}")
+    lines = {}
+    for code in CODES:
+        known = []
+        for fine in COARSE_FINES:
+            found = trim.crossing(*data[(f"coarse_{code}", fine)], half, rising=True)
+            if found is None:
+                raise SystemExit(f"trim: no trip point within {1e3 * COARSE_SPAN:g} mV at code {code}, fine {fine}")
+            known.append(found)
+        slope = (known[-1] - known[0]) / (COARSE_FINES[-1] - COARSE_FINES[0])
+        lines[code] = (known[1], slope)
+
+    # FINE TRIP POINTS, BOTH DIRECTIONS
+    # Each code is one nested sweep a direction. A fine code whose window holds no
+    # crossing is run again alone in a wider window; a second miss ends the run.
+    found = {}
+    resolution = trim.RESOLUTION_V
+    sweeps = []
+    for code in CODES:
+        centre, slope = lines[code]
+        window = WINDOWS[0]
+        sweeps.append(Sweep(f"rise_{code}", code, range(trim.FINE_CODES), centre, slope, -window, window, resolution))
+        sweeps.append(Sweep(f"fall_{code}", code, range(trim.FINE_CODES), centre, slope, window, -window, -resolution))
+    for attempt in range(len(WINDOWS)):
+        try:
+            data = simulate(work, vdd, sweeps, f"trim_fine{attempt}")
+        except (bench.SimulationError, wrdata.BenchDataError) as error:
+            raise SystemExit(f"trim: {error}")
+        missed = []
+        for sweep in sweeps:
+            for fine in sweep.fines:
+                value = trim.crossing(*data[(sweep.name, fine)], half, sweep.rising())
+                found[(sweep.code, fine, sweep.rising())] = value
+                if value is None:
+                    missed.append((sweep, fine))
+        if not missed or attempt + 1 == len(WINDOWS):
+            break
+        window = WINDOWS[attempt + 1]
+        sweeps = [Sweep(f"{sweep.name}_{fine}", sweep.code, [fine], sweep.offset(fine), 0.0,
+                        -window if sweep.rising() else window, window if sweep.rising() else -window,
+                        resolution if sweep.rising() else -resolution) for sweep, fine in missed]
+    missing = [key for key, value in found.items() if value is None]
+    if missing:
+        code, fine, rising = missing[0]
+        raise SystemExit(f"trim: no {'rising' if rising else 'falling'} trip point at code {code}, fine {fine}")
+
+    # FIGURES
+    try:
+        curves = {code: trim.trip_curve([found[(code, fine, True)] for fine in range(trim.FINE_CODES)],
+                                        [found[(code, fine, False)] for fine in range(trim.FINE_CODES)])
+                  for code in CODES}
+        result = trim.figures(curves)
+    except trim.TrimError as error:
+        raise SystemExit(f"trim: {error}")
+    np.savetxt(work / "trips.csv", np.column_stack([np.arange(trim.FINE_CODES)] + [1e3 * curves[code] for code in CODES]),
+               delimiter=",", header="fine," + ",".join(f"trip_{code}_mv" for code in CODES), comments="")
+    for name, value in result.items():
+        print(f"{name} = {value}" if name == "trim_code" else f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main()
