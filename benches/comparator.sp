@@ -5,6 +5,8 @@ comparator: highest threshold at which the N = 8 scan pulse still fires
 
 .param vthr = 0.3
 .param tfire = 10n
+.param fine = 8
+.csparam finecode = {fine}
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -25,7 +27,19 @@ cvth vth 0 2p
 * SIGNAL
 xsipm sig 0 sipm_source npe=8 tfire={tfire}
 
-xdut vddc vss sig vth icmp hit vss vddc vss vss vss vss vddc vddc vddc comparator
+* FINE CODE
+vf3 f3 0 {vdd*(floor(fine/8 + 1e-3) - 2*floor(fine/16 + 1e-3))}
+vf2 f2 0 {vdd*(floor(fine/4 + 1e-3) - 2*floor(fine/8 + 1e-3))}
+vf1 f1 0 {vdd*(floor(fine/2 + 1e-3) - 2*floor(fine/4 + 1e-3))}
+vf0 f0 0 {vdd*(floor(fine + 1e-3) - 2*floor(fine/2 + 1e-3))}
+ef3b f3b 0 vddc f3 1
+ef2b f2b 0 vddc f2 1
+ef1b f1b 0 vddc f1 1
+ef0b f0b 0 vddc f0 1
+
+* sig reaches the comparator through a 0 V source, which the DC trip sweeps move
+vshift sigdut sig 0
+xdut vddc vss sigdut vth icmp hit vss f3 f2 f1 f0 f3b f2b f1b f0b comparator
 chit hit 0 20f
 
 .options method=gear
@@ -113,6 +127,48 @@ if $limit lt 0
 end
 let limit_mv = $limit * 1000
 echo "fire_limit_mv = $&limit_mv"
+
+* DC shift of the trip point at sig from fine 8, from rising and falling sweeps
+* around each code's expected trip point
+set trip_fine = 0
+set trip_mid = 0
+* reset evaluates finecode again, so its value is kept first
+set fine_code = "$&finecode"
+foreach code $fine_code 8
+  alterparam fine = $code
+  alterparam vthr = 0.3
+  reset
+  let low = 0.29 + ($code - 8) * $lsb
+  let high = 0.31 + ($code - 8) * $lsb
+  dc vshift $&low $&high 0.05m
+  let trip_rise_v = -1
+  meas dc trip_rise_v when v(hit)=$half rise=1
+  if trip_rise_v lt 0
+    echo "error: no rising DC trip point at fine $code"
+    quit 1
+  end
+  set rise = "$&trip_rise_v"
+  destroy $curplot
+  dc vshift $&high $&low -0.05m
+  let trip_fall_v = -1
+  meas dc trip_fall_v when v(hit)=$half fall=1
+  if trip_fall_v lt 0
+    echo "error: no falling DC trip point at fine $code"
+    quit 1
+  end
+  let trip = ($rise + trip_fall_v) / 2
+  if $code eq 8
+    set trip_mid = "$&trip"
+  end
+  if $code eq $fine_code
+    set trip_fine = "$&trip"
+  end
+  destroy $curplot
+end
+let shift_mv = ($trip_fine - $trip_mid) * 1000
+let fire_trim_mv = limit_mv + shift_mv
+echo "trip_shift_mv = $&shift_mv"
+echo "fire_trim_mv = $&fire_trim_mv"
 .endc
 
 .end
