@@ -61,12 +61,12 @@ C {devices/lab_pin.sym} -20 250 0 0 {name=l26 lab=gi}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l28 lab=vdda}
 T {matches MFP} -60 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 250 0 0 {name=MT1 l=2u w=60u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 250 0 0 {name=MT1 l=2u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 220 0 1 {name=l29 lab=s1}
 C {devices/lab_pin.sym} 380 250 0 0 {name=l30 lab=nb}
 C {devices/lab_pin.sym} 420 280 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 420 250 0 1 {name=l32 lab=vss}
-T {3 units of the first-stage tail at s1; with MT1B and the 16 trim units the tail stays 14 units} 340 310 0 0 0.2 0.2 {}
+T {4 units of the first-stage tail at s1; with MT1B and the 16 trim units the tail is 16 units, two more than the pair needed before RT degenerated it} 340 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 250 0 0 {name=M1 l=1u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 220 0 1 {name=l33 lab=d1}
 C {devices/lab_pin.sym} 780 250 0 0 {name=l34 lab=fp}
@@ -311,7 +311,7 @@ C {devices/lab_pin.sym} -20 2250 0 0 {name=l180 lab=dlyb}
 C {devices/lab_pin.sym} 20 2280 0 1 {name=l181 lab=vss}
 C {devices/lab_pin.sym} 20 2250 0 1 {name=l182 lab=vss}
 T {hold buffer} -60 2310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 2250 0 0 {name=MT1B l=2u w=60u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2250 0 0 {name=MT1B l=2u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 2220 0 1 {name=l201 lab=s2}
 C {devices/lab_pin.sym} 380 2250 0 0 {name=l202 lab=nb}
 C {devices/lab_pin.sym} 420 2280 0 1 {name=l203 lab=vss}
