@@ -44,7 +44,7 @@ current, not a pair, and three gain stages follow them before the output:
 | stage | devices | current with 11.25 uA on ibias |
 |---|---|---|
 | input followers | PMOS 400u/1u, bodies at vdda, on sig and vth | 157.5 uA each |
-| first stage | NMOS pair 120u/1u with 10.3 kOhm rppd loads, gain about 7 | 157.5 uA tail |
+| first stage | NMOS pair 120u/1u with 10.3 kOhm rppd loads, gain about 7, sources apart across the fine DAC's RT | 180 uA tail, 90 uA of it steered by the fine code |
 | second stage | NMOS pair with a PMOS mirror, to single-ended | 112.5 uA tail |
 | third stage | PMOS common-source with a current-source load | 22.5 uA sink |
 | output | an inverter and a NOR that holds hit low while off is high and for about 0.5 us after | |
@@ -52,12 +52,65 @@ current, not a pair, and three gain stages follow them before the output:
 A direct PMOS pair kicked vth by 8.2 mV as its vth-side device turned on, against the 2 mV share of
 the scan budget, and neutralising capacitors only brought that to 2.2 to 2.8 mV. Behind the
 followers, with the vth follower's gate behind 19 kOhm and its current source on its own gate
-net behind 240 kOhm (so that a 60 pe flash on sig does not reach vth), the kick is 0.40, 0.34 and
-0.48 mV at tt, ss_cold and ff_hot (comparator bench, schematic). The followers
+net behind 240 kOhm (so that a 60 pe flash on sig does not reach vth), the kick is 0.46, 0.40 and
+0.53 mV at tt, ss_cold and ff_hot with the fine DAC (comparator bench, schematic), where it was 0.40,
+0.34 and 0.48 mV before. The followers
 also lift a 0 V input far enough for the NMOS pair's tail to stay saturated. The design notes
 (doc/design_notes.rst) list the designs that were tried, with their figures. The comparator takes
-its 11.25 uA bias from xncm in vi_bias and draws 638 uA at tt (comparator bench,
-`signoff sim signoff/chathresh.toml comparator --corner tt`, schematic).
+its 11.25 uA bias from xncm in vi_bias and draws 668 uA at tt with its fine DAC (comparator bench,
+`signoff sim signoff/chathresh.toml comparator --corner tt --samples 0`, schematic), 30 uA more than
+the 638 uA it drew before.
+
+### Fine DAC
+
+Each comparator moves its own trip point at sig by (fine - 8) x 1.5625 mV, so that channels that
+share one vth can each be trimmed for their own offset. The fine code (fine3 to fine0 with their
+complements, static 3.3 V levels) acts on the first-stage pair and draws nothing from vth or sig.
+M1 and M2 have their own sources, s1 and s2, with RT between them (25 of R_B's 4 kOhm rppd units
+in parallel, 160 Ohm). Each source carries four fixed tail units (MT1, MT1B). The rest of the tail
+is 16 units of 5.6 uA (MTS0 to MTS4, 20u/4u), mirrored from a 5.6 uA copy of ibias (MTF into
+MTD). Bit k sends its 2^k units to s2 when set and to s1 when clear, through MTAk and MTBk, and
+MTS4 always sits on s1, so fine 8 puts eight units on each source and no current through RT.
+
+Each unit moved from s1 to s2 makes the pair balance with fp - fn higher by I_T x RT times the
+pair's body factor (about 1.22), and the followers' gain divides that at sig. I_T is a fixed share
+of V_REF / R_B and RT is made of R_B's units, so the step follows the coarse LSB. The number of RT
+units sets the rest of the scale: 25 for the present followers (gain 0.763 at 20 mV, 0.721 at
+1.6 V), about 19 for followers with a gain of 1.0. The units are 4 um long, so their current moves
+by 2.9 % over the 1.2 V swing of s1 and s2, where 2 um would give 5.9 %. In power-down MTO holds
+MTD's gate at vss, and the comparator drew 3 nA at tt in a scratch transient with pd high (before the
+two tail units below were added).
+
+A resistor between each follower and its first-stage gate, with the units steered through it, was
+rejected. The followers drive the pair's gates through about 600 Ohm, and 2 kOhm more lowered the
+fire limit at tt from 312.8 to 304.6 mV (scratch bisection to 0.05 mV, schematic). RT between the
+sources degenerates the pair instead, which cost about 0.3 mV of fire limit, and that took the worst
+sample of comparator_fire_mismatch_hot (seed 28, 306.27 mV before) to 305.98 mV. The tail therefore
+has two more units than before (23 uA), which bring that sample to 306.29 mV.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| fine_step, worst of codes 5 and 1023 (mV) | at most 0.4 | 0.083 | 0.089 | 0.080 |
+| fine_span, span error at codes 5 and 1023 (%) | within 10 | -2.50 | 5.07 | -2.50 |
+| trim_tracking (mV) | at most 0.4 | 0.57 | 0.81 | 0.38 |
+| trim_residual, worst of 30 samples | at most 1.0 | 0.906 | 0.885 | 0.922 |
+| comparator_fire_trim, fine 0 / 15 (mV) | at least 308 | 312.75 / 312.3 | 311.09 / 310.79 | 312.8 / 312.25 |
+
+The fine_step, fine_span and trim_tracking figures come from `signoff sim signoff/chathresh.toml
+trim --corner CORNER --samples 0` and comparator_fire_trim from the comparator bench in the same
+way, on the schematic at commit 69aa13f. trim_residual comes from the full trim runs (30 samples)
+at commit ab323df, whose tail had two units fewer, and was not run again. The spans are 22.85 mV
+at code 5 and 24.02 mV at code 1023 at tt; trim_tracking misses at tt and ss_cold because the
+followers' gain falls with vth (signoff/pending). One trim run takes 22 s of CPU time.
+
+With the fine DAC at fine 8 the comparator rows stay met on the schematic. At ss_cold
+(`signoff sim signoff/chathresh.toml comparator --corner ss_cold`, all rows and samples) they are
+comparator_fire 310.94 mV, comparator_fire_mismatch 307.81 mV, comparator_fire_hot 309.38 mV and
+comparator_fire_mismatch_hot 306.25 mV (sample 28). comparator_fire is 312.5 mV at tt and ff_hot
+(nominal runs only), and comparator_top gives no error at ss_cold at -40 and 125 C.
+comparator_offset stays missed, at 4.28, 4.09 and 4.66 mV at tt, ss_cold and ff_hot untrimmed.
+The whole-channel scan at N = 8 (`signoff sim signoff/chathresh.toml scan --corner tt --at pe=8`,
+extracted array) gave no error in any of its rows, with a kick of 0.45 mV on vth.
 
 ## Results
 
