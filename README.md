@@ -98,8 +98,9 @@ has two more units than before (23 uA), which bring that sample to 306.29 mV.
 
 The fine_step, fine_span and trim_tracking figures come from `signoff sim signoff/chathresh.toml
 trim --corner CORNER --samples 0` and comparator_fire_trim from the comparator bench in the same
-way, on the schematic at commit 69aa13f. trim_residual comes from the full trim runs (30 samples)
-at commit ab323df, whose tail had two units fewer, and was not run again. The spans are 22.85 mV
+way, on the schematic at commit 69aa13f. trim_residual comes from the full trim runs (30 samples),
+at tt at commit 69aa13f and at ss_cold and ff_hot at commit ab323df, whose tail had two units
+fewer; those two were not run again. The spans are 22.85 mV
 at code 5 and 24.02 mV at code 1023 at tt; trim_tracking misses at tt and ss_cold because the
 followers' gain falls with vth (signoff/pending). One trim run takes 22 s of CPU time.
 
@@ -110,7 +111,8 @@ comparator_fire_mismatch_hot 306.25 mV (sample 28). comparator_fire is 312.5 mV 
 (nominal runs only), and comparator_top gives no error at ss_cold at -40 and 125 C.
 comparator_offset stays missed, at 4.28, 4.09 and 4.66 mV at tt, ss_cold and ff_hot untrimmed.
 The whole-channel scan at N = 8 (`signoff sim signoff/chathresh.toml scan --corner tt --at pe=8`,
-extracted array) gave no error in any of its rows, with a kick of 0.45 mV on vth.
+extracted array) gave no error in any of its rows, with a kick of 0.45 mV on vth, and the overload
+bench at tt (`--corner tt`) gave overload_kick 1.28 mV (1.27 in the CI run) and no counting error.
 
 ## Results
 
