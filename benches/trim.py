@@ -17,9 +17,10 @@ COARSE_FINES = (1, trim.MID, trim.FINE_CODES - 1)
 COARSE_SPAN = 30e-3
 COARSE_STEP = 0.25e-3
 WINDOWS = (2.5e-3, 10e-3)  # the second catches a trip that the first missed
+HITS = ("hit", "hit1", "hit2", "hit3")
 
 
-def deck(vdd, sweeps):
+def deck(vdd, sweeps, channels=1):
     """sweeps: [Sweep], each written to its name.dat.
 
     sig sits at vth + dv + centre + (fine - 8) slope, so that one nested DC sweep
@@ -48,7 +49,13 @@ def deck(vdd, sweeps):
         bit = f"(floor(v(fine)/{2 ** k} + 1e-3) - 2*floor(v(fine)/{2 ** (k + 1)} + 1e-3))"
         lines += [f"bf{k} f{k} 0 v = {vdd}*{bit}", f"bf{k}b f{k}b 0 v = {vdd}*(1 - {bit})"]
     lines += ["xdut vdda vss inp inn icmp hit vss f3 f2 f1 f0 f3b f2b f1b f0b comparator", "chit hit 0 20f"]
-    lines += [".options method=gear", ".save v(hit)", ".control"]
+
+    # more channels on the same vth, each biased from its own spare sink
+    for channel in range(1, channels):
+        lines += [f"xdut{channel} vdda vss inp inn icmp{channel} hit{channel} vss f3 f2 f1 f0 f3b f2b f1b f0b"
+                  " comparator", f"chit{channel} hit{channel} 0 20f"]
+    saved = " ".join(f"v({name})" for name in HITS[:channels])
+    lines += [".options method=gear", f".save {saved}", ".control"]
     for sweep in sweeps:
         lines += [f"alter vset dc = {trim.threshold(sweep.code):.9g}", f"alter vcentre dc = {sweep.centre:.9g}",
                   f"alter vslope dc = {sweep.slope:.9g}"]
@@ -57,7 +64,7 @@ def deck(vdd, sweeps):
             lines += [f"alter vfine dc = {sweep.fines[0]}", inner]
         else:
             lines.append(f"{inner} vfine {sweep.fines[0]} {sweep.fines[-1]} {sweep.fines[1] - sweep.fines[0]}")
-        lines += [f"wrdata {sweep.name}.dat v(hit)", "destroy $curplot"]
+        lines += [f"wrdata {sweep.name}.dat {saved}", "destroy $curplot"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -76,29 +83,112 @@ class Sweep:
         return self.centre + (fine - trim.MID) * self.slope
 
 
-def simulate(work, vdd, sweeps, label):
-    """Run the sweeps; return {(sweep name, fine): (sig - vth, hit)}."""
-    (work / f"{label}.sp").write_text(deck(vdd, sweeps))
+def simulate(work, vdd, sweeps, label, channels=1):
+    """Run the sweeps; return {(sweep name, fine): (sig - vth, [hit of each channel])}."""
+    (work / f"{label}.sp").write_text(deck(vdd, sweeps, channels))
     bench.run_ngspice(work, f"{label}.sp")
     result = {}
     for sweep in sweeps:
-        scale, (hit,) = wrdata.read(work / f"{sweep.name}.dat", 1)
+        scale, hits = wrdata.read(work / f"{sweep.name}.dat", channels)
         points = int(round(abs(sweep.stop - sweep.start) / abs(sweep.step))) + 1
         if scale.size != points * len(sweep.fines):
             raise wrdata.BenchDataError(f"{sweep.name}.dat: {scale.size} points, expected {points * len(sweep.fines)}")
         try:
-            blocks = trim.split(scale, hit, len(sweep.fines))
+            blocks = [trim.split(scale, hit, len(sweep.fines)) for hit in hits]
         except trim.TrimError as error:
             raise wrdata.BenchDataError(f"{sweep.name}.dat: {error}") from None
-        for fine, (inner, values) in zip(sweep.fines, blocks):
-            result[(sweep.name, fine)] = (inner + sweep.offset(fine), values)
+        for index, fine in enumerate(sweep.fines):
+            inner = blocks[0][index][0]
+            result[(sweep.name, fine)] = (inner + sweep.offset(fine), [block[index][1] for block in blocks])
     return result
+
+
+def channel_count():
+    text = os.environ.get("SIGNOFF_CHANNELS", "1")
+    try:
+        count = float(text)
+    except ValueError:
+        raise SystemExit(f"trim: channels = {text!r} is not a number") from None
+    if count not in (1, len(HITS)):
+        raise SystemExit(f"trim: channels = {text}, wanted 1 or {len(HITS)}")
+    return int(count)
+
+
+def equalise(work, vdd, channels):
+    """Trim every channel on one vth at code 184 and print their spread."""
+    half = vdd / 2
+    code = trim.SEARCH_CODE
+
+    # COARSE TRIP POINTS OF EVERY CHANNEL
+    coarse = Sweep("coarse", code, COARSE_FINES, 0.0, trim.STEP_V, -COARSE_SPAN, COARSE_SPAN, COARSE_STEP)
+    try:
+        data = simulate(work, vdd, [coarse], "trim_coarse", channels)
+    except (bench.SimulationError, wrdata.BenchDataError) as error:
+        raise SystemExit(f"trim: {error}")
+    centres, slopes = [], []
+    for channel in range(channels):
+        known = []
+        for fine in COARSE_FINES:
+            scale, hits = data[("coarse", fine)]
+            found = trim.crossing(scale, hits[channel], half, rising=True)
+            if found is None:
+                raise SystemExit(f"trim: channel {channel} has no trip point within {1e3 * COARSE_SPAN:g} mV at fine {fine}")
+            known.append(found)
+        centres.append(known[1])
+        slopes.append((known[-1] - known[0]) / (COARSE_FINES[-1] - COARSE_FINES[0]))
+
+    # FINE TRIP POINTS IN ONE WINDOW THAT HOLDS EVERY CHANNEL
+    centre, slope = float(np.mean(centres)), float(np.mean(slopes))
+    reach = max(abs(c - centre) + trim.MID * abs(k - slope) for c, k in zip(centres, slopes))
+    resolution = trim.RESOLUTION_V
+    # a whole number of steps, so that ngspice's sweep ends on the window's edge
+    window = np.ceil((reach + WINDOWS[0]) / resolution) * resolution
+    sweeps = [Sweep("rise", code, range(trim.FINE_CODES), centre, slope, -window, window, resolution),
+              Sweep("fall", code, range(trim.FINE_CODES), centre, slope, window, -window, -resolution)]
+    try:
+        data = simulate(work, vdd, sweeps, "trim_fine", channels)
+    except (bench.SimulationError, wrdata.BenchDataError) as error:
+        raise SystemExit(f"trim: {error}")
+    curves = []
+    for channel in range(channels):
+        trips = {}
+        for sweep in sweeps:
+            for fine in sweep.fines:
+                scale, hits = data[(sweep.name, fine)]
+                value = trim.crossing(scale, hits[channel], half, sweep.rising())
+                if value is None:
+                    raise SystemExit(f"trim: channel {channel} has no {sweep.name} trip point at fine {fine}")
+                trips[(fine, sweep.rising())] = value
+        try:
+            curves.append(trim.trip_curve([trips[(fine, True)] for fine in range(trim.FINE_CODES)],
+                                          [trips[(fine, False)] for fine in range(trim.FINE_CODES)]))
+        except trim.TrimError as error:
+            raise SystemExit(f"trim: channel {channel}: {error}")
+
+    # FIGURES
+    try:
+        trims, trimmed, largest, ratio = trim.spread(curves)
+    except trim.TrimError as error:
+        raise SystemExit(f"trim: {error}")
+    np.savetxt(work / "trips_four.csv", np.column_stack([np.arange(trim.FINE_CODES)] + [1e3 * c for c in curves]),
+               delimiter=",", header="fine," + ",".join(f"trip_{k}_mv" for k in range(channels)), comments="")
+    for channel in range(channels):
+        print(f"offset_{channel}_mv = {1e3 * curves[channel][trim.MID]:.4f}")
+        print(f"trim_code_{channel} = {trims[channel]}")
+        print(f"trimmed_{channel}_mv = {1e3 * trimmed[channel]:.4f}")
+    print(f"largest_step_mv = {1e3 * largest:.4f}")
+    print(f"spread_mv = {1e3 * (max(trimmed) - min(trimmed)):.4f}")
+    print(f"equalised_spread_ratio = {ratio:.4f}")
 
 
 def main():
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     half = vdd / 2
+    channels = channel_count()
+    if channels > 1:
+        equalise(work, vdd, channels)
+        return
 
     # COARSE TRIP POINTS AT FINE 1, 8 AND 15
     coarse = [Sweep(f"coarse_{code}", code, COARSE_FINES, 0.0, trim.STEP_V, -COARSE_SPAN, COARSE_SPAN, COARSE_STEP)
@@ -111,7 +201,8 @@ def main():
     for code in CODES:
         known = []
         for fine in COARSE_FINES:
-            found = trim.crossing(*data[(f"coarse_{code}", fine)], half, rising=True)
+            scale, (hit,) = data[(f"coarse_{code}", fine)]
+            found = trim.crossing(scale, hit, half, rising=True)
             if found is None:
                 raise SystemExit(f"trim: no trip point within {1e3 * COARSE_SPAN:g} mV at code {code}, fine {fine}")
             known.append(found)
@@ -137,7 +228,8 @@ def main():
         missed = []
         for sweep in sweeps:
             for fine in sweep.fines:
-                value = trim.crossing(*data[(sweep.name, fine)], half, sweep.rising())
+                scale, (hit,) = data[(sweep.name, fine)]
+                value = trim.crossing(scale, hit, half, sweep.rising())
                 found[(sweep.code, fine, sweep.rising())] = value
                 if value is None:
                     missed.append((sweep, fine))

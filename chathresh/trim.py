@@ -133,3 +133,22 @@ def figures(curves):
         curve = _curve(curves, code)
         result[f"span_{code}_mv"] = 1e3 * (curve[-1] - curve[0])
     return result
+
+
+def spread(curves):
+    """Trimmed trip points of channels that share vth, each at its own trim found by the search,
+    and their spread over the largest measured step of any channel plus twice the resolution.
+
+    curves: one 16-point trip curve (trip point minus vth) for each channel.
+    Returns (trims, trimmed trip points, largest step, ratio)."""
+    if len(curves) < 2:
+        raise TrimError("the spread needs two or more channels")
+    trims, trimmed, largest = [], [], 0.0
+    for curve in curves:
+        curve = np.asarray(curve, dtype=float)
+        trims.append(search(curve))
+        trimmed.append(float(curve[trims[-1]]))
+        largest = max(largest, float(np.max(np.diff(curve))))
+    if largest <= 0:
+        raise TrimError("no channel's trip point rises over the fine codes")
+    return trims, trimmed, largest, (max(trimmed) - min(trimmed)) / (largest + 2 * RESOLUTION_V)

@@ -144,3 +144,32 @@ def test_figures_and_missing_code():
     del partial[5]
     with pytest.raises(trim.TrimError):
         trim.figures(partial)
+
+
+def test_spread_of_trimmed_channels_over_the_largest_step():
+    base = trim.STEP_V * (np.arange(trim.FINE_CODES) - trim.MID)
+    curves = [base + 0.3e-3, base - 0.5e-3, base + 2.0e-3, base]
+    trims, trimmed, largest, ratio = trim.spread(curves)
+    assert trims == [8, 8, 7, 8]
+    assert trimmed[2] == pytest.approx(2.0e-3 - trim.STEP_V)
+    assert largest == pytest.approx(trim.STEP_V)
+    # largest trimmed point +0.44 mV (channel 2), smallest -0.5 mV (channel 1)
+    assert ratio == pytest.approx((2.0e-3 - trim.STEP_V + 0.5e-3) / (trim.STEP_V + 0.1e-3))
+
+
+def test_spread_takes_the_largest_step_of_any_channel_in_either_order():
+    even = trim.STEP_V * (np.arange(trim.FINE_CODES) - trim.MID)
+    uneven = even.copy()
+    uneven[12:] += 0.4e-3
+    for curves in ([even, uneven], [uneven, even]):
+        assert trim.spread(curves)[2] == pytest.approx(trim.STEP_V + 0.4e-3)
+
+
+def test_spread_needs_two_channels_and_rising_curves():
+    base = trim.STEP_V * (np.arange(trim.FINE_CODES) - trim.MID)
+    with pytest.raises(trim.TrimError):
+        trim.spread([base])
+    with pytest.raises(trim.TrimError):
+        trim.spread([-base, -base])
+    with pytest.raises(trim.TrimError):
+        trim.spread([base, base[:-1]])
