@@ -43,21 +43,27 @@ current, not a pair, and three gain stages follow them before the output:
 
 | stage | devices | current with 11.25 uA on ibias |
 |---|---|---|
-| input followers | PMOS 400u/1u, bodies at vdda, on sig and vth | 157.5 uA each |
+| input followers | PMOS 400u/1u, bodies on their sources, on sig and vth | 157.5 uA each |
 | first stage | NMOS pair 120u/1u with 10.3 kOhm rppd loads, gain about 7 | 157.5 uA tail |
 | second stage | NMOS pair with a PMOS mirror, to single-ended | 112.5 uA tail |
 | third stage | PMOS common-source with a current-source load | 22.5 uA sink |
 | output | an inverter and a NOR that holds hit low while off is high and for about 0.5 us after | |
 
 A direct PMOS pair kicked vth by 8.2 mV as its vth-side device turned on, against the 2 mV share of
-the scan budget, and neutralising capacitors only brought that to 2.2 to 2.8 mV. Behind the
-followers, with the vth follower's gate behind 19 kOhm and its current source on its own gate
-net behind 240 kOhm (so that a 60 pe flash on sig does not reach vth), the kick is 0.40, 0.34 and
-0.48 mV at tt, ss_cold and ff_hot (comparator bench, schematic). The followers
-also lift a 0 V input far enough for the NMOS pair's tail to stay saturated. The design notes
-(doc/design_notes.rst) list the designs that were tried, with their figures. The comparator takes
-its 11.25 uA bias from xncm in vi_bias and draws 638 uA at tt (comparator bench,
-`signoff sim signoff/chathresh.toml comparator --corner tt`, schematic).
+the scan budget, and neutralising capacitors only brought that to 2.2 to 2.8 mV. The vth follower's
+gate is behind 19 kOhm and its current source on its own gate net behind 240 kOhm, so that a 60 pe
+flash on sig does not reach vth. The follower bodies sit on their sources, so the gain from either
+input to the pair is 0.998 to 0.999 over the whole range (a scratch DC sweep at tt) and a trim added
+behind a follower reaches sig unscaled. A 60 fF MIM capacitor from each first-stage drain to the
+opposite pair gate cancels the charge that M2 pushes into the vth follower's source as the pair
+switches, and 0.5 pF on the vth follower's gate keeps that source a low-impedance node, without
+which the two capacitors latch the first stage near balance. In the overload bench vth moves by
+0.37, 0.27 and 0.50 mV at tt, ss_cold and ff_hot and 0.41 mV at ss, 3.0 V, 125 C (`signoff sim
+signoff/chathresh.toml overload --corner C`, extracted array). The tail of the pair has least
+headroom at the bottom of the range at ss_cold, where it sits at 0.10 V, and the scan at N = 1 still
+counts there. The design notes (doc/design_notes.rst) list the designs that were tried, with their
+figures. The comparator takes its 11.25 uA bias from xncm in vi_bias and draws 632 uA at tt
+(comparator bench, `signoff sim signoff/chathresh.toml comparator --corner tt`, schematic).
 
 ## Results
 
