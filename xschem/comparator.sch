@@ -53,13 +53,13 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=MFP l=1u w=400u ng=40 m=1 model=
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l21 lab=fp}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 lab=inp}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 2020 0 0 1 {name=l24 lab=fp}
-T {400 um2 follower for offset, keeps the pair charge off inn, body on its source for a gain of 1.00 at every threshold} 1940 60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2020 0 0 1 {name=l24 lab=vdda}
+T {400 um2 follower for offset, keeps the pair charge off inn, body at vdda lifts 0 V inputs clear of the tail sink} 1940 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 250 0 0 {name=MFN l=1u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l25 lab=fn}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l26 lab=gi}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l27 lab=vss}
-C {devices/lab_pin.sym} 20 250 0 1 {name=l28 lab=fn}
+C {devices/lab_pin.sym} 20 250 0 1 {name=l28 lab=vdda}
 T {matches MFP} -60 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 250 0 0 {name=MT1 l=2u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 220 0 1 {name=l29 lab=s1}
@@ -427,23 +427,3 @@ C {sg13g2_pr/cap_cpara.sym} 800 3000 0 0 {name=CW11 model=cparasitic C=10f spice
 C {devices/lab_pin.sym} 800 2970 0 1 {name=l275 lab=s2}
 C {devices/lab_pin.sym} 800 3030 0 1 {name=l276 lab=vss}
 T {wire load} 740 3060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 3500 0 0 {name=CN1 model=cap_cmim w=6.2u l=6.2u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 3470 0 1 {name=l183 lab=d1}
-C {devices/lab_pin.sym} 400 3530 0 1 {name=l184 lab=fn}
-T {about 60 fF, cancels the charge that d2 and tail1 push into fn through M2 as the pair switches, which both kicks vth in an overload and takes overdrive from a short pulse} 340 3560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 3500 0 0 {name=CN2 model=cap_cmim w=6.2u l=6.2u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 3470 0 1 {name=l185 lab=d2}
-C {devices/lab_pin.sym} 800 3530 0 1 {name=l186 lab=fp}
-T {matches CN1} 740 3560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 3500 0 0 {name=CW13 model=cparasitic C=150f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 3470 0 1 {name=l187 lab=fp}
-C {devices/lab_pin.sym} 1200 3530 0 1 {name=l188 lab=vss}
-T {MFP well to substrate, estimate} 1140 3560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 3500 0 0 {name=CW14 model=cparasitic C=150f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 3470 0 1 {name=l189 lab=fn}
-C {devices/lab_pin.sym} 1600 3530 0 1 {name=l190 lab=vss}
-T {MFN well to substrate, estimate} 1540 3560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3750 0 0 {name=CG model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 3720 0 1 {name=l191 lab=gi}
-C {devices/lab_pin.sym} 0 3780 0 1 {name=l192 lab=vss}
-T {about 0.5 pF, holds gi so that fn stays a low-impedance node, else CN1 and CN2 latch the first stage near balance} -60 3810 0 0 0.2 0.2 {}
