@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: Verilog-A parameters from the DAC's transistors, then the model's map."""
+import importlib.util
 import json
 import os
 
@@ -18,6 +19,7 @@ sys.path.insert(0, str(ROOT))
 from chathresh import bench, wrdata  # noqa: E402
 from chathresh import linearity as lin  # noqa: E402
 from chathresh import model  # noqa: E402
+from chathresh import trim  # noqa: E402
 
 OSDI = ROOT / "build" / "veriloga" / "chathresh.osdi"
 VREF = 1.2
@@ -32,6 +34,7 @@ MAX_STEP = 1e-9
 LOGIC_EDGE = 100e-12  # edge of the decoder's output bridges
 LOGIC_NETS = [f"t{i}" for i in range(63)] + [f"b{n}" for n in range(4)]
 GATES = bench.SWEPT_GATES
+FINE_CODE = trim.SEARCH_CODE  # where the fine steps are measured and compared
 
 
 def sweep_deck(vdd):
@@ -112,6 +115,31 @@ def model_deck(vddl, card, analysis):
     return "\n".join(lines)
 
 
+def fine_deck(vddl, card, code):
+    """The model at one code with the fine code swept from 0 to 15 on net fine."""
+    t, b = bench.code_bits(code)
+    lines = ["chathresh model: fine code", card.rstrip(), f"vddd vddd 0 {vddl}", f"vrefsrc vrefin 0 {VREF}",
+             "rref vrefin vref 1k", f"cvth vth 0 {C_BENCH:g}"]
+    lines.append("nmodel vddd 0 vref vth " + " ".join(f"t{i}" for i in range(62, -1, -1)) + " "
+                 + " ".join(f"b{n}" for n in range(3, -1, -1)) + " f3 f2 f1 f0 trip chathresh_dac")
+    lines += [f"vt{i} t{i} 0 {vddl * t[i]}" for i in range(63)] + [f"vb{n} b{n} 0 {vddl * b[n]}" for n in range(4)]
+    lines.append("vfine fine 0 0")
+    for k in range(4):
+        # the small offsets keep floor() off its steps at integer codes
+        lines.append(f"bf{k} f{k} 0 v = {vddl}*(floor(v(fine)/{2 ** k} + 1e-3) - 2*floor(v(fine)/{2 ** (k + 1)} + 1e-3))")
+    lines += [".options reltol=1e-6 vntol=1e-9", ".control", "dc vfine 0 15 1", "wrdata model_fine.dat v(trip) v(vth)",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def trim_bench():
+    """benches/trim.py, whose measure() gives the comparator's trip points at every fine code."""
+    spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def fail(message):
     raise SystemExit(f"model: {message}")
 
@@ -181,8 +209,14 @@ def main():
     if c_out < 0:
         fail(f"time constant {1e9 * tau:.2f} ns is under R_L times the bench's {1e12 * C_BENCH:g} pF")
 
+    # FINE STEPS OF THE COMPARATOR AT SIG
+    shifts = trim_bench().measure(work, vdd, codes=(FINE_CODE,))[FINE_CODE]
+    shifts = shifts - shifts[trim.MID]
+    fine_steps = {f"s{k}": step / lsb for k, step in enumerate(np.diff(shifts), start=1)}
+    (work / "fine_steps.json").write_text(json.dumps({"code": FINE_CODE, "steps_lsb": fine_steps}, indent=1))
+
     # MODEL
-    card = model.model_card("chathresh_dac", params, delay, c_out, tails)
+    card = model.model_card("chathresh_dac", {**params, **fine_steps}, delay, c_out, tails)
     (work / "chathresh_dac.model").write_text(card)
     (work / "parameters.json").write_text(json.dumps(
         {"corner": os.environ.get("SIGNOFF_CORNER"), "lsb_v": lsb, "delay_s": delay, "tau_s": tau, "c_out_f": c_out,
@@ -191,7 +225,10 @@ def main():
          "errors_lsb": params}, indent=1))
     (work / "model_sweep.sp").write_text(model_deck(vddl, card, "sweep"))
     (work / "model_step.sp").write_text(model_deck(vddl, card, "step"))
+    (work / "model_fine.sp").write_text(fine_deck(vddl, card, FINE_CODE))
     try:
+        bench.run_ngspice(work, "model_fine.sp", extra_osdi=[OSDI])
+        fines, (model_trip, model_vth) = wrdata.read(work / "model_fine.dat", 2)
         bench.run_ngspice(work, "model_sweep.sp", extra_osdi=[OSDI])
         model_codes, (modelled,) = wrdata.read(work / "model_sweep.dat", 1)
         bench.run_ngspice(work, "model_step.sp", extra_osdi=[OSDI])
@@ -236,6 +273,11 @@ def main():
     print(f"transistor_settle_ns = {1e9 * max(entry[1] for entry in settled.values()):.2f}")
     print(f"settle_ns = {1e9 * max(entry[1] for entry in model_timing.values()):.2f}")
     print(f"settle_error_pct = {settle_error:.2f}")
+    try:
+        fine_error = model.fine_agreement(fines, model_trip - model_vth, shifts)
+    except model.ModelError as error:
+        fail(error)
+    print(f"fine_agree_mv = {1e3 * fine_error:.6f}")
 
 
 if __name__ == "__main__":

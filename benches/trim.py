@@ -181,24 +181,19 @@ def equalise(work, vdd, channels):
     print(f"equalised_spread_ratio = {ratio:.4f}")
 
 
-def main():
-    work = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def measure(work, vdd, codes=CODES):
+    """Trip point at sig minus vth at every fine code: {code: 16 points}."""
     half = vdd / 2
-    channels = channel_count()
-    if channels > 1:
-        equalise(work, vdd, channels)
-        return
 
     # COARSE TRIP POINTS AT FINE 1, 8 AND 15
     coarse = [Sweep(f"coarse_{code}", code, COARSE_FINES, 0.0, trim.STEP_V, -COARSE_SPAN, COARSE_SPAN, COARSE_STEP)
-              for code in CODES]
+              for code in codes]
     try:
         data = simulate(work, vdd, coarse, "trim_coarse")
     except (bench.SimulationError, wrdata.BenchDataError) as error:
         raise SystemExit(f"trim: {error}")
     lines = {}
-    for code in CODES:
+    for code in codes:
         known = []
         for fine in COARSE_FINES:
             scale, (hit,) = data[(f"coarse_{code}", fine)]
@@ -215,7 +210,7 @@ def main():
     found = {}
     resolution = trim.RESOLUTION_V
     sweeps = []
-    for code in CODES:
+    for code in codes:
         centre, slope = lines[code]
         window = WINDOWS[0]
         sweeps.append(Sweep(f"rise_{code}", code, range(trim.FINE_CODES), centre, slope, -window, window, resolution))
@@ -244,11 +239,25 @@ def main():
         code, fine, rising = missing[0]
         raise SystemExit(f"trim: no {'rising' if rising else 'falling'} trip point at code {code}, fine {fine}")
 
-    # FIGURES
     try:
-        curves = {code: trim.trip_curve([found[(code, fine, True)] for fine in range(trim.FINE_CODES)],
-                                        [found[(code, fine, False)] for fine in range(trim.FINE_CODES)])
-                  for code in CODES}
+        return {code: trim.trip_curve([found[(code, fine, True)] for fine in range(trim.FINE_CODES)],
+                                      [found[(code, fine, False)] for fine in range(trim.FINE_CODES)])
+                for code in codes}
+    except trim.TrimError as error:
+        raise SystemExit(f"trim: {error}")
+
+
+def main():
+    work = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    channels = channel_count()
+    if channels > 1:
+        equalise(work, vdd, channels)
+        return
+
+    # FIGURES
+    curves = measure(work, vdd)
+    try:
         result = trim.figures(curves)
     except trim.TrimError as error:
         raise SystemExit(f"trim: {error}")

@@ -209,3 +209,20 @@ def settle_error_pct(model_times, transistor_times):
         raise ModelError("transistor settling times must be positive")
     return max(100.0 * abs(model_times[label] - transistor_times[label]) / transistor_times[label]
                for label in model_times)
+
+
+def fine_agreement(fines, model_shift, transistor_shift):
+    """Largest difference, in volts, between the model's and the transistors' shift of the
+    trip point from fine code 8, over the 16 fine codes of a sweep."""
+    fines = np.asarray(fines, dtype=float)
+    model_shift = np.asarray(model_shift, dtype=float)
+    transistor_shift = np.asarray(transistor_shift, dtype=float)
+    if fines.shape != (16,) or np.any(np.abs(fines - np.arange(16)) > 1e-6):
+        raise ModelError("the fine sweep does not hold codes 0 to 15 in order")
+    if model_shift.shape != (16,) or transistor_shift.shape != (16,):
+        raise ModelError("a fine shift needs 16 points")
+    if not (np.all(np.isfinite(model_shift)) and np.all(np.isfinite(transistor_shift))):
+        raise ModelError("a fine shift is not finite")
+    model_shift = model_shift - model_shift[8]
+    transistor_shift = transistor_shift - transistor_shift[8]
+    return float(np.max(np.abs(model_shift - transistor_shift)))

@@ -180,3 +180,34 @@ def test_settle_error_needs_both_steps():
 def test_ln_band_constant():
     # 16 LSB of a 1023 LSB step
     assert math.log(0.5 / (16 / 1023)) == pytest.approx(3.465, abs=1e-3)
+
+
+def test_fine_agreement_reads_the_largest_gap_from_fine_8():
+    fines = np.arange(16.0)
+    transistors = 1.5625e-3 * (fines - 8) + 0.3e-3
+    shifted = transistors + 5e-3
+    assert model.fine_agreement(fines, shifted, transistors) == pytest.approx(0.0, abs=1e-12)
+    bent = shifted.copy()
+    bent[0] += 0.2e-3
+    bent[15] -= 0.1e-3
+    assert model.fine_agreement(fines, bent, transistors) == pytest.approx(0.2e-3)
+    assert model.fine_agreement(fines, transistors, bent) == pytest.approx(0.2e-3)
+
+
+def test_fine_agreement_catches_a_reversed_code():
+    fines = np.arange(16.0)
+    transistors = 1.5625e-3 * (fines - 8)
+    assert model.fine_agreement(fines, transistors[::-1], transistors) > 20e-3
+
+
+def test_fine_agreement_refuses_bad_sweeps():
+    fines = np.arange(16.0)
+    shift = 1.5625e-3 * (fines - 8)
+    with pytest.raises(model.ModelError):
+        model.fine_agreement(fines[:-1], shift[:-1], shift[:-1])
+    with pytest.raises(model.ModelError):
+        model.fine_agreement(fines[::-1], shift, shift)
+    bad = shift.copy()
+    bad[3] = np.nan
+    with pytest.raises(model.ModelError):
+        model.fine_agreement(fines, bad, shift)
