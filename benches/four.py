@@ -16,19 +16,6 @@ FLASH_PE = 60
 OVERLOADED = 1
 
 
-def parameter(name, default, allowed):
-    text = os.environ.get(f"SIGNOFF_{name}")
-    if text is None:
-        return default
-    try:
-        value = float(text)
-    except ValueError:
-        raise SystemExit(f"four: {name.lower()} = {text!r} is not a number") from None
-    if value != int(value) or int(value) not in allowed:
-        raise SystemExit(f"four: {name.lower()} = {text} is not one of {sorted(allowed)}")
-    return int(value)
-
-
 def deck(pe, flash):
     stdcells = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     code = int(np.floor(25.6 * (pe - 0.5) + 0.5)) - 8
@@ -79,8 +66,8 @@ def deck(pe, flash):
 
 def main():
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    pe = parameter("PE", 8, range(2, 41))
-    flash = parameter("FLASH", 0, (0, 1))
+    pe = bench.integer_parameter("four", "PE", 8, range(2, 41))
+    flash = bench.integer_parameter("four", "FLASH", 0, (0, 1))
 
     cosim = (ROOT / "benches" / "lib" / "decoder_cosim.sp").read_text().replace("$ROOT", str(ROOT))
     (work / "decoder_cosim.sp").write_text(cosim)

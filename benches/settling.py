@@ -27,19 +27,6 @@ FINAL = re.compile(r"^FINAL (\d+) (\S+)\s*$")
 PARENTS = ("spice/dac.spice", "spice/chathresh_core.spice", "benches/lib/channel.sp")
 
 
-def code_parameter(name, default):
-    text = os.environ.get(f"SIGNOFF_{name}")
-    if text is None:
-        return default
-    try:
-        value = float(text)
-    except ValueError:
-        raise SystemExit(f"settling: {name.lower()} = {text!r} is not a number") from None
-    if value != int(value) or not 0 <= value <= 1023:
-        raise SystemExit(f"settling: {name.lower()} = {text} is not a 10-bit code")
-    return int(value)
-
-
 def final_deck(vdd, codes):
     lines = ["chathresh settling finals"] + bench.dac_fixture(ROOT, vdd)
     lines += [".options rshunt=1e12 gminfactor=3", ".control"]
@@ -100,12 +87,9 @@ def main():
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddl = float(os.environ["SIGNOFF_VDDL"])
-    low, high = code_parameter("CODE_LOW", 0), code_parameter("CODE_HIGH", 1023)
-    count = os.environ.get("SIGNOFF_CHANNELS", "1")
-    try:
-        extra = {1.0: False, 4.0: True}[float(count)]
-    except (ValueError, KeyError):
-        raise SystemExit(f"settling: channels = {count!r}, wanted 1 or 4") from None
+    low = bench.integer_parameter("settling", "CODE_LOW", 0, range(1024))
+    high = bench.integer_parameter("settling", "CODE_HIGH", 1023, range(1024))
+    extra = bench.integer_parameter("settling", "CHANNELS", 1, (1, 4)) == 4
     if not low < high:
         raise SystemExit(f"settling: code_low {low} must lie below code_high {high}")
     lead = 0.0 if low == 0 else LEAD

@@ -103,17 +103,6 @@ def simulate(work, vdd, sweeps, label, channels=1):
     return result
 
 
-def channel_count():
-    text = os.environ.get("SIGNOFF_CHANNELS", "1")
-    try:
-        count = float(text)
-    except ValueError:
-        raise SystemExit(f"trim: channels = {text!r} is not a number") from None
-    if count not in (1, len(HITS)):
-        raise SystemExit(f"trim: channels = {text}, wanted 1 or {len(HITS)}")
-    return int(count)
-
-
 def equalise(work, vdd, channels):
     """Trim every channel on one vth at code 184 and print their spread."""
     half = vdd / 2
@@ -250,7 +239,7 @@ def measure(work, vdd, codes=CODES):
 def main():
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    channels = channel_count()
+    channels = bench.integer_parameter("trim", "CHANNELS", 1, (1, len(HITS)))
     if channels > 1:
         equalise(work, vdd, channels)
         return

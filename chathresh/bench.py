@@ -40,6 +40,21 @@ def run_ngspice(folder, deck_name, extra_osdi=()):
     return output
 
 
+def integer_parameter(bench_name, name, default, allowed):
+    """An integer bench parameter from SIGNOFF_<NAME>, or default where signoff sets none."""
+    text = os.environ.get(f"SIGNOFF_{name}")
+    if text is None:
+        return default
+    try:
+        value = float(text)
+    except ValueError:
+        raise SystemExit(f"{bench_name}: {name.lower()} = {text!r} is not a number") from None
+    if value != int(value) or int(value) not in allowed:
+        wanted = f"{allowed.start} to {allowed.stop - 1}" if isinstance(allowed, range) else " or ".join(map(str, allowed))
+        raise SystemExit(f"{bench_name}: {name.lower()} = {text}, wanted {wanted}")
+    return int(value)
+
+
 def signoff_includes():
     """Model header and cell netlists that signoff hands a command bench."""
     return [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]

@@ -157,6 +157,75 @@ register then switches the level shifters and latched switch drivers, and
 vth moves to its new value. rst_n clears every segment, which leaves vth at
 12.5 mV.
 
+Threshold equalisation
+----------------------
+
+One chathresh DAC can set vth for up to four discriminator channels. The
+channel's own comparator and three more hang on vth, each with its own sig
+input and fine code. The bias block gives the three more their bias
+(icmp1 to icmp3, 11.25 uA each) and their off signal, and each further
+comparator needs four level shifters for its fine bits. Each comparator
+carries a 4-bit fine DAC that moves its trip point as seen at sig:
+
+.. math::
+
+   V_{TRIP}(sig) = V_{TH} + \sum_{k=9}^{fine} s_k - \sum_{k=fine+1}^{8} s_k + V_{OS},
+   \qquad s_k \approx 1.5625\,\text{mV}
+
+fine[3:0] is offset binary, so fine = 8 leaves the trip point on vth (plus
+the comparator's own offset V_OS), and rst_n sets 8. The range is
+-12.5 to +10.9 mV. The DAC steers tail current between the sources of the
+comparator's first-stage pair, across a resistor made of R_B's units, with
+units of current that are a fixed share of V_REF / R_B, so a step follows the
+coarse LSB. It draws nothing from vth or sig and adds 30 uA a channel. The fine
+bits are static, so they pass through level shifters but no switch drivers,
+and they are registered with the code.
+
+A channel is trimmed at the threshold where it is used (for example code 184,
+N = 8): with a quiet front end, find the fine code at which the trip point at
+sig lies nearest vth, for example by stepping a test level on sig around vth
+at each fine code, and keep that code. The offset left is at most half a step
+plus the resolution of the search. The trim follows the threshold only as far
+as trim_tracking allows, because the step reaches sig through the input
+follower, whose gain falls by 5 % from code 5 to code 1023.
+
+The steps and spans at sig, from the trim bench on the schematic
+(``signoff sim signoff/chathresh.toml trim``, nominal devices, at commit
+STEPCOMMIT), are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - steps at code 5 (mV)
+     - steps at code 184 (mV)
+     - steps at code 1023 (mV)
+     - span at codes 5 / 184 / 1023 (mV)
+   * - tt
+     - 1.479 to 1.527
+     - 1.527 to 1.576
+     - 1.598 to 1.642
+     - 22.85 / 22.95 / 24.02
+   * - ss_cold
+     - 1.527 to 1.577
+     - 1.495 to 1.545
+     - 1.602 to 1.652
+     - 22.95 / 23.12 / 24.63
+   * - ff_hot
+     - 1.482 to 1.527
+     - 1.485 to 1.527
+     - 1.563 to 1.611
+     - 22.85 / 22.85 / 23.59
+
+The span against 23.44 mV is within 5.1 % at codes 5 and 1023 at every
+corner, and no step departs from 1.5625 mV by more than 0.09 mV. A trim at
+fine 0 held from code 184 to code 1023 moves by 0.57, 0.81 and 0.38 mV at
+tt, ss_cold and ff_hot, so a channel trimmed at one threshold should be
+trimmed again far from it. Over 30 mismatch samples a corner the search left
+at most 0.94 of half the largest step plus 0.05 mV (trim_residual), and
+four comparators on one vth, each trimmed, lay within SPREADFIG of the largest
+step plus 0.1 mV (equalised_spread, five samples a corner).
+
 Power-up and power-down
 -----------------------
 

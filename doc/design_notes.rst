@@ -1151,6 +1151,17 @@ We met these failures on the way:
 Threshold equalisation
 ----------------------
 
+Each comparator moves its own trip point at sig by (fine - 8) x 1.5625 mV. M1
+and M2 have sources of their own, s1 and s2, with RT between them (25 of
+R_B's 4 kOhm rppd units in parallel, 160 Ohm). Each source carries four fixed
+tail units, and 16 more units of 5.6 uA (20u/4u, mirrored from half of the
+comparator's ibias) are steered by the bits to s2 when set and to s1 when
+clear, one unit always on s1. Fine 8 leaves eight units on each side and no
+current in RT. Each unit moved makes the pair balance with fp - fn higher by
+I_T RT times the pair's body factor (about 1.22), and the followers' gain
+divides that at sig. I_T is a fixed share of V_REF / R_B and RT is made of
+R_B's units, so the step follows the coarse LSB.
+
 Four channels can share one vth. The bias block has three more 11.25 uA
 sinks on nref (icmp1 to icmp3), and the core brings them out with off, so
 that each further comparator is biased and held off as the channel's own.
@@ -1176,3 +1187,119 @@ does the same with ``--at channels=4``.
   signoff/chathresh.toml settling --samples 0 --at channels=4``, schematic
   array, landed comparator). Each comparator loads vth with its follower gate
   behind 19 kOhm.
+- **A resistor between follower and pair gate was too slow.** With the units
+  steered through 2 kOhm between each follower and its first-stage gate, the
+  fire limit at tt fell from 312.8 to 304.6 mV (scratch bisection to 0.05 mV),
+  and even 100 Ohm cost 0.26 mV, because the followers already drive the
+  pair's 120 um2 gates through about 600 Ohm. 4 kOhm on the vth side alone
+  gave 303.9 mV, and 2 or 5 pF across it 298.6 and 304.5 mV. The trim went
+  between the pair's sources instead.
+- **First scale too large.** With 20 RT units the step at sig was 1.91 mV
+  against 1.54 mV expected, because the pair's body effect multiplies the
+  offset between its sources. RT has 25 units.
+- **Trim units on nb at 2 um length.** Their current moved by 5.9 % over the
+  1.2 V swing of s1 and s2 from code 0 to 1023, which adds to the tracking
+  error. They now have a diode of their own and are 4 um long (2.9 %).
+- **The source degeneration took fire margin.** RT cost about 0.3 mV of fire
+  limit, and the worst sample of comparator_fire_mismatch_hot (seed 28) fell
+  from 306.27 to 305.98 mV, against 305 mV only in steps of the bench's
+  search, so its step below 306.25 mV failed the row. Two more tail units
+  (23 uA) bring it back to 306.29 mV.
+- **Trim bench too slow.** 96 separate DC sweeps, each starting with gmin
+  stepping of the bias loop, took 52 s. Nested sweeps with the fine code as the
+  outer source take 22 s.
+- **Comparator bench read back fine 8.** ``reset`` evaluates ``.csparam`` again
+  after ``alterparam``, and the measured vectors went with their plot. The
+  code and the measures are copied into control variables first.
+- **trim_tracking misses with the landed followers.** The trim reaches sig
+  divided by the followers' gain, which body effect lowers from 0.763 at
+  20 mV to 0.721 at 1.6 V (tt). A trim at fine 0 held from code 184 to code
+  1023 moves by 0.57 mV at tt and 0.81 mV at ss_cold, against 0.4 mV (trim
+  bench, schematic), and the spans at codes 5 and 1023 are 22.85 and 24.02 mV.
+- **Flat-gain followers starve the trim units.** The comparator core below,
+  with follower bodies on their sources, has a gain of 0.998 at every vth. With
+  the fine DAC in it the span at tt was 13.5 mV at code 5 and 17.3 mV at code
+  1023, and trim_tracking read 2.24 mV (trim bench, schematic, RT still scaled
+  for the landed gain). The followers then lift a 20 mV input only to 0.81 V,
+  so s1 and s2 sit at 0.09 V and the steered units (drain at 0.08 V, gate at
+  0.72 V) are in triode (scratch operating point). The landed followers keep
+  s1 and s2 near 0.6 V. The tree keeps the landed followers, and trim_tracking
+  stays open.
+
+Offset of the comparator itself
+-------------------------------
+
+comparator_offset reads 4.33 mV at tt before the fine DAC. Each device group's
+share was measured with that group's mismatch alone and every other device,
+the bias blocks' too, at mm_ok=0, over the same 30 samples at tt (``signoff
+sim signoff/chathresh.toml comparator_offset --corner tt --schematic``, then
+``python3 scripts/offset_shares.py`` on its run folders). The offset is the
+largest of three absolute values a sample, so the shares do not add in
+quadrature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group, its own mismatch alone
+     - mean (mV)
+     - sigma (mV)
+     - mean + 3 sigma (mV)
+   * - followers MFP, MFN
+     - 0.731
+     - 0.482
+     - 2.178
+   * - their current sources MSP, MSN
+     - 0.297
+     - 0.222
+     - 0.963
+   * - first-stage pair M1, M2
+     - 1.218
+     - 0.916
+     - 3.965
+   * - first-stage loads XRL*
+     - 0.170
+     - 0.125
+     - 0.546
+   * - second stage M3 to M6
+     - 0.698
+     - 0.551
+     - 2.352
+   * - rest of the comparator
+     - 0.063
+     - 0.028
+     - 0.148
+   * - vi_bias with bias_ota (the nominal offset)
+     - 0.075
+     - 0.000
+     - 0.075
+   * - every device
+     - 1.077
+     - 1.085
+     - 4.330
+
+The pair is the largest share. Its mismatch reaches sig divided by the
+followers' gain, so the design aimed at it gives the followers a gain of 1.0:
+
+- **Follower bodies on their sources** lower the pair's share by that gain
+  but kicked vth by 5.38 mV at tt in the 60 pe flash. As the pair switches,
+  tail1 rises 1.25 V and d2 1.63 V, and M2's gate capacitances push fn up
+  120 mV, which gi follows (scratch probes of the overload run). The same path
+  lifts fn by 23 mV as an N = 8 pulse crosses the threshold, so the comparator
+  fired late.
+- **Cross capacitors of about 60 fF** (MIM, d1 to fn and d2 to fp) cancel that
+  charge. 30 fF left 2.42 mV of kick. With 60 fF the first stage latched near
+  balance (comparator_top: 1 error at -40 C, 2 at 125 C), because with gi free
+  behind RGI fn has no restoring current at mid frequencies and the capacitors
+  close a positive loop. 0.5 pF of MIM on gi ends that; 1 pF left the fire limit
+  at 309.45 mV at ss, 3.0 V, 125 C.
+- **That design** (bodies on sources, the cross capacitors, 0.5 pF on gi,
+  150 fF of well estimated on fp and fn) met overload_kick (0.37, 0.27 and
+  0.50 mV, 0.41 mV at ss, 3.0 V, 125 C), comparator_fire (312.5, 312.5 and
+  310.9 mV, 309.4 mV hot), comparator_fire_mismatch (309.4, 309.4 and
+  307.8 mV, 306.25 mV hot), comparator_top and the scan at N = 1 at ss_cold,
+  and psrr_trip at tt (0.28 and 0.85 LSB), but comparator_offset read 3.37,
+  3.19 and 3.82 mV and psrr at code 1023 rose to 2.36 LSB at tt
+  (``signoff sim`` of each bench, schematic, without the fine DAC). A pair of
+  180u/1u in it gave 2.94 mV of offset at tt but 2.46 mV of kick (scratch).
+- The design starves the fine DAC's units at low thresholds (above), so it is
+  not in the tree. Its schematic is in the history at commit e43a6ba.

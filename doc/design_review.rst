@@ -6,7 +6,7 @@ table keeps each fault that the review showed, in our words, with the fix that
 went into the plan and the run that covers it. A second review of the plan
 added case S1, a review of the first whole channel added cases C1 to C7, and
 reviews of the plan for power-down and of the landed channel added E1 to E5
-and F1 to F5 (E1, E4 and E5 belong to later work and are not listed yet).
+and F1 to F5 (E5 belongs to later work and is not listed yet).
 Figures are from the clean-clone run of ``.ci/run`` at commit 5b246e5
 (``signoff run signoff/chathresh.toml``) that the README's results table
 gives, unless a row says otherwise. In that run the linearity, settling,
@@ -258,6 +258,30 @@ benches hold no part of the array and run on the schematic.
      - Clean-clone run at fe64e55. pd_current_vddd (pd_logic bench, synthesised decoder in
        transistors): 0.184 uA at tt; logic_bench and logic_reset 0 and 0;
        flow setup and hold slack 4.552 and 0.152 ns, no route violation.
+   * - E1
+     - A trim voltage added behind the vth follower reaches sig divided by
+       the follower's gain (0.76 at 0 V), so a 1.5625 mV step becomes
+       2.06 mV at sig, and the gain falls near 1.6 V, so a trim moves
+       with the code.
+     - serious
+     - Every fine figure is taken at sig, at codes 5 and 1023. The fine DAC
+       steers tail units across RT between the first-stage sources, with
+       RT scaled for the followers' gain (25 units), and a row holds a trim
+       found at code 184 at codes 5 and 1023. Followers with a flat gain
+       (bodies on their sources) starved the tail units at low thresholds
+       and are not in the tree.
+     - E1FIG
+   * - E4
+     - With two steps at the allowed 1.96 mV the residual can reach 0.98 mV,
+       beyond a fixed 0.8 mV, and two ideal channels at +0.78 and -0.78 mV
+       are already a full step apart.
+     - moderate
+     - The residual is judged against half the largest measured step of
+       its own sample plus the search's resolution, and four channels on
+       one vth against the largest step plus twice the resolution. The bias
+       block has three spare comparator sinks and brings off out, so four
+       comparators share one vth in the benches.
+     - E4FIG
    * - F1
      - Supplies ramped together at ss_cold with the clock running and vref
        late: hit rose once while vdda passed 1.1 to 1.86 V, and with vref

@@ -71,3 +71,18 @@ def test_list_table_rows():
 def test_list_table_rejects_short_row():
     with pytest.raises(ValueError):
         rst.list_table(["a", "b"], [["1"]])
+
+
+def test_integer_parameter_reads_signoff_values(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CHANNELS", "4.0")
+    assert bench.integer_parameter("trim", "CHANNELS", 1, (1, 4)) == 4
+    monkeypatch.delenv("SIGNOFF_CHANNELS")
+    assert bench.integer_parameter("trim", "CHANNELS", 1, (1, 4)) == 1
+
+
+@pytest.mark.parametrize("text", ["2", "4.5", "four", "1024"])
+def test_integer_parameter_refuses_values_outside_its_set(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_CODE", text)
+    allowed = range(1024) if text == "1024" else (1, 4)
+    with pytest.raises(SystemExit):
+        bench.integer_parameter("settling", "CODE", 0, allowed)

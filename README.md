@@ -63,56 +63,26 @@ the 638 uA it drew before.
 
 ### Fine DAC
 
-Each comparator moves its own trip point at sig by (fine - 8) x 1.5625 mV, so that channels that
-share one vth can each be trimmed for their own offset. The fine code (fine3 to fine0 with their
-complements, static 3.3 V levels) acts on the first-stage pair and draws nothing from vth or sig.
+Each comparator moves its own trip point at sig by (fine - 8) x 1.5625 mV, so that up to four
+channels that share one vth can each be trimmed for their own offset (doc/datasheet.rst,
+Threshold equalisation). The fine code (fine3 to fine0 with their complements, static 3.3 V
+levels from four level shifters) acts on the first-stage pair and draws nothing from vth or sig.
 M1 and M2 have their own sources, s1 and s2, with RT between them (25 of R_B's 4 kOhm rppd units
 in parallel, 160 Ohm). Each source carries four fixed tail units (MT1, MT1B). The rest of the tail
 is 16 units of 5.6 uA (MTS0 to MTS4, 20u/4u), mirrored from a 5.6 uA copy of ibias (MTF into
 MTD). Bit k sends its 2^k units to s2 when set and to s1 when clear, through MTAk and MTBk, and
 MTS4 always sits on s1, so fine 8 puts eight units on each source and no current through RT.
+Each unit moved makes the pair balance with fp - fn higher by I_T x RT times the pair's body
+factor (about 1.22), and the followers' gain divides that at sig. I_T is a fixed share of
+V_REF / R_B and RT is made of R_B's units, so the step follows the coarse LSB. In power-down MTO
+holds MTD's gate at vss. The follower gain falls by 5 % from code 5 to code 1023, so a trim moves
+with the threshold (trim_tracking, in signoff/pending). The design notes give the forms that were
+rejected and the flat-gain followers that starve the tail units.
 
-Each unit moved from s1 to s2 makes the pair balance with fp - fn higher by I_T x RT times the
-pair's body factor (about 1.22), and the followers' gain divides that at sig. I_T is a fixed share
-of V_REF / R_B and RT is made of R_B's units, so the step follows the coarse LSB. The number of RT
-units sets the rest of the scale: 25 for the present followers (gain 0.763 at 20 mV, 0.721 at
-1.6 V), about 19 for followers with a gain of 1.0. The units are 4 um long, so their current moves
-by 2.9 % over the 1.2 V swing of s1 and s2, where 2 um would give 5.9 %. In power-down MTO holds
-MTD's gate at vss, and the comparator drew 3 nA at tt in a scratch transient with pd high (before the
-two tail units below were added).
-
-A resistor between each follower and its first-stage gate, with the units steered through it, was
-rejected. The followers drive the pair's gates through about 600 Ohm, and 2 kOhm more lowered the
-fire limit at tt from 312.8 to 304.6 mV (scratch bisection to 0.05 mV, schematic). RT between the
-sources degenerates the pair instead, which cost about 0.3 mV of fire limit, and that took the worst
-sample of comparator_fire_mismatch_hot (seed 28, 306.27 mV before) to 305.98 mV. The tail therefore
-has two more units than before (23 uA), which bring that sample to 306.29 mV.
-
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| fine_step, worst of codes 5 and 1023 (mV) | at most 0.4 | 0.083 | 0.089 | 0.080 |
-| fine_span, span error at codes 5 and 1023 (%) | within 10 | -2.50 | 5.07 | -2.50 |
-| trim_tracking (mV) | at most 0.4 | 0.57 | 0.81 | 0.38 |
-| trim_residual, worst of 30 samples | at most 1.0 | 0.906 | 0.885 | 0.922 |
-| comparator_fire_trim, fine 0 / 15 (mV) | at least 308 | 312.75 / 312.3 | 311.09 / 310.79 | 312.8 / 312.25 |
-
-The fine_step, fine_span and trim_tracking figures come from `signoff sim signoff/chathresh.toml
-trim --corner CORNER --samples 0` and comparator_fire_trim from the comparator bench in the same
-way, on the schematic at commit 69aa13f. trim_residual comes from the full trim runs (30 samples),
-at tt at commit 69aa13f and at ss_cold and ff_hot at commit ab323df, whose tail had two units
-fewer; those two were not run again. The spans are 22.85 mV
-at code 5 and 24.02 mV at code 1023 at tt; trim_tracking misses at tt and ss_cold because the
-followers' gain falls with vth (signoff/pending). One trim run takes 22 s of CPU time.
-
-With the fine DAC at fine 8 the comparator rows stay met on the schematic. At ss_cold
-(`signoff sim signoff/chathresh.toml comparator --corner ss_cold`, all rows and samples) they are
-comparator_fire 310.94 mV, comparator_fire_mismatch 307.81 mV, comparator_fire_hot 309.38 mV and
-comparator_fire_mismatch_hot 306.25 mV (sample 28). comparator_fire is 312.5 mV at tt and ff_hot
-(nominal runs only), and comparator_top gives no error at ss_cold at -40 and 125 C.
-comparator_offset stays missed, at 4.28, 4.09 and 4.66 mV at tt, ss_cold and ff_hot untrimmed.
-The whole-channel scan at N = 8 (`signoff sim signoff/chathresh.toml scan --corner tt --at pe=8`,
-extracted array) gave no error in any of its rows, with a kick of 0.45 mV on vth, and the overload
-bench at tt (`--corner tt`) gave overload_kick 1.28 mV (1.27 in the CI run) and no counting error.
+The bias block has three spare comparator sinks (icmp1 to icmp3), and the core brings them out
+with off, so that three more comparators can hang on vth. The four-channel bench
+(benches/four.py) and the settling bench with `--at channels=4` hold four comparators on vth, and
+the trim bench with `--at channels=4` trims four comparators of each mismatch sample.
 
 ## Results
 
@@ -220,7 +190,9 @@ scan_code_high, scan_mismatch, scan_ff_cold, settling_ss_hot, startup_supply_ord
 startup_release, drivers, model_inl, model_dnl, model_gain, model_settling, op_fallback_settling,
 op_fallback_scan, op_fallback_scan_mismatch, overload_kick, overload_count, overload_kick_hot,
 powerup_false_hits, powerup_vref_late, pd_current_vdda, pd_current_vdda_hot, pd_current_vddd, wake,
-wake_false_hits, wake_count, psrr and psrr_trip). Every row that is not met stands in
+wake_false_hits, wake_count, psrr, psrr_trip, fine_step, fine_span, trim_tracking, trim_residual,
+comparator_fire_trim, settling_four, scan_four, cross_overload, equalised_spread and
+fine_model_agreement). Every row that is not met stands in
 signoff/pending with its reason.
 
 ## Set-up and use
@@ -268,8 +240,8 @@ matplotlib is installed by `make setup`.
 | veriloga/chathresh.va | Verilog-A model of the DAC for OpenVAF |
 | tb/ | self-checking decoder bench and reset test (Icarus) |
 | benches/ | ngspice decks, command benches and their post scripts; benches/lib holds the SiPM source, the co-simulation wrapper, the channel fixture and the reset-state nodesets (op_reset.sp) |
-| chathresh/ | measurements: INL and DNL, the model's parameters and agreement, settling, start-up, pulse counting, phase margin, saturation margins, flow reports, conditions of use, power-down and power-up, overload kick, supply rejection, operating-point fallback |
+| chathresh/ | measurements: INL and DNL, the model's parameters and agreement, settling, start-up, pulse counting, phase margin, saturation margins, flow reports, conditions of use, power-down and power-up, overload kick, supply rejection, operating-point fallback, fine-code trip points and trim search, the four-channel fixture, offset shares |
 | tests/ | tests of the measurements; tests/cases holds their own inputs, tests/faults the planted faults (patches that signoff applies to a copy) |
-| scripts/ | crossings, margins and conditions runners, the finger merge of the extracted array, the threshold map, the plots and the layout picture, the nodeset writer (op_reset.py) and the supply-ripple transient (psrr_tran.py) |
+| scripts/ | crossings, margins and conditions runners, the finger merge of the extracted array, the threshold map, the plots and the layout picture, the nodeset writer (op_reset.py), the supply-ripple transient (psrr_tran.py) and the comparator's offset by device group (offset_shares.py) |
 | signoff/ | sign-off configurations (chathresh.toml for the channel, cell_array.toml for the drawn array), the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, bench run times, crossings, saturation margins and conditions of use (generated), plots |
