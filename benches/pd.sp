@@ -1,7 +1,7 @@
 chathresh power-down and wake-up
 * The channel starts in power-down, wakes at 0.5 us with code 0, takes code 184 at 3 us and
 * powers down again from 4 us to 9 us, with an N = 8 flash at 7 us that must not count. The
-* supply currents are averaged from 8 us to 8.9 us, and a second N = 8 flash at 14 us must count.
+* supply currents are averaged from 8 us to 8.9 us, and a second N = 8 flash at 15.5 us must count.
 
 .param code = 184
 .param tdown = 4u
@@ -50,14 +50,14 @@ vfine3 fine_src3 0 {vddl}
 xch vdda vddd 0 vref_src clk_src rst_src
 + code_src9 code_src8 code_src7 code_src6 code_src5 code_src4 code_src3 code_src2 code_src1 code_src0
 + sig vth hit pd_src fine_src3 0 0 0 icmp1 icmp2 icmp3 off channel
-xsipm sig 0 sipm_source npe=8 tfire=7u npe2=8 tfire2=14u
+xsipm sig 0 sipm_source npe=8 tfire=7u npe2=8 tfire2=15.5u
 chit hit 0 20f
 
 .options method=gear reltol=1e-4 rshunt=1e12 gminfactor=3
 * The record ends 0.5 us after the second flash, whose tail is under 0.5 mV after
 * 300 ns, so a second firing on that tail would still be seen.
 .control
-tran 1n 14.5u 0 5n
+tran 1n 16u 0 5n
 let down = (time gt 8u) and (time lt 8.9u)
 wrdata pd.dat v(vth) v(hit) v(xch.pd) i(vdda) i(vddd) down v(sig) v(vdda)
 .endc

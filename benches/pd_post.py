@@ -14,7 +14,7 @@ LSB = 1.6 / 1024
 CODE = 184
 TARGET = (CODE + 8) * 1.2 / (64 * 48e3) * 4e3
 WAKE = 9e-6
-FLASH = 14e-6
+FLASH = 15.5e-6
 
 
 def wake_time(time, vth, pd):

@@ -39,7 +39,7 @@ The plan allows 4 minutes a linearity run, 2 minutes a scan point and
      - 299 s (before power-down)
      - 170 s / 256 s
      - 30 min
-   * - pd (14.5 us of the whole channel) *new*
+   * - pd (16 us of the whole channel since 69f818d, 14.5 us before) *new*
      - 3
      - not measured on its own
      - 320 s / 362 s

@@ -1181,6 +1181,13 @@ does the same with ``--at channels=4``.
 - **Exported nets lose their inner names.** Once off and the spare sinks became
   ports of the core, v(xch.xcore.off) no longer existed, so the power-up bench
   probes v(off), and the nodesets of benches/lib/op_reset.sp were written again.
+- **Wake record too short at ss_cold.** With the fine DAC in, vth overshot
+  to 396 mV on the wake at ss_cold (386 mV before) and crept up from
+  298.7 mV back to its final value over several us, so it still moved by
+  0.44 mV in the last microsecond before the second flash at 14 us, and the
+  pd bench's settled-value check (LSB/4) left wake_us out (clean-clone run at
+  69f818d). The second flash and the end of the record move 1.5 us later
+  (16 us long).
 - **Three more comparators slow the step.** With four comparators on vth the
   full-scale step took 167.1, 186.5 and 149.8 ns at tt, ss_cold and ff_hot,
   against 113.1, 121.8 and 109.2 ns with one (``signoff sim

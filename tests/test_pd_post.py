@@ -11,8 +11,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 TARGET = 192 * 1.2 / (64 * 48e3) * 4e3
 
 
-def write_record(folder, settle=True, idda=-2e-6, hits=(14.02e-6,)):
-    t = np.linspace(0, 14.5e-6, 14501)
+def write_record(folder, settle=True, idda=-2e-6, hits=(15.52e-6,)):
+    t = np.linspace(0, 16e-6, 16001)
     pd = np.where((t < 0.5e-6) | ((t > 4e-6) & (t < 9e-6)), 1.2, 0.0)
     tau = 0.4e-6 if settle else 40e-6
     vth = np.where(t < 9e-6, 0.0, TARGET * (1 - np.exp(-(t - 9e-6) / tau)))
@@ -20,7 +20,7 @@ def write_record(folder, settle=True, idda=-2e-6, hits=(14.02e-6,)):
     for start in hits:
         hit[(t >= start) & (t < start + 20e-9)] = 3.3
     down = ((t > 8e-6) & (t < 8.9e-6)).astype(float)
-    sig = np.where((t > 14e-6) & (t < 14.02e-6), 0.32, 0.0)
+    sig = np.where((t > 15.5e-6) & (t < 15.52e-6), 0.32, 0.0)
     columns = [vth, hit, pd, np.full_like(t, idda), np.full_like(t, -1e-8), down, sig, np.full_like(t, 3.3)]
     data = np.column_stack([c for column in columns for c in (t, column)])
     np.savetxt(folder / "pd.dat", data)
@@ -47,7 +47,7 @@ def test_known_currents_wake_and_count(tmp_path):
 
 
 def test_hit_during_power_down_counts_as_an_error(tmp_path):
-    write_record(tmp_path, hits=(7.05e-6, 14.02e-6))
+    write_record(tmp_path, hits=(7.05e-6, 15.52e-6))
     found = figures(run_post(tmp_path).stdout)
     assert found["false_hits"] == "1" and found["errors"] == "1"
     write_record(tmp_path, hits=())
