@@ -191,7 +191,7 @@ follower, whose gain falls by 5 % from code 5 to code 1023.
 
 The steps and spans at sig, from the trim bench on the schematic
 (``signoff sim signoff/chathresh.toml trim``, nominal devices, at commit
-STEPCOMMIT), are:
+82e6ef5), are:
 
 .. list-table::
    :header-rows: 1
@@ -223,8 +223,8 @@ fine 0 held from code 184 to code 1023 moves by 0.57, 0.81 and 0.38 mV at
 tt, ss_cold and ff_hot, so a channel trimmed at one threshold should be
 trimmed again far from it. Over 30 mismatch samples a corner the search left
 at most 0.94 of half the largest step plus 0.05 mV (trim_residual), and
-four comparators on one vth, each trimmed, lay within SPREADFIG of the largest
-step plus 0.1 mV (equalised_spread, five samples a corner).
+four comparators on one vth, each trimmed, lay within 0.59, 0.64 and 0.91
+(tt, ss_cold, ff_hot) of the largest step plus 0.1 mV (equalised_spread, five samples a corner).
 
 Power-up and power-down
 -----------------------

@@ -270,7 +270,11 @@ benches hold no part of the array and run on the schematic.
        found at code 184 at codes 5 and 1023. Followers with a flat gain
        (bodies on their sources) starved the tail units at low thresholds
        and are not in the tree.
-     - E1FIG
+     - Clean-clone run at 990fdee (trim and comparator benches, schematic).
+       fine_step 0.083, 0.089 and 0.080 mV; fine_span -2.50, +5.07 and
+       -2.50 %; comparator_fire_trim at fine 0 / 15: 312.75 / 312.30,
+       311.09 / 310.79 and 312.80 / 312.25 mV; trim_tracking 0.57, 0.81 and
+       0.38 mV, missed at tt and ss_cold and listed in signoff/pending.
    * - E4
      - With two steps at the allowed 1.96 mV the residual can reach 0.98 mV,
        beyond a fixed 0.8 mV, and two ideal channels at +0.78 and -0.78 mV
@@ -281,7 +285,11 @@ benches hold no part of the array and run on the schematic.
        one vth against the largest step plus twice the resolution. The bias
        block has three spare comparator sinks and brings off out, so four
        comparators share one vth in the benches.
-     - E4FIG
+     - Clean-clone run at 990fdee. trim_residual, worst of 30 samples: 0.938,
+       0.927 and 0.888; equalised_spread, worst of 5 samples of four
+       comparators: 0.59, 0.64 and 0.91; scan_four and cross_overload: 0
+       errors at every corner; settling_four 166.7, 186.2 and 149.6 ns
+       (whole channel, extracted array).
    * - F1
      - Supplies ramped together at ss_cold with the clock running and vref
        late: hit rose once while vdda passed 1.1 to 1.86 V, and with vref

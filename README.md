@@ -154,6 +154,31 @@ the bench holds no part of the array, and "model" that the figure is the Verilog
 | flow_route (violations) | 0 | 0 | | | routed decoder (OpenROAD) | met |
 | cell_array full_scale (%, signoff/cell_array.toml) | within 0.5 | -0.0002 | -0.0002 | -0.0001 | extracted array | met |
 
+The rows of threshold equalisation, and the rows that the fine DAC and the four-channel
+arrangement touched, come from the clean-clone run of `bash .ci/run` at commit 990fdee, which
+ran after the fine DAC went in (the other rows of that run moved by less than their printed
+digits, except power 5.35 mW and start-up 4.64, 5.11 and 4.48 us):
+
+| row | limit | tt | ss_cold | ff_hot | source | status |
+|---|---|---|---|---|---|---|
+| fine_step, codes 5 and 1023 (mV) | at most 0.4 | 0.083 | 0.089 | 0.080 | schematic | met |
+| fine_span, codes 5 and 1023 (%) | within 10 | -2.50 | 5.07 | -2.50 | schematic | met |
+| trim_tracking (mV) | at most 0.4 | 0.57 | 0.81 | 0.38 | schematic | missed, listed in signoff/pending |
+| trim_residual, worst of 30 samples | at most 1.0 | 0.938 | 0.927 | 0.888 | schematic | met |
+| comparator_fire_trim, fine 0 / 15 (mV) | at least 308 | 312.75 / 312.30 | 311.09 / 310.79 | 312.80 / 312.25 | schematic | met |
+| equalised_spread, worst of 5 samples | at most 1.0 | 0.59 | 0.64 | 0.91 | schematic | met |
+| settling_four (ns) | at most 200 | 166.7 | 186.2 | 149.6 | extracted array | met |
+| scan_four, cross_overload (errors) | 0 | 0, 0 | 0, 0 | 0, 0 | extracted array | met |
+| fine_model_agreement (mV) | at most 0.1 | 0.000 | | | model against schematic | met |
+| comparator_fire_mismatch (mV, worst of 30) | at least 305 | 309.4 | 309.4 | 309.4 | schematic | met |
+| comparator_fire_mismatch_hot (mV, worst of 30) | at least 305 | | 307.8 | | schematic | met |
+| comparator_offset (mV) | at most 3 | 4.24 | 4.11 | 4.43 | schematic | missed, listed in signoff/pending |
+| overload_kick (mV) | at most 2 | 1.28 | 1.05 | 1.60 | extracted array | met |
+
+fine_model_agreement is zero to the printed digit because the model's fifteen steps are taken
+from the same comparator run at code 184; it checks the model's bit order, sign and offset
+binary.
+
 Other figures of the same run, all with the extracted array: full scale 1.6110 V and zero scale
 12.50 mV at tt (settling bench, nominal); excursion of s on the full-scale step up 365 mV (tt), 346 mV
 (ss_cold), 392 mV (ff_hot) and 381 mV (ss_cold at 125 C); vdda 1.574 mA and vddd 44.9 uA in the power
