@@ -92,17 +92,17 @@ The plan allows 4 minutes a linearity run, 2 minutes a scan point and
    * - trim (DC sweeps of the comparator at 16 fine codes; four comparators with ``channels = 4``) *new*
      - 108 (3 nominal, 90 under mismatch, 15 with four comparators under mismatch)
      - about 22 s (one comparator, tt)
-     - 19 s / 35 s (``signoff sim signoff/chathresh.toml trim -j 3`` at 636ebaa with other runs on the machine, not in sign-off)
+     - up to 45 s (clean-clone run at 990fdee; 19 s / 35 s in ``signoff sim`` at 636ebaa)
      - 5 min
    * - four (whole channel with three more comparators, 800 ns) *new*
      - 6 (3 corners, with and without the 60 pe flash)
      - not measured on its own
-     - 144 s / 171 s (``signoff sim signoff/chathresh.toml four --corner ss_cold,ff_hot -j 2`` at 636ebaa, not in sign-off)
+     - up to 120 s (clean-clone run at 990fdee)
      - 30 min
    * - settling with ``channels = 4`` *new*
      - 3
      - 182 s (tt, schematic array, before the fine DAC)
-     - 207 s (tt, the same run)
+     - up to 119 s for every settling run (clean-clone run at 990fdee)
      - 20 min
    * - comparator_top
      - 2

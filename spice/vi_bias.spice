@@ -41,9 +41,9 @@ xnbd ibd nref vss vss sg13_hv_nmos w=2u l=4u ng=1 m=1     ; fc_amp of d, 6.25 uA
 xncm icmp nref vss vss sg13_hv_nmos w=3.6u l=4u ng=1 m=1  ; comparator, 1.8x, 11.25 uA
 * Three more comparators can hang on vth, each biased from its own copy. An
 * open copy draws nothing, because its drain then sits at vss.
-xncm1 icmp1 nref vss vss sg13_hv_nmos w=3.6u l=4u ng=1 m=1
-xncm2 icmp2 nref vss vss sg13_hv_nmos w=3.6u l=4u ng=1 m=1
-xncm3 icmp3 nref vss vss sg13_hv_nmos w=3.6u l=4u ng=1 m=1
+xncm1 icmp1 nref vss vss sg13_hv_nmos w=3.6u l=4u ng=1 m=1 ; as xncm, 11.25 uA
+xncm2 icmp2 nref vss vss sg13_hv_nmos w=3.6u l=4u ng=1 m=1 ; as xncm, 11.25 uA
+xncm3 icmp3 nref vss vss sg13_hv_nmos w=3.6u l=4u ng=1 m=1 ; as xncm, 11.25 uA
 xnbc vbc nref vss vss sg13_hv_nmos w=2u l=4u ng=1 m=1     ; vbc branch, 6.25 uA
 
 * CASCODE BIAS

@@ -350,13 +350,13 @@ C {devices/lab_pin.sym} 420 2470 0 1 {name=l223 lab=s2}
 C {devices/lab_pin.sym} 380 2500 0 0 {name=l224 lab=fine0}
 C {devices/lab_pin.sym} 420 2530 0 1 {name=l225 lab=t0}
 C {devices/lab_pin.sym} 420 2500 0 1 {name=l226 lab=vss}
-T {bit 0 set: to the vth side, raises the trip point} 340 2560 0 0 0.2 0.2 {}
+T {bit 0 set: to the vth side, raises the trip point; 1 um wide, as its units, so every switch drops the same} 340 2560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 2500 0 0 {name=MTB0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 2470 0 1 {name=l227 lab=s1}
 C {devices/lab_pin.sym} 780 2500 0 0 {name=l228 lab=fine0b}
 C {devices/lab_pin.sym} 820 2530 0 1 {name=l229 lab=t0}
 C {devices/lab_pin.sym} 820 2500 0 1 {name=l230 lab=vss}
-T {bit 0 clear: to the sig side} 740 2560 0 0 0.2 0.2 {}
+T {bit 0 clear: to the sig side; 1 um wide, as its units} 740 2560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2500 0 0 {name=MTS1 l=4u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2470 0 1 {name=l231 lab=t1}
 C {devices/lab_pin.sym} 1180 2500 0 0 {name=l232 lab=nt}
@@ -368,13 +368,13 @@ C {devices/lab_pin.sym} 1620 2470 0 1 {name=l235 lab=s2}
 C {devices/lab_pin.sym} 1580 2500 0 0 {name=l236 lab=fine1}
 C {devices/lab_pin.sym} 1620 2530 0 1 {name=l237 lab=t1}
 C {devices/lab_pin.sym} 1620 2500 0 1 {name=l238 lab=vss}
-T {bit 1 set: to the vth side, raises the trip point} 1540 2560 0 0 0.2 0.2 {}
+T {bit 1 set: to the vth side, raises the trip point; 2 um wide, as its units, so every switch drops the same} 1540 2560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2500 0 0 {name=MTB1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 2470 0 1 {name=l239 lab=s1}
 C {devices/lab_pin.sym} 1980 2500 0 0 {name=l240 lab=fine1b}
 C {devices/lab_pin.sym} 2020 2530 0 1 {name=l241 lab=t1}
 C {devices/lab_pin.sym} 2020 2500 0 1 {name=l242 lab=vss}
-T {bit 1 clear: to the sig side} 1940 2560 0 0 0.2 0.2 {}
+T {bit 1 clear: to the sig side; 2 um wide, as its units} 1940 2560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2750 0 0 {name=MTS2 l=4u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2720 0 1 {name=l243 lab=t2}
 C {devices/lab_pin.sym} -20 2750 0 0 {name=l244 lab=nt}
@@ -386,13 +386,13 @@ C {devices/lab_pin.sym} 420 2720 0 1 {name=l247 lab=s2}
 C {devices/lab_pin.sym} 380 2750 0 0 {name=l248 lab=fine2}
 C {devices/lab_pin.sym} 420 2780 0 1 {name=l249 lab=t2}
 C {devices/lab_pin.sym} 420 2750 0 1 {name=l250 lab=vss}
-T {bit 2 set: to the vth side, raises the trip point} 340 2810 0 0 0.2 0.2 {}
+T {bit 2 set: to the vth side, raises the trip point; 4 um wide, as its units, so every switch drops the same} 340 2810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 2750 0 0 {name=MTB2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 2720 0 1 {name=l251 lab=s1}
 C {devices/lab_pin.sym} 780 2750 0 0 {name=l252 lab=fine2b}
 C {devices/lab_pin.sym} 820 2780 0 1 {name=l253 lab=t2}
 C {devices/lab_pin.sym} 820 2750 0 1 {name=l254 lab=vss}
-T {bit 2 clear: to the sig side} 740 2810 0 0 0.2 0.2 {}
+T {bit 2 clear: to the sig side; 4 um wide, as its units} 740 2810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2750 0 0 {name=MTS3 l=4u w=160u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2720 0 1 {name=l255 lab=t3}
 C {devices/lab_pin.sym} 1180 2750 0 0 {name=l256 lab=nt}
@@ -404,13 +404,13 @@ C {devices/lab_pin.sym} 1620 2720 0 1 {name=l259 lab=s2}
 C {devices/lab_pin.sym} 1580 2750 0 0 {name=l260 lab=fine3}
 C {devices/lab_pin.sym} 1620 2780 0 1 {name=l261 lab=t3}
 C {devices/lab_pin.sym} 1620 2750 0 1 {name=l262 lab=vss}
-T {bit 3 set: to the vth side, raises the trip point} 1540 2810 0 0 0.2 0.2 {}
+T {bit 3 set: to the vth side, raises the trip point; 8 um wide, as its units, so every switch drops the same} 1540 2810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2750 0 0 {name=MTB3 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 2720 0 1 {name=l263 lab=s1}
 C {devices/lab_pin.sym} 1980 2750 0 0 {name=l264 lab=fine3b}
 C {devices/lab_pin.sym} 2020 2780 0 1 {name=l265 lab=t3}
 C {devices/lab_pin.sym} 2020 2750 0 1 {name=l266 lab=vss}
-T {bit 3 clear: to the sig side} 1940 2810 0 0 0.2 0.2 {}
+T {bit 3 clear: to the sig side; 8 um wide, as its units} 1940 2810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3000 0 0 {name=MTS4 l=4u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2970 0 1 {name=l267 lab=t4}
 C {devices/lab_pin.sym} -20 3000 0 0 {name=l268 lab=nt}

@@ -158,8 +158,8 @@ The rows of threshold equalisation, and the rows that the fine DAC and the four-
 arrangement touched, come from the clean-clone run of `bash .ci/run` at commit 990fdee, which
 ran after the fine DAC went in. The table above keeps the figures of the run at fe64e55; the run
 at 990fdee gave the same verdicts for those rows with small moves (for example power 5.35 mW,
-start-up 4.64, 5.11 and 4.48 us, pd_current_vddd 0.187 uA and psrr_trip 11.96 LSB at tt and code
-184), and its spec/values.csv holds every figure:
+start-up 4.64, 5.11 and 4.48 us, pd_current_vddd 0.187 uA, psrr_trip 11.96 LSB at tt and code
+184, and wake 2.42, 3.64 and 2.84 us, read later on the slow tail since the pd record grew to 16 us), and its spec/values.csv holds every figure:
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
