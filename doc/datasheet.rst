@@ -234,19 +234,27 @@ copy of I_REF charges 1 pF against 1 MOhm, and a NAND of that node and the
 inverted pd drives the comparator's off input. With no reference current the
 node sits at vss at any supply, so hit stays low through a supply ramp, and
 it is released about 0.7 us after the current arrives, once the comparator's
-own bias has started. The start-up kick and the V-to-I follower only act
-while vref is above about 0.7 V, so no threshold is made without a
-reference: vth stays within a few mV of 0 V until vref arrives.
+own bias has started, while vth is still settling. Until vth has settled,
+hit follows sig against a threshold that can stand far from its code, so
+counts made in that time can be wrong. The start-up kick and the V-to-I
+follower only act while vref is above about 0.7 V, so no threshold is made
+without a reference: vth stays within a few mV of 0 V until vref arrives.
 
 The power-up sequence is therefore free. vdda, vddd and vref may come in any
 order, the decoder must be reset (rst_n low) once vddd is up, and the code
 is loaded on clk as usual. The first count is valid once both of the
 following hold:
 
-- vref has been at 1.2 V for the wake time in the table below (the bias
-  starts and vth settles within 0.5 LSB);
-- a code has been registered after that, and 200 ns have passed since its
-  clock edge (see Conditions of use).
+- after power-up, the start-up time has passed since the last of vdda, vddd
+  and vref reached its level, and after power-down, the wake time has
+  passed since pd fell. Both are given in the table below, and after
+  power-up the longest start-up figure of the table (6.20 us) applies;
+- a code has been registered after that time, and 200 ns have passed since
+  its clock edge (see Conditions of use).
+
+These times hold at the CI corners. At ss, 3.0 V and 125 C the start-up
+takes longer, and no start-up row runs there, so no time is given for
+it.
 
 pd (vddd level, no clock needed) stops every analog branch. vbp is pulled
 to vdda, so the array and every copy of the master stop, the NMOS reference
@@ -264,38 +272,57 @@ on sig during power-down, and the wake itself, give no hit.
 .. list-table::
    :header-rows: 1
 
-   * - figure (clean-clone run at fe64e55, extracted array)
+   * - figure (clean-clone run, extracted array)
      - tt
      - ss_cold
      - ff_hot
-   * - vdda current with pd high (uA)
-     - 0.057
-     - 0.035
-     - 0.282
-   * - vddd current with pd high, clock running, code static (uA)
-     - 0.184
+   * - start-up, both supplies ramped together in 10 us: from their final
+       value to vth within 0.5 LSB at code 1023 (us, run at 990fdee)
+     - 4.64
+     - 5.11
+     - 4.48
+   * - start-up with vdda / vddd 5 us ahead of the other: from the later
+       supply's final value to vth within 0.5 LSB at code 1023 (us, run at
+       fe64e55)
      -
-     -
-   * - wake, pd low to vth within 0.5 LSB at code 184 (us)
-     - 2.49
-     - 2.31
-     - 2.91
-   * - power-up with vref 10 us late: vref to vth within 0.5 LSB (us)
+     - 2.94 / 6.20
+     - 0.65 / 5.65
+   * - power-up with vref 10 us late: vref to vth within 0.5 LSB at code
+       184 (us, run at fe64e55)
      -
      - 4.49
      - 5.58
-   * - the same: largest vth before vref arrives (mV)
+   * - the same: largest vth before vref arrives (mV, run at fe64e55)
      -
      - 3.1
      - 4.2
-   * - rising edges of hit during power-up, power-down and wake
+   * - wake after 5 us in power-down: pd low to vth within 0.5 LSB at code
+       184 (us, run at 990fdee)
+     - 2.42
+     - 3.64
+     - 2.84
+   * - vdda current with pd high (uA, run at fe64e55)
+     - 0.057
+     - 0.035
+     - 0.282
+   * - vddd current with pd high, clock running, code static (uA, run at
+       fe64e55)
+     - 0.184
+     -
+     -
+   * - rising edges of hit during power-up, power-down and wake, sig quiet
+       but for an N = 8 flash in power-down (run at fe64e55)
      - 0 (no power-up run)
      - 0
      - 0
 
-The ss_cold figure of the vdda current is the pd bench's, whose row holds
-only tt and ff_hot. The vddd current was taken with the decoder as its
-synthesised gate netlist in transistors; the other rows run its RTL.
+The run at 990fdee, with the fine DAC in the comparator, met the rows
+behind the fe64e55 figures as well, and its figures for them are not given
+here. The wake was run after 5 us in power-down only, and after a shorter
+power-down the wake can take longer than the table gives. The ss_cold
+figure of the vdda current is the pd bench's, whose row holds only tt and
+ff_hot. The vddd current was taken with the decoder as its synthesised gate
+netlist in transistors; the other rows run its RTL.
 
 Results
 -------
@@ -363,7 +390,7 @@ rows give the worst of their fixed-seed samples.
      - 0
      -
      - extracted array
-   * - threshold_scan, N = 1 to 8 (errors)
+   * - threshold_scan, N = 1 to 8, 5 ns front-end pole (errors)
      - 0
      - 0
      - 0
@@ -666,12 +693,7 @@ run again.
 Conditions of use
 -----------------
 
-Two limits of use follow from whole-channel runs outside CI (``make
-conditions``, extracted array, every other block from its schematic, one
-nominal run a point; doc/conditions.rst holds every run and its command).
-They were run before the changes for power-down and supply rejection and
-not again. In the sign-off run named under Results the full-scale steps
-settled within 113.1, 121.8 and 109.2 ns at tt, ss_cold and ff_hot.
+Two limits of use bound the front end and the time after a code change.
 
 - **Shortest pulse.** The benches shape the SiPM current with a 5 ns
   first-order pole, which holds the N = 8 pulse 7.5 ns above its 300 mV
@@ -681,16 +703,20 @@ settled within 113.1, 121.8 and 109.2 ns at tt, ss_cold and ff_hot.
   ff_hot. The N = 8 pulse then stands 3.6 ns above its threshold (3.58 to
   3.59 ns). With a 2.25 ns pole it missed N = 8 at all three corners. A
   front end whose N = 8 pulse stands less than about 3.6 ns above
-  threshold is therefore outside the use of this comparator.
-- **Time after a code change.** From the clock edge that registers a new
-  code, vth is within 0.5 LSB of its final value after at most 111.2 ns
-  (0 to 1023 at ss_cold) and within 1 LSB after at most 96.4 ns (1023 to 0 at
-  ff_hot). For the step from 1023 to 184 (the N = 8 threshold) it takes 72.1,
-  79.5 and 65.1 ns to 0.5 LSB at tt, ss_cold and ff_hot. Counts taken within
-  120 ns of the edge that changed the code must therefore be discarded. At
-  ss_cold vth still stands 11.7 LSB above 300 mV 50 ns after that edge,
-  4.5 LSB after 60 ns and 1.6 LSB after 70 ns (same run, read from its
-  waveform).
+  threshold is therefore outside the use of this comparator. These figures
+  come from whole-channel runs outside CI (``make conditions``, extracted
+  array, every other block from its schematic, one nominal run a point,
+  doc/conditions.rst), made before the changes for power-down, supply
+  rejection and the fine DAC and not made again.
+- **Time after a code change.** Counts taken within 200 ns of the clock edge
+  that registers a new code must be discarded. 200 ns is the limit of every
+  settling row, which times full-scale steps, up and down, from that edge
+  until vth stays within 0.5 LSB of its final value. They took at most
+  113.1, 121.8 and 109.2 ns at tt, ss_cold and ff_hot, and 137.8 ns at ss,
+  3.0 V and 125 C (settling and settling_ss_hot, clean-clone run at
+  fe64e55), and 166.7, 186.2 and 149.6 ns with four comparators on vth
+  (settling_four, clean-clone run at 990fdee), all with the extracted
+  array. Smaller steps were not timed on the current tree.
 
 Verilog-A model
 ---------------

@@ -6,7 +6,7 @@ table keeps each fault that the review showed, in our words, with the fix that
 went into the plan and the run that covers it. A second review of the plan
 added case S1, a review of the first whole channel added cases C1 to C7, and
 reviews of the plan for power-down and of the landed channel added E1 to E5
-and F1 to F5 (E5 belongs to later work and is not listed yet).
+and F1 to F6 (E5 belongs to later work and is not listed yet).
 Figures are from the clean-clone run of ``.ci/run`` at commit 5b246e5
 (``signoff run signoff/chathresh.toml``) that the README's results table
 gives, unless a row says otherwise. In that run the linearity, settling,
@@ -356,3 +356,9 @@ benches hold no part of the array and run on the schematic.
        shifters and the switch drivers, and the model has a band-pass slow
        part for each direction, fitted to that step.
      - Clean-clone run at fe64e55. model_settling at tt: 0.23 %.
+   * - F6
+     - Documents claimed no count in power-up or wake, gave stale wake times
+       and 120 ns after a code change, and set no pulse length.
+     - moderate
+     - Datasheet rules rewritten, README points to them.
+     - Runs at fe64e55 and 990fdee.

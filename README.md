@@ -2,7 +2,8 @@
 
 chathresh is a 10-bit current-steering threshold DAC with its discriminator, for SiPM photon
 counting on IHP SG13G2. A 10-bit code sets a threshold between 12.5 mV and 1.611 V in steps of
-1.5625 mV, and a continuous-time comparator fires while the SiPM pulse on sig is above it.
+1.5625 mV, and a continuous-time comparator fires while the SiPM pulse on sig is above it, for
+pulses that stand at least about 3.6 ns above the threshold (doc/datasheet.rst, Conditions of use).
 
 The cell currents sum into a node s that a common-gate PMOS (CG_S) holds at V_S = vdda - 0.9 V,
 because a folded-cascode amplifier drives its gate. The summed current leaves through CG_S into a
@@ -12,8 +13,9 @@ the same voltage at every code and in both switch states.
 
 pd (1.2 V, high asserted) powers the channel down without a clock. The decoder keeps its code
 behind the kit's clock gate, every analog branch stops, vth falls to vss and hit is held low.
-hit is also held low until the reference current is valid, and nothing starts without vref, so
-no count is made during power-up, power-down or the wake from it.
+hit is also held low until the reference current is valid, and nothing starts without vref. vth
+is still settling when hit is released, so a count is valid only after the start-up or wake time
+(doc/datasheet.rst, Power-up and power-down).
 
 The analog blocks use sg13_hv MOS at 3.0 to 3.6 V over -40 to 125 C, and the decoder uses
 sg13g2_stdcell at 1.2 V.
@@ -111,7 +113,7 @@ the bench holds no part of the array, and "model" that the figure is the Verilog
 | settling (ns) | at most 200 | 113.1 | 121.8 | 109.2 | extracted array | met |
 | settling_ss_hot, ss_cold at 125 C (ns) | at most 200 | | 137.8 | | extracted array | met |
 | op_fallback_settling (0 or 1) | 0 | | 0 | | extracted array | met |
-| threshold_scan, N = 1 to 8 (errors) | 0 | 0 | 0 | 0 | extracted array | met |
+| threshold_scan, N = 1 to 8, 5 ns front-end pole (errors) | 0 | 0 | 0 | 0 | extracted array | met |
 | channel_tt, N = 1 to 8 (errors) | 0 | 0 | | | extracted array | met |
 | scan_mismatch, N = 8, 3 samples (errors) | 0 | 0 | 0 | 0 | extracted array | met |
 | scan_code_high, N = 8 with the code 5 LSB high (errors) | 0 | | 0 | | extracted array | met |
