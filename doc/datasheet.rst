@@ -252,9 +252,10 @@ following hold:
 - a code has been registered after that time, and 200 ns have passed since
   its clock edge (see Conditions of use).
 
-These times hold at the CI corners. At ss, 3.0 V and 125 C the start-up
-takes longer, and no start-up row runs there, so no time is given for
-it.
+These times hold at the CI corners with the 10 us supply ramp of the
+benches. A faster ramp can take longer to reach a high code, and at ss,
+3.0 V and 125 C the start-up takes longer too. No start-up row runs either
+case, so no time is given for them.
 
 pd (vddd level, no clock needed) stops every analog branch. vbp is pulled
 to vdda, so the array and every copy of the master stop, the NMOS reference

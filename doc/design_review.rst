@@ -358,7 +358,7 @@ benches hold no part of the array and run on the schematic.
      - Clean-clone run at fe64e55. model_settling at tt: 0.23 %.
    * - F6
      - Documents claimed no count in power-up or wake, gave stale wake times
-       and 120 ns after a code change, and set no pulse length.
+       and 120 ns after a code change, and no pulse length.
      - moderate
      - Datasheet rules rewritten, README points to them.
-     - Runs at fe64e55 and 990fdee.
+     - Clean-clone runs at fe64e55 and 990fdee, extracted array.

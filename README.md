@@ -3,7 +3,8 @@
 chathresh is a 10-bit current-steering threshold DAC with its discriminator, for SiPM photon
 counting on IHP SG13G2. A 10-bit code sets a threshold between 12.5 mV and 1.611 V in steps of
 1.5625 mV, and a continuous-time comparator fires while the SiPM pulse on sig is above it, for
-pulses that stand at least about 3.6 ns above the threshold (doc/datasheet.rst, Conditions of use).
+pulses that stand at least about 3.6 ns above the threshold (doc/datasheet.rst, Conditions of use,
+from `make conditions` on the extracted array before power-down went in).
 
 The cell currents sum into a node s that a common-gate PMOS (CG_S) holds at V_S = vdda - 0.9 V,
 because a folded-cascode amplifier drives its gate. The summed current leaves through CG_S into a
